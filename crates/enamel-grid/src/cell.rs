@@ -1,0 +1,211 @@
+//! Cells: shapes, instances, pins and devices
+
+use std::collections::BTreeSet;
+use std::rc::Rc;
+
+use crate::error::{check_grid, Error, Result};
+use crate::geom::{Point, Rect, Transform};
+
+/// A drawn layer, named as the kit's layout rules name it. The technology
+/// module maps each to its GDS layer and datatype.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    NSD,
+    PSD,
+    NWell,
+    SalBlock,
+    PolyRes,
+    ExtBlock,
+    Metal(u8),
+    Via(u8),
+    TopVia1,
+    TopMetal1,
+    Mim,
+    Vmim,
+}
+
+impl Layer {
+    pub fn is_metal(self) -> bool {
+        matches!(self, Layer::Metal(_) | Layer::TopMetal1)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Purpose {
+    Drawing,
+    Pin,
+    Text,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A port of the cell drawn on metal, labelled in GDS and written as a LEF pin.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A placed child cell; `nets` binds the child's ports, in order, to nets of this cell.
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Rc<Cell>,
+    pub transform: Transform,
+    pub nets: Vec<String>,
+}
+
+/// A value of a device parameter.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Param {
+    /// A length in nanometres, written in micrometres.
+    Length(i64),
+    Count(u32),
+}
+
+/// One line of the netlist: a kit device with its terminals on nets of the cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub terminals: Vec<String>,
+    pub params: Vec<(String, Param)>,
+    /// A dummy: drawn for matching, every terminal shorted, no function.
+    pub dummy: bool,
+}
+
+/// What a primitive records about an array, for the structure checks.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ArrayRecord {
+    pub kind: String,
+    pub name: String,
+    /// The device at each end of every row, dummy or not.
+    pub row_ends: Vec<(bool, bool)>,
+    /// The rectangle the array occupies.
+    pub extent: Rect,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub instances: Vec<Instance>,
+    pub devices: Vec<Device>,
+    pub arrays: Vec<ArrayRecord>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Self {
+        Self { name: name.into(), ..Default::default() }
+    }
+
+    pub fn rect(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push(Shape { layer, rect });
+    }
+
+    pub fn port(&mut self, name: &str) {
+        if !self.ports.iter().any(|p| p == name) {
+            self.ports.push(name.to_string());
+        }
+    }
+
+    /// Draw a pin rectangle and add its net to the ports.
+    pub fn pin(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.port(name);
+        self.rect(layer, rect);
+        self.pins.push(Pin { name: name.to_string(), layer, rect });
+    }
+
+    pub fn place(&mut self, name: &str, cell: &Rc<Cell>, transform: Transform, nets: &[&str]) -> Result<()> {
+        if nets.len() != cell.ports.len() {
+            return Err(Error::Invalid(format!(
+                "instance {name} of {}: {} nets for {} ports",
+                cell.name,
+                nets.len(),
+                cell.ports.len()
+            )));
+        }
+        self.instances.push(Instance {
+            name: name.to_string(),
+            cell: Rc::clone(cell),
+            transform,
+            nets: nets.iter().map(|n| n.to_string()).collect(),
+        });
+        Ok(())
+    }
+
+    /// Every shape of the cell and its children, in this cell's coordinates.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut out = self.shapes.clone();
+        for instance in &self.instances {
+            for shape in instance.cell.flat_shapes() {
+                out.push(Shape { layer: shape.layer, rect: instance.transform.apply_rect(&shape.rect) });
+            }
+        }
+        out
+    }
+
+    /// Every array record of the cell and its children, in this cell's coordinates.
+    pub fn flat_arrays(&self) -> Vec<ArrayRecord> {
+        let mut out = self.arrays.clone();
+        for instance in &self.instances {
+            for mut record in instance.cell.flat_arrays() {
+                record.extent = instance.transform.apply_rect(&record.extent);
+                record.name = format!("{}/{}", instance.name, record.name);
+                out.push(record);
+            }
+        }
+        out
+    }
+
+    /// The bounding box of all drawn shapes.
+    pub fn bbox(&self) -> Option<Rect> {
+        let shapes = self.flat_shapes();
+        Rect::bounding(shapes.iter().map(|s| &s.rect))
+    }
+
+    /// Every cell of the hierarchy, children before parents, each once.
+    pub fn hierarchy(self: &Rc<Self>) -> Vec<Rc<Cell>> {
+        let mut seen = BTreeSet::new();
+        let mut out = Vec::new();
+        collect(self, &mut seen, &mut out);
+        out
+    }
+
+    /// Fail when a shape or a placement is off the grid.
+    pub fn check_grid(&self, grid: i64) -> Result<()> {
+        for shape in &self.shapes {
+            for (edge, value) in [("x0", shape.rect.x0), ("y0", shape.rect.y0), ("x1", shape.rect.x1), ("y1", shape.rect.y1)] {
+                check_grid(&format!("{} {:?} {edge}", self.name, shape.layer), value, grid)?;
+            }
+        }
+        for instance in &self.instances {
+            let Point { x, y } = instance.transform.offset;
+            check_grid(&format!("{} instance {} x", self.name, instance.name), x, grid)?;
+            check_grid(&format!("{} instance {} y", self.name, instance.name), y, grid)?;
+            instance.cell.check_grid(grid)?;
+        }
+        Ok(())
+    }
+}
+
+fn collect(cell: &Rc<Cell>, seen: &mut BTreeSet<String>, out: &mut Vec<Rc<Cell>>) {
+    if seen.contains(&cell.name) {
+        return;
+    }
+    for instance in &cell.instances {
+        collect(&instance.cell, seen, out);
+    }
+    seen.insert(cell.name.clone());
+    out.push(Rc::clone(cell));
+}

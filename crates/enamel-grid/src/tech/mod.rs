@@ -1,0 +1,79 @@
+//! Technology description
+
+pub mod sg13g2;
+
+use crate::cell::{Layer, Purpose};
+use crate::error::{Error, Result};
+
+/// The two lightly doped transistor kinds the arrays draw.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+/// Size limits of one kit device, in nanometres.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DeviceLimits {
+    pub model: &'static str,
+    pub w_min: i64,
+    pub w_max: i64,
+    pub l_min: i64,
+    pub l_max: i64,
+    pub fingers_max: u32,
+}
+
+/// What the primitives need to know about a process. Every number of a kit
+/// lives in its own module.
+pub trait Tech {
+    fn name(&self) -> &'static str;
+
+    /// Manufacturing grid in nanometres.
+    fn grid(&self) -> i64;
+
+    /// GDS layer and datatype, or None where the kit has no such purpose.
+    fn gds(&self, layer: Layer, purpose: Purpose) -> Option<(i16, i16)>;
+
+    /// The layer's name in the kit's technology LEF, for routing layers only.
+    fn lef_name(&self, layer: Layer) -> Option<&'static str>;
+
+    fn mos(&self, kind: MosKind) -> DeviceLimits;
+
+    /// The limits of a kit device given by its model name.
+    fn device(&self, model: &str) -> Result<DeviceLimits>;
+
+    fn rules(&self) -> &Rules;
+}
+
+/// Drawing rules in nanometres, each named in the technology module by the
+/// kit's own rule name.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Rules {
+}
+
+/// The technology module of a kit, by the name the kit's folder has.
+pub fn by_name(name: &str) -> Result<Box<dyn Tech>> {
+    match name {
+        "ihp-sg13g2" => Ok(Box::new(sg13g2::Sg13g2::default())),
+        other => Err(Error::UnknownKit(other.to_string())),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unknown_kit_is_refused() {
+        match by_name("nokit") {
+            Err(Error::UnknownKit(name)) => assert_eq!(name, "nokit"),
+            other => panic!("expected an unknown kit, got {:?}", other.map(|t| t.name())),
+        }
+    }
+
+    #[test]
+    fn known_kit_has_a_grid() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        assert_eq!(tech.grid(), 5);
+    }
+}

@@ -1,0 +1,109 @@
+//! GDS writer
+
+use std::path::Path;
+use std::rc::Rc;
+
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
+};
+
+use crate::cell::{Cell, Purpose};
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::tech::Tech;
+
+/// Build the GDS library of `top` and every cell below it.
+pub fn library(top: &Rc<Cell>, tech: &dyn Tech) -> Result<GdsLibrary> {
+    top.check_grid(tech.grid())?;
+
+    let mut library = GdsLibrary::new(top.name.clone());
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = fixed_dates();
+
+    for cell in top.hierarchy() {
+        library.structs.push(structure(&cell, tech, Rc::ptr_eq(&cell, top))?);
+    }
+    Ok(library)
+}
+
+/// Write `top` to `path`; nothing is written when the cell can't be drawn.
+pub fn write(top: &Rc<Cell>, tech: &dyn Tech, path: &Path) -> Result<()> {
+    let library = library(top, tech)?;
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| Error::Gds(format!("{e:?}")))?;
+    std::fs::write(path, bytes)?;
+    Ok(())
+}
+
+// Keep the dates fixed so that the same description gives the same bytes.
+fn fixed_dates() -> GdsDateTimes {
+    let epoch = chrono::NaiveDateTime::default();
+    GdsDateTimes { modified: epoch, accessed: epoch }
+}
+
+fn structure(cell: &Cell, tech: &dyn Tech, top: bool) -> Result<GdsStruct> {
+    let mut out = GdsStruct::new(cell.name.clone());
+    out.dates = fixed_dates();
+
+    for shape in &cell.shapes {
+        let (layer, datatype) = layer_of(tech, shape.layer, Purpose::Drawing)?;
+        out.elems.push(boundary(layer, datatype, &shape.rect)?);
+    }
+
+    for instance in &cell.instances {
+        let (mirror, turns) = instance.transform.orientation.parts();
+        let strans = if mirror || turns != 0 {
+            Some(GdsStrans { reflected: mirror, angle: Some(90.0 * turns as f64), ..Default::default() })
+        } else {
+            None
+        };
+        out.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.name.clone(),
+            xy: point(instance.transform.offset.x, instance.transform.offset.y)?,
+            strans,
+            ..Default::default()
+        }));
+    }
+
+    // Label pins in the top cell only, so that a child's port names never
+    // reach the extracted netlist of the block.
+    if top {
+        for pin in &cell.pins {
+            let (layer, datatype) = layer_of(tech, pin.layer, Purpose::Pin)?;
+            out.elems.push(boundary(layer, datatype, &pin.rect)?);
+            let (layer, texttype) = layer_of(tech, pin.layer, Purpose::Text)?;
+            let centre = pin.rect.centre();
+            out.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.name.clone(),
+                layer,
+                texttype,
+                xy: point(centre.x, centre.y)?,
+                ..Default::default()
+            }));
+        }
+    }
+    Ok(out)
+}
+
+fn layer_of(tech: &dyn Tech, layer: crate::cell::Layer, purpose: Purpose) -> Result<(i16, i16)> {
+    tech.gds(layer, purpose)
+        .ok_or_else(|| Error::Gds(format!("{} has no GDS layer for {layer:?} {purpose:?}", tech.name())))
+}
+
+fn point(x: i64, y: i64) -> Result<GdsPoint> {
+    let convert = |v: i64| i32::try_from(v).map_err(|_| Error::Gds(format!("coordinate {v} nm out of range")));
+    Ok(GdsPoint::new(convert(x)?, convert(y)?))
+}
+
+fn boundary(layer: i16, datatype: i16, rect: &Rect) -> Result<GdsElement> {
+    if rect.width() <= 0 || rect.height() <= 0 {
+        return Err(Error::Gds(format!("empty rectangle {rect} on {layer}/{datatype}")));
+    }
+    let corners = rect.corners();
+    let mut xy = Vec::with_capacity(5);
+    for p in corners.iter().chain(std::iter::once(&corners[0])) {
+        xy.push(point(p.x, p.y)?);
+    }
+    Ok(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }))
+}

@@ -1,0 +1,5 @@
+//! Views of a cell
+
+pub mod gds;
+pub mod lef;
+pub mod spice;

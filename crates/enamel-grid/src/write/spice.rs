@@ -1,0 +1,133 @@
+//! SPICE netlister
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::rc::Rc;
+
+use crate::cell::{Cell, Device, Param};
+use crate::error::{Error, Result};
+use crate::tech::Tech;
+
+/// Format a length in nanometres as micrometres, e.g. 130 as "0.13u".
+pub fn micrometres(nm: i64) -> String {
+    let whole = nm / 1000;
+    let fraction = (nm % 1000).abs();
+    if fraction == 0 {
+        return format!("{whole}u");
+    }
+    let digits = format!("{fraction:03}");
+    let sign = if nm < 0 && whole == 0 { "-" } else { "" };
+    format!("{sign}{whole}.{}u", digits.trim_end_matches('0'))
+}
+
+fn device_line(device: &Device, prefix: &str, nets: &dyn Fn(&str) -> String) -> String {
+    let mut line = format!("x{prefix}{}", device.name);
+    for terminal in &device.terminals {
+        line.push(' ');
+        line.push_str(&nets(terminal));
+    }
+    line.push(' ');
+    line.push_str(&device.model);
+    for (name, value) in &device.params {
+        match value {
+            Param::Length(nm) => write!(line, " {name}={}", micrometres(*nm)).unwrap(),
+            Param::Count(n) => write!(line, " {name}={n}").unwrap(),
+        }
+    }
+    line
+}
+
+/// Check every device against the kit, so that a bad size fails before a file is written.
+pub fn check_devices(top: &Rc<Cell>, tech: &dyn Tech) -> Result<()> {
+    for cell in top.hierarchy() {
+        for device in &cell.devices {
+            let limits = tech.device(&device.model)?;
+            let length = |name: &str| {
+                device.params.iter().find_map(|(n, v)| match (n == name, v) {
+                    (true, Param::Length(value)) => Some(*value),
+                    _ => None,
+                })
+            };
+            let count = device
+                .params
+                .iter()
+                .find_map(|(n, v)| match (n == "ng", v) {
+                    (true, Param::Count(value)) => Some(*value),
+                    _ => None,
+                })
+                .unwrap_or(1);
+            let what = format!("{} {}", cell.name, device.name);
+            if let Some(l) = length("l") {
+                crate::error::check_range(&format!("{what} l (nm)"), l as f64, limits.l_min as f64, limits.l_max as f64)?;
+            }
+            if let Some(w) = length("w") {
+                let per_finger = w / count as i64;
+                crate::error::check_range(
+                    &format!("{what} w per finger (nm)"),
+                    per_finger as f64,
+                    limits.w_min as f64,
+                    limits.w_max as f64,
+                )?;
+            }
+            crate::error::check_range(&format!("{what} fingers"), count as f64, 1.0, limits.fingers_max as f64)?;
+        }
+    }
+    Ok(())
+}
+
+/// One `.subckt` for `top` with every device of its hierarchy, flattened, each
+/// named by the path of instances that holds it.
+pub fn flat(top: &Rc<Cell>, tech: &dyn Tech, generator: &str) -> Result<String> {
+    check_devices(top, tech)?;
+
+    let mut out = String::new();
+    writeln!(out, "* {} schematic, written by {generator}", top.name).unwrap();
+    writeln!(out, ".subckt {} {}", top.name, top.ports.join(" ")).unwrap();
+
+    let mut lines = Vec::new();
+    flatten(top, "", &BTreeMap::new(), &mut lines)?;
+    for line in lines {
+        writeln!(out, "{line}").unwrap();
+    }
+
+    writeln!(out, ".ends {}", top.name).unwrap();
+    Ok(out)
+}
+
+fn flatten(cell: &Cell, prefix: &str, binding: &BTreeMap<String, String>, out: &mut Vec<String>) -> Result<()> {
+    // Ports take the parent's nets; inner nets take the instance path.
+    let net = |name: &str| -> String {
+        match binding.get(name) {
+            Some(outer) => outer.clone(),
+            None if prefix.is_empty() => name.to_string(),
+            None => format!("{prefix}{name}"),
+        }
+    };
+
+    for device in &cell.devices {
+        out.push(device_line(device, prefix, &net));
+    }
+
+    for instance in &cell.instances {
+        if instance.nets.len() != instance.cell.ports.len() {
+            return Err(Error::Invalid(format!("instance {} binds the wrong number of nets", instance.name)));
+        }
+        let inner: BTreeMap<String, String> =
+            instance.cell.ports.iter().cloned().zip(instance.nets.iter().map(|n| net(n))).collect();
+        flatten(&instance.cell, &format!("{prefix}{}_", instance.name), &inner, out)?;
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lengths_are_written_in_micrometres() {
+        assert_eq!(micrometres(130), "0.13u");
+        assert_eq!(micrometres(2000), "2u");
+        assert_eq!(micrometres(12_345), "12.345u");
+        assert_eq!(micrometres(500), "0.5u");
+    }
+}

@@ -1,0 +1,1 @@
+//! IR-UWB pulse generator
