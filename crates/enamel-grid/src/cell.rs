@@ -126,6 +126,12 @@ impl Cell {
         self.pins.push(Pin { name: name.to_string(), layer, rect });
     }
 
+    /// Mark an existing shape as a pin of `name`.
+    pub fn label(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.port(name);
+        self.pins.push(Pin { name: name.to_string(), layer, rect });
+    }
+
     pub fn place(&mut self, name: &str, cell: &Rc<Cell>, transform: Transform, nets: &[&str]) -> Result<()> {
         if nets.len() != cell.ports.len() {
             return Err(Error::Invalid(format!(

@@ -1,1 +1,4 @@
 //! Layout primitives
+
+pub mod guard;
+pub mod mos;

@@ -49,6 +49,38 @@ pub trait Tech {
 /// kit's own rule name.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Rules {
+    pub activ_space: i64,
+    pub gate_endcap: i64,
+    pub poly_space: i64,
+    pub poly_to_activ: i64,
+    pub cont_size: i64,
+    pub cont_space: i64,
+    pub cont_in_activ: i64,
+    pub cont_in_poly: i64,
+    pub poly_cont_to_activ: i64,
+    pub cont_to_gate: i64,
+    pub m1_width: i64,
+    pub m1_space: i64,
+    pub m1_endcap: i64,
+    pub via1_size: i64,
+    pub via1_space: i64,
+    pub via1_in_m1: i64,
+    pub via1_endcap: i64,
+    pub m2_width: i64,
+    pub m2_space: i64,
+    pub psd_over_pactiv: i64,
+    pub psd_to_nactiv: i64,
+    pub psd_to_nactiv_in_nwell: i64,
+    pub nwell_over_tie: i64,
+    pub nwell_to_ptie: i64,
+    pub ext_to_psd: i64,
+    pub salblock_over_poly: i64,
+    pub salblock_to_cont: i64,
+    pub rppd_psd_over: i64,
+    pub rppd_ext_over: i64,
+    pub tie_m1_inset: i64,
+    /// Largest distance from N+ Activ in the substrate to a substrate tie.
+    pub latchup_tie_distance: i64,
 }
 
 /// The technology module of a kit, by the name the kit's folder has.

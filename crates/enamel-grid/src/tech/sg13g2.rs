@@ -10,9 +10,44 @@ pub struct Sg13g2 {
 
 impl Default for Sg13g2 {
     fn default() -> Self {
-        Self { rules: Rules {} }
+        Self { rules: RULES }
     }
 }
+
+// Rule names are those of the SG13G2 layout rules document.
+const RULES: Rules = Rules {
+    activ_space: 210,            // Act.b
+    gate_endcap: 180,            // Gat.c
+    poly_space: 180,             // Gat.b
+    poly_to_activ: 70,           // Gat.d
+    cont_size: 160,              // Cnt.a
+    cont_space: 180,             // Cnt.b
+    cont_in_activ: 70,           // Cnt.c
+    cont_in_poly: 70,            // Cnt.d
+    poly_cont_to_activ: 140,     // Cnt.e
+    cont_to_gate: 110,           // Cnt.f
+    m1_width: 160,               // M1.a
+    m1_space: 180,               // M1.b
+    m1_endcap: 50,               // M1.c1
+    via1_size: 190,              // V1.a
+    via1_space: 220,             // V1.b
+    via1_in_m1: 10,              // V1.c
+    via1_endcap: 50,             // V1.c1, M2.c1
+    m2_width: 200,               // M2.a
+    m2_space: 210,               // M2.b
+    psd_over_pactiv: 30,         // pSD.c1
+    psd_to_nactiv: 180,          // pSD.d
+    psd_to_nactiv_in_nwell: 30,  // pSD.d1
+    nwell_over_tie: 240,         // NW.e
+    nwell_to_ptie: 240,          // NW.f
+    ext_to_psd: 310,             // EXT.c
+    salblock_over_poly: 200,     // Sal.c
+    salblock_to_cont: 200,       // Rppd.c
+    rppd_psd_over: 180,          // Rppd.b
+    rppd_ext_over: 180,          // Rppd.d
+    tie_m1_inset: 20,
+    latchup_tie_distance: 20_000, // LU.b
+};
 
 const NMOS: DeviceLimits =
     DeviceLimits { model: "sg13_lv_nmos", w_min: 150, w_max: 10_000_000, l_min: 130, l_max: 10_000_000, fingers_max: 1000 };

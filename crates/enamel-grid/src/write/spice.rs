@@ -21,7 +21,8 @@ pub fn micrometres(nm: i64) -> String {
 }
 
 fn device_line(device: &Device, prefix: &str, nets: &dyn Fn(&str) -> String) -> String {
-    let mut line = format!("x{prefix}{}", device.name);
+    let role = if device.dummy { "dum_" } else { "" };
+    let mut line = format!("x{role}{prefix}{}", device.name);
     for terminal in &device.terminals {
         line.push(' ');
         line.push_str(&nets(terminal));

@@ -1,0 +1,35 @@
+# enamel-grid and the UWB pulse generator
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CARGO ?= cargo
+PYTHON ?= python3
+CONFIG := signoff/uwb_pg.toml
+
+.PHONY: all views test unit bench-tests signoff pending clean
+
+all: views
+
+# Build every view from the Rust description
+views:
+	$(CARGO) run --quiet --release -p uwb-pg -- build
+
+# Run the library's tests and the measures' tests
+unit:
+	$(CARGO) test --quiet --workspace
+	$(PYTHON) -m unittest discover -s tests -v
+
+# Run the whole sign-off and print the open items whatever its verdict
+signoff: views
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: views unit signoff
+
+clean:
+	rm -rf build

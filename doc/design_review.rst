@@ -1,0 +1,166 @@
+Design review findings
+======================
+
+The plan of the pulse generator was read against its specification before any
+design work, and each finding below changed the plan. The table keeps every
+finding with the fix that the design carries and the test or run that shows
+it. A finding whose part is not built yet says so, and its part is listed in
+``signoff/pending`` until it is.
+
+The figures in the failing cases are the plan's pre-layout runs (1.2 V,
+27 °C, kit models). Figures of this project's own runs are in
+``doc/ring_study.md`` and in the signoff report, each with its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, and state
+   * - R1
+     - The glitch generator had four inversions in its delayed path, so a
+       falling ``din`` edge gave a 4.3 ns to 4.75 ns enable and the width fell
+       as the code rose.
+     - serious
+     - Exactly three inverters in the delayed path, after section 7.2.1 of
+       "Ultra-wideband impulse generator in CMOS technology".
+     - Not built yet. ``pg_glitch`` and its schematic test (one pulse on a
+       falling edge, none on a rising edge, width rising with the code) are
+       listed in ``signoff/pending``.
+   * - R2
+     - A series control PMOS in stage 1 stopped the ring inside the ``vctrl``
+       sweep at every corner, and at FF the swing never crossed VDD/2.
+     - serious
+     - The ring keeps full swing over the whole ``vctrl`` range. Its tuning
+       method was chosen by the recorded ring study.
+     - The study sweeps every candidate at ``tt``, ``ss`` and ``ff`` in
+       0.1 V steps (``doc/ring_study.md``). The ``tune`` bench counts a step
+       only with a swing below 0.2·VDD and above 0.8·VDD and prints 0 for a
+       dead step, on the extracted ring at every corner.
+   * - R3
+     - The top of the tuning range was short at SS. A plain three-stage ring
+       sits near the 5.5 GHz limit, and all-stage starving topped out at
+       4.85 GHz.
+     - serious
+     - ``f0_high`` at SS is the principal risk. The pre-layout gate is
+       6.6 GHz at SS with every device, the real ``rppd``, the buffer input
+       and 2 fF a node. Attempts are recorded, and the limit stays.
+     - ``doc/ring_study.md`` and the extracted ``tune`` run at ``ss`` in
+       ``signoff run``.
+   * - R4
+     - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
+       in each 10 ns period, against a static budget of 0.3 pJ.
+     - serious
+     - The stop state draws no DC current through the feedback path, or the
+       current is counted against the 10 pJ row.
+     - ``tune`` prints ``stop_current_ua`` at every corner. The whole energy
+       row waits for the ``pulse`` bench, which is not built yet.
+   * - R5
+     - A burst whose mean level moves puts as much power near 1 GHz as at
+       f0, and no amplitude met both ``psd_mask`` and ``psd_peak`` with a
+       third-order ladder.
+     - serious
+     - ``psd_peak`` is judged on the highest in-band line over the four
+       codes. The burst leaves the buffer with no shift in mean level, and
+       the filter's poles, widths and amplitude are chosen by a recorded
+       search.
+     - Not built yet. ``pg_buffer``, ``pg_filter``, the ``pulse`` bench and
+       its PSD method test are listed in ``signoff/pending``.
+   * - R6
+     - Benches that raised ``cal`` at t = 0 left the ring at its equilibrium,
+       and a failed measure voided the run.
+     - serious
+     - Every step starts from the stop state with the start input rising at
+       a fixed time. Per-step measures are in ``may_fail`` and a dead step
+       prints 0. Small-signal start-up is a check of its own from 10 mV off
+       the equilibrium.
+     - ``tune``, ``ring`` and the project's ``startup`` row on the extracted
+       ring. The measure's tests include a waveform with no crossing, which
+       gives 0.
+   * - R7
+     - Under a layout fault signoff reaches only labelled nets, and the plan
+       probed inner nets.
+     - serious
+     - Every net that a bench probes is a labelled port. The ring's monitor
+       is its port ``mon``.
+     - The ``half_feedback_resistor`` fault runs on the extracted ring and
+       reads ``mon``. The top cell's labels wait for ``uwb_pg``.
+   * - R8
+     - ``half_feedback_resistor`` was caught only for some values of R, and a
+       halved ring that stopped voided the run.
+     - serious
+     - Benches always print their figures. Once R was chosen, the halved
+       ring was simulated at every corner, and each row that the clean ring
+       passes and the halved one fails has its own named entry.
+     - The ``[[fault]]`` entries in ``signoff/uwb_pg.toml``.
+   * - R9
+     - An open bit-1 unit of the bank makes codes 1 and 2 equal, so
+       ``monotonic`` depends on a picosecond of layout offset while DNL is
+       1.0 LSB.
+     - serious
+     - Named entries on ``width_dnl``, ``width_dnl_mc`` and
+       ``width_monotonic_mc``. The monotonic entry is listed as a miss if the
+       extracted layout passes it.
+     - Not built yet. The bank and the ``bank_unit_open`` fault are listed in
+       ``signoff/pending``.
+   * - R10
+     - An off bank unit floats, and on the width-setting edge its plate is
+       pushed below ground and clamped by its switch, so the first pulse after
+       an idle and a code change while ``din`` is high read wrong.
+     - serious
+     - The bank sits on a node whose width-setting edge rises, or its
+       switches are on the top-plate side.
+     - Not built yet. ``glitch`` will judge the steady-state pulse, the first
+       pulse after a long idle and a code change made while ``din`` is high.
+   * - R11
+     - The CI budget did not hold for benches at three corners, 40-sample
+       rows and faults on a 180-transistor netlist.
+     - serious
+     - Mismatch rows run on the sub-block that sets the figure, fine steps
+       only inside bursts, one trim a corner. A whole ``signoff run`` is
+       timed on two cores.
+     - The README records the time of ``.ci/run`` under ``taskset -c 0,1``.
+
+Cases from the second reading
+-----------------------------
+
+These cases were found by reading the plan and the specification. Each is
+kept here with the fix that its part must carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Fix in the design
+     - State
+   * - S1
+     - With ``din`` low just after a pulse, raising a code bit pulls the
+       loaded node low through the bank, the NOR sees both inputs low and a
+       burst leaves without a falling edge on ``din``. The ``glitch`` bench
+       changed codes only while ``din`` was high.
+     - ``d0`` and ``d1`` pass through latches that are open only while
+       ``din`` is high. ``glitch`` gets a case that raises each bit with
+       ``din`` low and prints ``monotonic`` = 0 if ``start`` pulses.
+     - Not built yet, listed in ``signoff/pending``.
+   * - S2
+     - The crossing study ran each block's shortest bench, which for the ring
+       is ``ring`` (a 40-sample spread, no limit to miss in one run) and for
+       the top cell only stretch rows, so a ring too slow to trim at 1.14 V
+       and 85 °C would pass.
+     - At every crossing, ``tune``, ``glitch`` and ``pulse`` run in full and
+       their figures are compared with the binding limits.
+     - For the ring, ``tune`` runs at the crossings (``doc/crossings.md``).
+       ``glitch`` and ``pulse`` are not built yet and are listed.
+   * - S3
+     - A divider slow enough for the static budget (at least 48 kΩ) can't
+       return the buffer output to mid-rail within a period, so the burst's
+       cut-off voltage steps the output by up to 0.6 V and the low band rises.
+     - After each burst the output is connected through a low-ohmic switch to
+       a decoupled mid-rail node, and the spectrum model takes the real
+       cut-off voltage and return time before the filter search.
+     - Not built yet, listed in ``signoff/pending``.

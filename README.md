@@ -1,0 +1,37 @@
+# enamel-grid
+
+`make` builds every view. `make test` runs every test and the sign-off.
+
+enamel-grid is a Rust library of analog layout primitives for IHP SG13G2 1.2 V CMOS. You describe a matched transistor array, a tiled resistor or capacitor, or a guard ring once, and the library writes its GDS (through gds21), its SPICE netlist (from the library's own netlister) and its LEF (through lef21). Its first design is an IR-UWB pulse generator, `uwb_pg`, built only from these primitives and sized in Rust.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | the library, the pulse generator and its views |
+| `signoff` | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, extraction and the benches against `signoff/uwb_pg.limits.toml` |
+| ngspice, KLayout, Magic, netgen | run by `signoff`, and ngspice by the measures' tests |
+| Python 3 | the benches' post-processing and its tests |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | models, rule decks and Magic's technology files |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which `make test` prints at the end. `.ci/run` installs what it uses and calls `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `crates/enamel-grid/` | geometry, the SG13G2 technology table, primitives, netlister and writers |
+| `crates/uwb-pg/` | the pulse generator's cells and the binary that writes every view into `build/` |
+| `benches/` | ngspice decks, their post-processing and the ring study |
+| `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
+| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run |
+| `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | ring study, design review table and crossing study |
+
+## Working on a cell
+
+Build the views with `make`, then run one bench on the schematic while you design:
+
+    signoff sim signoff/uwb_pg.toml tune --corner ss --schematic
+
+and the whole sign-off with `make signoff` (a few minutes). Each run leaves its report in `build/signoff/uwb_pg/report.json`.
