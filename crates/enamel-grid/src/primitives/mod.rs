@@ -2,3 +2,4 @@
 
 pub mod guard;
 pub mod mos;
+pub mod res;
