@@ -101,3 +101,17 @@ pub fn guard_ring(tech: &dyn Tech, name: &str, inner: Rect, kind: RingKind, net:
     draw(&mut cell, tech, inner, kind, net);
     cell
 }
+
+/// Drop a Via1 on the ring's bottom side near its left end and land it on
+/// Metal2, so that a column can reach the ring. Returns the landing.
+pub fn rail_landing(cell: &mut Cell, tech: &dyn Tech, outer: Rect) -> Rect {
+    let rules = tech.rules();
+    let size = rules.via1_size;
+    let y = outer.y0 + ring_width(tech) / 2;
+    let x = outer.x0 + ring_width(tech);
+    cell.rect(Layer::Via(1), Rect::new(x - size / 2, y - size / 2, x + size / 2, y + size / 2));
+    let length = (144_000 / rules.m2_width + 2 * tech.grid()).max(size + 2 * rules.via1_endcap);
+    let landing = Rect::new(x - size / 2 - rules.via1_endcap, y - rules.m2_width / 2, x - size / 2 - rules.via1_endcap + length, y + rules.m2_width / 2);
+    cell.rect(Layer::Metal(2), landing);
+    landing
+}

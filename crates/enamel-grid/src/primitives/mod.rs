@@ -3,3 +3,4 @@
 pub mod guard;
 pub mod mos;
 pub mod res;
+pub mod stack;

@@ -43,6 +43,15 @@ pub struct MosPorts {
     pub tracks: Vec<(String, Rect)>,
     /// Metal2 landing of each gate net.
     pub gates: Vec<(String, Rect)>,
+    /// Metal2 landing on the tie ring.
+    pub rail: Option<(String, Rect)>,
+}
+
+impl MosPorts {
+    /// Every port with its net, for a stack.
+    pub fn all(&self) -> Vec<(String, Rect)> {
+        self.tracks.iter().chain(self.gates.iter()).chain(self.rail.iter()).cloned().collect()
+    }
 }
 
 impl MosArray {
@@ -373,7 +382,11 @@ impl MosArray {
             }
             cell.rect(Layer::Metal(2), *track);
         }
-        for (net, rect) in ports.tracks.iter().chain(ports.gates.iter()) {
+        if self.ring {
+            let landing = guard::rail_landing(&mut cell, tech, outer);
+            ports.rail = Some((self.rail.clone(), landing));
+        }
+        for (net, rect) in ports.tracks.iter().chain(ports.gates.iter()).chain(ports.rail.iter()) {
             cell.label(net, Layer::Metal(2), *rect);
         }
 

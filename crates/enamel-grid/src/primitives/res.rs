@@ -34,6 +34,7 @@ pub struct ResTiler {
 pub struct ResPorts {
     pub a: Rect,
     pub b: Rect,
+    pub rail: Option<Rect>,
 }
 
 impl ResTiler {
@@ -187,6 +188,7 @@ impl ResTiler {
             snap(implant.y1 + clearance + grid - 1),
         );
         let outer = if self.ring { guard::draw(&mut cell, tech, inner, RingKind::Substrate, &self.rail) } else { implant };
+        let rail = if self.ring { Some(guard::rail_landing(&mut cell, tech, outer)) } else { None };
         if self.ring {
             for (index, strap) in dummy_straps.iter().enumerate() {
                 let y = strap.centre().y;
@@ -246,7 +248,7 @@ impl ResTiler {
             row_ends: vec![(self.dummies, self.dummies)],
             extent: outer,
         });
-        Ok((cell, ResPorts { a: landings[0], b: landings[1] }))
+        Ok((cell, ResPorts { a: landings[0], b: landings[1], rail }))
     }
 }
 

@@ -1,0 +1,30 @@
+pg_ring tuning sweep
+
+* ring under test
+xdut start vctrl mon vdd 0 pg_ring
+vdd vdd 0 {vdd}
+vst start 0 pwl 0 0 0.2n 0 0.21n {vdd}
+vc vctrl 0 0
+
+* first buffer stage as load, on its own supply
+xbn1 buf1 mon 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xbp1 buf1 mon vbuf vbuf sg13_lv_pmos w=2u l=0.13u ng=1
+xbn2 buf2 buf1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xbp2 buf2 buf1 vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=1
+vbuf vbuf 0 {vdd}
+
+.control
+set num_threads=1
+let supply_volts = @vdd[dc]
+
+* Step vctrl from 0 to VDD in twelfths, 0.1 V apart at 1.2 V. The 5.5 ns run
+* measures rings down to 1.9 GHz, and a slower ring can read as dead.
+foreach step 00 01 02 03 04 05 06 07 08 09 10 11 12
+  let vctrl_volts = supply_volts * {$step} / 12
+  alter vc dc = vctrl_volts
+  tran 1p 5.5n
+  let supply = -i(vdd)
+  wrdata tune_v{$step}.txt v(mon) v(start) v(vdd) supply
+end
+.endc
+.end
