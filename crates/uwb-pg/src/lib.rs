@@ -1,1 +1,3 @@
 //! IR-UWB pulse generator
+
+pub mod ring;

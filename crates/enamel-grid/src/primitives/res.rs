@@ -29,7 +29,7 @@ pub struct ResTiler {
     pub ring: bool,
 }
 
-/// Metal2 landings of the two ends, in the tiler's coordinates.
+/// The far ends of the Metal2 landings of the two ends, in the tiler's coordinates.
 #[derive(Clone, Debug)]
 pub struct ResPorts {
     pub a: Rect,
@@ -146,26 +146,30 @@ impl ResTiler {
             }
         };
 
-        // Land both ends on Metal2
+        // Land both ends on Metal2, in opposite directions when both ends sit on
+        // the same side, so that a run from one end clears the other's landing
         let size = rules.via1_size;
+        let reach = 4 * (rules.m2_width + rules.m2_space);
+        let same_side = (a_pad.centre().y < length / 2) == (b_pad.centre().y < length / 2);
         let mut landings = Vec::new();
-        for pad in [a_pad, b_pad] {
+        let mut ends = Vec::new();
+        for (index, pad) in [a_pad, b_pad].into_iter().enumerate() {
             let centre = pad.centre();
             let via = Rect::new(snap(centre.x - size / 2), snap(centre.y - size / 2), snap(centre.x - size / 2) + size, snap(centre.y - size / 2) + size);
             cell.rect(Layer::Via(1), via);
-
-            // Stretch the landing away from the bodies to reach the minimum area
-            let mut landing = via.grow(rules.via1_endcap);
-            let needed = snap(144_000 / landing.width() + grid) + grid;
-            if landing.height() < needed {
-                landing = if centre.y < length / 2 {
-                    Rect::new(landing.x0, landing.y1 - needed, landing.x1, landing.y1)
-                } else {
-                    Rect::new(landing.x0, landing.y0, landing.x1, landing.y0 + needed)
-                };
-            }
+            let around = via.grow(rules.via1_endcap);
+            let outward_down = centre.y < length / 2;
+            let down = if index == 1 && same_side { !outward_down } else { outward_down };
+            let (landing, end) = if down {
+                let landing = Rect::new(around.x0, around.y1 - reach, around.x1, around.y1);
+                (landing, Rect::new(landing.x0, landing.y0, landing.x1, landing.y0 + rules.m2_width))
+            } else {
+                let landing = Rect::new(around.x0, around.y0, around.x1, around.y0 + reach);
+                (landing, Rect::new(landing.x0, landing.y1 - rules.m2_width, landing.x1, landing.y1))
+            };
             cell.rect(Layer::Metal(2), landing);
             landings.push(landing);
+            ends.push(end);
         }
 
         // Short every dummy's heads to each other
@@ -248,7 +252,7 @@ impl ResTiler {
             row_ends: vec![(self.dummies, self.dummies)],
             extent: outer,
         });
-        Ok((cell, ResPorts { a: landings[0], b: landings[1], rail }))
+        Ok((cell, ResPorts { a: ends[0], b: ends[1], rail }))
     }
 }
 
