@@ -1,0 +1,146 @@
+# Ring oscillator study
+
+## The chosen ring
+
+`pg_ring` is laid out from `benches/study/candidates/header_shunt.spice`. It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
+
+Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
+
+In the stop state (`start` low) `n1` and `mon` are high and `n2` is low. Both ends of the stage-1 feedback sit at the same level, and the feedback of stages 2 and 3 is blocked by a series MIM capacitor, so no DC current flows through any feedback path. The shunt is opened by its own start switch.
+
+| Port | Function |
+|---|---|
+| `start` | High runs the ring. Low stops it with `n1` and `mon` high and `n2` low |
+| `vctrl` | 0 V to VDD, f0 falls as it rises |
+| `mon` | Ring node 3, the output of stage 3, drives the buffer |
+| `vdd`, `vss` | 1.2 V supply and ground (substrate), `vdd` is also the n-well |
+
+### Devices
+
+All transistors have l = 0.13 µm unless stated, and every finger is between 0.5 µm and 2 µm wide.
+
+| Device | Type | Drain, gate, source, bulk | w | l | ng |
+|---|---|---|---|---|---|
+| `xp1` | `sg13_lv_pmos` | n1, mon, vv, vdd | 28 µm | 0.13 µm | 14 |
+| `xn1` | `sg13_lv_nmos` | n1, mon, s1, vss | 20 µm | 0.13 µm | 10 |
+| `xstart` | `sg13_lv_nmos` | s1, start, vss, vss | 40 µm | 0.13 µm | 20 |
+| `xreset` | `sg13_lv_pmos` | n1, start, vdd, vdd | 1 µm | 0.13 µm | 1 |
+| `xp2` | `sg13_lv_pmos` | n2, n1, vv, vdd | 28 µm | 0.13 µm | 14 |
+| `xn2` | `sg13_lv_nmos` | n2, n1, vss, vss | 20 µm | 0.13 µm | 10 |
+| `xp3` | `sg13_lv_pmos` | mon, n2, vdd, vdd | 28 µm | 0.13 µm | 14 |
+| `xn3` | `sg13_lv_nmos` | mon, n2, vss, vss | 20 µm | 0.13 µm | 10 |
+| `xheader` | `sg13_lv_pmos` | vv, vctrl, vdd, vdd | 600 µm | 0.13 µm | 300 |
+| `xbleed` | `sg13_lv_pmos` | vv, vss, vdd, vdd | 3 µm | 0.13 µm | 2 |
+| `xdecap` | `sg13_lv_nmos` (gate capacitor) | vss, vv, vss, vss | 40 µm | 2 µm | 20 |
+| `xshunt` | `sg13_lv_nmos` | vv, vctrl, sh, vss | 0.5 µm | 1 µm | 1 |
+| `xshuntstart` | `sg13_lv_nmos` | sh, start, vss, vss | 1 µm | 0.13 µm | 1 |
+| `xg1` | `sg13_lv_pmos` | r1g, vctrl, mon, vdd | 2 µm | 0.13 µm | 1 |
+| `xg2` | `sg13_lv_pmos` | r2g, vctrl, r2c, vdd | 2 µm | 0.13 µm | 1 |
+| `xc2` | `cap_cmim` | r2c, n1 | 8 µm | 8 µm | |
+| `xc3` | `cap_cmim` | r3c, n2 | 8 µm | 8 µm | |
+
+Every feedback resistor is a chain of two identical `rppd` units (w = 0.5 µm, l = 2 µm, b = 0, body on `vss`).
+
+| Resistor | Units | Path |
+|---|---|---|
+| `xr1_0`, `xr1_1` | 2 | n1 to r1g, then `xg1` to mon |
+| `xr2_0`, `xr2_1` | 2 | n2 to r2g, then `xg2` and `xc2` to n1 |
+| `xr3_0`, `xr3_1` | 2 | mon to r3c, then `xc3` to n2 |
+
+## Running the study
+
+You need ngspice and the kit's models with `PDK_ROOT` set. Run one or more candidates with
+
+```
+python3 benches/study/sweep.py benches/study/candidates/header_shunt.spice
+```
+
+The script writes one deck per candidate and corner from `benches/study/deck.sp` into a new scratch folder under the system temporary directory, runs ngspice with one thread per run and at most four runs at once, pinned with `taskset` to the cores given by `--cpus` (2-5 unless you say otherwise). It prints the scratch folder, a table for each candidate, f0 at every step and the result of every gate, and leaves `results.json` in the scratch folder. It exits with 0 when every gate holds, 1 when a gate fails, and 2 when a candidate can't be read or a run can't be measured. The tests of the measures run with
+
+```
+cd benches/study && python3 -m unittest test_sweep -v
+```
+
+A candidate is one `.subckt pg_ring start vctrl mon vdd vss` with ring nodes named `n1`, `n2` and `mon`, and no ideal element. The script refuses any other cell, because the testbench reaches `n1` and `n2` by their hierarchical names (a 40 fF capacitor on `xdut.n1` or `xdut.n2` was checked to lower f0, so those names connect).
+
+### Test conditions
+
+Each corner runs at 1.2 V and 27 °C: `tt` (mos_tt, res_typ, cap_typ), `ss` (mos_ss, res_wcs, cap_wcs) and `ff` (mos_ff, res_bcs, cap_bcs). `mon` drives a first buffer stage built from kit devices (1 µm/2 µm inverter driving a 4 µm/8 µm inverter, on a supply of its own), and each ring node carries 2 fF of wiring.
+
+| Figure | How it is measured |
+|---|---|
+| f0 | For `vctrl` = 0 V to 1.2 V in 0.1 V steps, `start` rises at 0.2 ns (20 ps edge) from the stop state, and f0 is taken by `ring_f0` of `benches/ringmeas.py` over 8 cycles from 0.7 ns. A step counts only when `mon` goes below 0.24 V and above 0.96 V in that window, otherwise f0 = 0. The transient ends at 6 ns, so f0 below about 1.7 GHz also reads as 0 |
+| swing | The highest minimum and the lowest maximum of `mon` in the window over all steps |
+| monotonic | Every step oscillates and f0 falls at every step |
+| start-up | With `start` high, the operating point is found, then a current pulse a few picoseconds long moves `mon` 10 mV off it (scaled by a trial pulse, it must land between 5 mV and 20 mV). The figure is the largest excursion within 2 ns, divided by the kick. It is taken at every step |
+| stop current | Supply current of the cell in the DC operating point with `start` low, the largest over the steps |
+
+### Gates
+
+| Gate | Limit |
+|---|---|
+| f0 at `ss`, `vctrl` = 0 | at least 6.6 GHz |
+| f0 at `ff`, `vctrl` = VDD | at most 4.3 GHz (and not 0) |
+| monotonic | at every corner |
+| start-up growth | at least 10 at every corner and step |
+| stop current | at most 25 µA, the whole static budget of 0.3 pJ in a 10 ns period |
+
+## Results
+
+Every figure in this table was printed by `python3 benches/study/sweep.py benches/study/candidates/<name>.spice`, with `<name>` the attempt in the first column. f0 is in GHz, the swing in V, the stop current in µA.
+
+| Attempt | Corner | f0 at 0 V | f0 at 1.2 V | Ratio | Swing | Monotonic | Start-up growth | Stop current |
+|---|---|---|---|---|---|---|---|---|
+| `baseline` | tt | 7.47 | 7.47 | 1.00 | -0.05 to 1.27 | no | 67 | 0.002 |
+| `baseline` | ss | 6.18 | 6.18 | 1.00 | -0.07 to 1.28 | no | 68 | 0.000 |
+| `baseline` | ff | 9.05 | 9.05 | 1.00 | -0.04 to 1.26 | no | 66 | 0.013 |
+| `switched_load` | tt | 7.47 | 5.30 | 1.41 | 0.06 to 1.17 | no | 57 | 0.003 |
+| `switched_load` | ss | 6.16 | 4.23 | 1.46 | 0.05 to 1.18 | no | 59 | 0.000 |
+| `switched_load` | ff | 9.09 | 6.73 | 1.35 | 0.08 to 1.17 | no | 56 | 0.022 |
+| `header_resistor` | tt | 8.47 | 0 | | 0.11 to 0.85 | no | 50 | 0.046 |
+| `header_resistor` | ss | 7.02 | 0 | | 0.23 to 0.76 | no | 6 | 0.012 |
+| `header_resistor` | ff | 10.25 | 0 | | 0.08 to 0.91 | no | 54 | 0.174 |
+| `header_gated` | tt | 8.15 | 3.12 | 2.61 | 0.05 to 1.16 | yes | 61 | 0.051 |
+| `header_gated` | ss | 6.74 | 2.44 | 2.76 | 0.04 to 1.14 | yes | 62 | 0.013 |
+| `header_gated` | ff | 9.90 | 3.98 | 2.49 | 0.05 to 1.15 | yes | 61 | 0.195 |
+| `header_shunt` | tt | 8.15 | 2.93 | 2.78 | 0.05 to 1.15 | yes | 61 | 0.051 |
+| `header_shunt` | ss | 6.74 | 2.26 | 2.98 | 0.04 to 1.11 | yes | 62 | 0.013 |
+| `header_shunt` | ff | 9.90 | 3.81 | 2.60 | 0.06 to 1.16 | yes | 61 | 0.195 |
+
+f0 of `header_shunt` at each step, from the same run:
+
+| `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.149 | 8.109 | 8.064 | 8.014 | 7.954 | 7.867 | 7.704 | 6.854 | 4.034 | 3.120 | 3.001 | 2.962 | 2.928 |
+| ss | 6.737 | 6.700 | 6.658 | 6.610 | 6.547 | 6.443 | 6.141 | 3.942 | 2.534 | 2.360 | 2.322 | 2.291 | 2.258 |
+| ff | 9.901 | 9.857 | 9.809 | 9.755 | 9.692 | 9.610 | 9.481 | 9.146 | 6.829 | 4.397 | 3.925 | 3.846 | 3.809 |
+
+### The attempts
+
+| Attempt | Ring stages (NMOS/PMOS) | Start and reset | Tuning and feedback |
+|---|---|---|---|
+| `baseline` | 8/16 µm, stage 1 a NAND | 16 µm start switch under stage 1, 1 µm reset PMOS on n1 | none |
+| `switched_load` | 16/24 µm | 32 µm start, 1 µm reset | on every ring node a 12 µm NMOS switch (gate `vctrl`) to a 10 µm × 10 µm MIM to `vss` |
+| `header_resistor` | 16/24 µm, stages 1 and 2 on `vv` | 32 µm start, 1 µm reset | 300 µm header, 4 µm bleed, 40 µm × 2 µm NMOS decoupling on `vv`, two `rppd` units across every stage, 8 µm × 8 µm MIM in series in stages 2 and 3 |
+| `header_gated` | 20/28 µm, stages 1 and 2 on `vv` | 40 µm start, 1 µm reset | 600 µm header, 3 µm bleed, the same decoupling and resistors, a 2 µm PMOS (gate `vctrl`) in the stage-1 and stage-2 feedback |
+| `header_shunt` | as `header_gated` | as `header_gated` | as `header_gated`, plus a 0.5 µm/1 µm NMOS shunt from `vv` (gate `vctrl`) with a 1 µm start switch |
+
+`baseline` is the plain ring with only the start and reset devices and the load. It reaches 6.18 GHz at `ss`, which is below the 6.6 GHz gate before any tuning is added.
+
+`switched_load` adds capacitance on every node through NMOS switches. The switch's own capacitance costs the top of the range, the switch does not conduct below its threshold (f0 is flat and even rises between 0.3 V and 0.7 V, most likely because the half-open switch acts as a resistive load before it connects the capacitor), and the range is only 1.35:1 at `ff`. Larger switches and capacitors cost more of the top than they add to the range.
+
+`header_resistor` is the fastest ring of the study (7.02 GHz at `ss`), but with the feedback always on, the starved stages lose their gain. The ring stops from 0.7 V at `ss` and 0.9 V at `ff`, and at `ss` a 10 mV kick grows only 6-fold at one step.
+
+`header_gated` switches the feedback of the starved stages off with `vctrl` and meets every gate, but above 0.9 V f0 falls by as little as 0.007 % a step at `ss`, because only the header's leakage still changes. `header_shunt` adds the shunt, and the smallest step becomes 0.44 % (`ff`), 0.50 % (`tt`) and 0.56 % (`ss`).
+
+## Gates of the chosen ring
+
+`header_shunt` meets every gate. f0 at `ss` with `vctrl` = 0 is 6.74 GHz, 2 % above the 6.6 GHz gate, and f0 at `ff` with `vctrl` = VDD is 3.81 GHz, 11 % below the 4.3 GHz gate. The swing stays below 0.06 V and above 1.11 V, every step starts from a 10 mV kick with a growth of at least 61, and the stop-state current is leakage only (0.195 µA at `ff`).
+
+Note the following before layout.
+
+- The margin at the top is small. With the 10 % to 20 % that layout costs, 6.74 GHz becomes about 5.4 GHz to 6.1 GHz, so `f0_high` at `ss` remains the principal risk after extraction.
+- The tuning curve is steep between 0.6 V and 0.9 V (at `tt` f0 falls from 7.70 GHz to 3.12 GHz), and shallow below 0.5 V (about 0.5 % a step). The 5.0 GHz trim point at `tt` lies near 0.77 V, where f0 moves by about 28 MHz per mV, so the trim and the noise on `vctrl` must be judged on that slope.
+- `vv` starts at VDD from the stop state and settles as the decoupling discharges. At `vctrl` = VDD the first periods are shorter than the settled one (at `ff` 164 ps, 213 ps and 245 ps against 267 ps after about 1 ns). The measured f0 starts at 0.7 ns as the plan asks, but a burst of 250 ps to 650 ps runs faster than the figure at the slow end, and the `pulse` bench must be read with that in mind.
+- The MIM capacitors of stages 2 and 3 hold the stop-state voltage across them, and the header is the largest device of the cell (600 µm of PMOS).
+- The `half_feedback_resistor` fault halves one chain to a single unit. The halved ring has not been simulated in this study.
