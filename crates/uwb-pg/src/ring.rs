@@ -9,78 +9,166 @@ use enamel_grid::{Cell, Error, Result};
 /// Ports of the ring in the order of its schematic.
 pub const PORTS: [&str; 5] = ["start", "vctrl", "mon", "vdd", "vss"];
 
-/// Sizes of the ring, in nanometres.
+/// One transistor array: devices as (name, drain, gate, source) and the finger order.
+#[derive(Clone, Debug)]
+pub struct ArraySpec {
+    pub name: &'static str,
+    pub kind: MosKind,
+    pub finger: i64,
+    pub length: i64,
+    pub devices: Vec<(&'static str, &'static str, &'static str, &'static str)>,
+    pub order: String,
+}
+
+/// One rppd resistor of identical units in series.
+#[derive(Clone, Debug)]
+pub struct ResSpec {
+    pub name: &'static str,
+    pub a: &'static str,
+    pub b: &'static str,
+    pub units: usize,
+    pub width: i64,
+    pub length: i64,
+}
+
+/// One cap_cmim unit between a top and a bottom plate net.
+#[derive(Clone, Debug)]
+pub struct CapSpec {
+    pub name: &'static str,
+    pub top: &'static str,
+    pub bottom: &'static str,
+    pub side: i64,
+}
+
+#[derive(Clone, Debug)]
+pub enum Part {
+    Array(ArraySpec),
+    Resistor(ResSpec),
+    Capacitor(CapSpec),
+}
+
+/// The ring as its parts, each stack listed bottom to top.
 #[derive(Clone, Debug)]
 pub struct RingDesign {
-    pub length: i64,
-    pub finger: i64,
-    pub nmos_fingers: usize,
-    pub pmos_fingers: usize,
-    pub feedback_units: usize,
-    pub resistor_width: i64,
-    pub resistor_length: i64,
+    pub parts: Vec<(Side, Part)>,
+}
+
+fn repeat(letters: &str, times: usize) -> String {
+    letters.repeat(times)
+}
+
+type Terminals = (&'static str, &'static str, &'static str, &'static str);
+
+fn array(name: &'static str, kind: MosKind, finger: i64, length: i64, devices: Vec<Terminals>, order: String) -> Part {
+    Part::Array(ArraySpec { name, kind, finger, length, devices, order })
+}
+
+fn feedback(name: &'static str, a: &'static str, b: &'static str, units: usize) -> Part {
+    Part::Resistor(ResSpec { name, a, b, units, width: 500, length: 2000 })
 }
 
 impl Default for RingDesign {
+    /// The ring chosen by the study: stages 1 and 2 on a rail `vv` fed through
+    /// a PMOS header on `vctrl`, rppd feedback across every stage, gated off by
+    /// `vctrl` in the starved stages and blocked by a MIM capacitor in stages 2
+    /// and 3 while the ring is stopped.
     fn default() -> Self {
-        Self {
-            length: 130,
-            finger: 2000,
-            nmos_fingers: 4,
-            pmos_fingers: 6,
-            feedback_units: 2,
-            resistor_width: 500,
-            resistor_length: 2000,
-        }
-    }
-}
+        use MosKind::{N, P};
+        let feedback_units = 2;
+        let left = vec![
+            // Starved rail
+            array("mheader_a", P, 4000, 130, vec![("header_a", "vv", "vctrl", "vdd")], repeat("A", 50)),
+            array("mheader_b", P, 4000, 130, vec![("header_b", "vv", "vctrl", "vdd")], repeat("A", 50)),
+            array("mdecap_a", N, 2000, 2000, vec![("decap_a", "vss", "vv", "vss")], repeat("A", 10)),
 
-fn fingers(letter: char, count: usize) -> String {
-    std::iter::repeat_n(letter, count).collect()
+            // Stage 3, then stage 1 (a NAND of mon and start) with its feedback
+            feedback("rf3", "mon", "r3c", feedback_units),
+            array("mp3", P, 2000, 130, vec![("p3", "mon", "n2", "vdd")], repeat("A", 14)),
+            array("mn3", N, 2000, 130, vec![("n3", "mon", "n2", "vss")], repeat("A", 10)),
+            array("mn1", N, 2000, 130, vec![("n1", "n1", "mon", "s1"), ("start", "s1", "start", "vss")], repeat("BAABBB", 5)),
+            array("mp1", P, 2000, 130, vec![("p1", "n1", "mon", "vv")], repeat("A", 14)),
+            array("mg1", P, 1000, 130, vec![("g1", "mon", "vctrl", "r1g")], repeat("A", 2)),
+            feedback("rf1", "n1", "r1g", feedback_units),
+        ];
+        let right = vec![
+            // Starved rail
+            array("mheader_c", P, 4000, 130, vec![("header_c", "vv", "vctrl", "vdd")], repeat("A", 50)),
+            array("mdecap_b", N, 2000, 2000, vec![("decap_b", "vss", "vv", "vss")], repeat("A", 10)),
+            array("mbleed", P, 1500, 130, vec![("bleed", "vv", "vss", "vdd")], repeat("A", 2)),
+            array("mshunt", N, 500, 1000, vec![("shunt", "vv", "vctrl", "sh")], repeat("A", 1)),
+            array("mshuntstart", N, 500, 130, vec![("shuntstart", "sh", "start", "vss")], repeat("A", 2)),
+
+            // Stage 2 with its feedback, and the capacitors of stages 2 and 3
+            Part::Capacitor(CapSpec { name: "cf3", top: "r3c", bottom: "n2", side: 8000 }),
+            array("mp2", P, 2000, 130, vec![("p2", "n2", "n1", "vv")], repeat("A", 14)),
+            array("mn2", N, 2000, 130, vec![("n2", "n2", "n1", "vss")], repeat("A", 10)),
+            feedback("rf2", "n2", "r2g", feedback_units),
+            array("mg2", P, 1000, 130, vec![("g2", "r2g", "vctrl", "r2c")], repeat("A", 2)),
+            Part::Capacitor(CapSpec { name: "cf2", top: "r2c", bottom: "n1", side: 8000 }),
+
+            // Reset while stopped
+            array("mreset", P, 500, 130, vec![("reset", "n1", "start", "vdd")], repeat("A", 2)),
+        ];
+        let parts = left
+            .into_iter()
+            .map(|part| (Side::Left, part))
+            .chain(right.into_iter().map(|part| (Side::Right, part)))
+            .collect();
+        Self { parts }
+    }
 }
 
 pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let mut stack = Stack::new("pg_ring");
+    let mut nets: Vec<String> = Vec::new();
+    let mut note = |net: &str| {
+        if !nets.iter().any(|n| n == net) {
+            nets.push(net.to_string());
+        }
+    };
 
-    // Stage nets: input, output
-    let stages = [("mon", "n1"), ("n1", "n2"), ("n2", "mon")];
-    for (index, (input, output)) in stages.iter().enumerate() {
-        let stage = index + 1;
-        let nmos = MosArray::new(&format!("mn{stage}"), MosKind::N)
-            .device(&format!("n{stage}"), output, input, "vss")
-            .order(&fingers('A', design.nmos_fingers))
-            .finger_width(design.finger)
-            .length(design.length);
-        let (cell, ports) = nmos.build(tech)?;
-        stack.item(&format!("imn{stage}"), cell, ports.all());
-
-        let pmos = MosArray::new(&format!("mp{stage}"), MosKind::P)
-            .device(&format!("p{stage}"), output, input, "vdd")
-            .order(&fingers('A', design.pmos_fingers))
-            .finger_width(design.finger)
-            .length(design.length);
-        let (cell, ports) = pmos.build(tech)?;
-        stack.item(&format!("imp{stage}"), cell, ports.all());
-
-        if stage > 1 {
-            let tiler = ResTiler::new(&format!("rf{stage}"), output, input)
-                .unit(design.resistor_width, design.resistor_length)
-                .units(design.feedback_units, Joining::Series);
-            let (cell, ports) = tiler.build(tech)?;
-            let mut list = vec![(output.to_string(), ports.a), (input.to_string(), ports.b)];
-            list.extend(ports.rail.map(|r| ("vss".to_string(), r)));
-            stack.item(&format!("irf{stage}"), cell, list);
+    // Stack the parts
+    for (side, part) in &design.parts {
+        match part {
+            Part::Array(spec) => {
+                let mut array = MosArray::new(spec.name, spec.kind)
+                    .order(&spec.order)
+                    .finger_width(spec.finger)
+                    .length(spec.length);
+                for &(name, drain, gate, source) in &spec.devices {
+                    array = array.device(name, drain, gate, source);
+                }
+                let (cell, ports) = array.build(tech)?;
+                let ports = ports.all();
+                ports.iter().for_each(|(net, _)| note(net));
+                stack.item(&format!("i{}", spec.name), cell, ports, *side);
+            }
+            Part::Resistor(spec) => {
+                let tiler = ResTiler::new(spec.name, spec.a, spec.b)
+                    .unit(spec.width, spec.length)
+                    .units(spec.units, Joining::Series);
+                let (cell, ports) = tiler.build(tech)?;
+                let mut list = vec![(spec.a.to_string(), ports.a), (spec.b.to_string(), ports.b)];
+                list.extend(ports.rail.map(|r| ("vss".to_string(), r)));
+                list.iter().for_each(|(net, _)| note(net));
+                stack.item(&format!("i{}", spec.name), cell, list, *side);
+            }
+            Part::Capacitor(spec) => {
+                return Err(Error::Invalid(format!("capacitor {} can't be drawn yet", spec.name)));
+            }
         }
     }
 
-    // Columns: supplies on the left, signals on the right
-    stack.column("vss", Side::Left, 600, true);
-    stack.column("vdd", Side::Left, 600, true);
-    for net in ["n1", "n2", "mon"] {
-        stack.column(net, Side::Right, 300, net == "mon");
+    // Put the supplies outside and every other net in the channel
+    for supply in ["vss", "vdd"] {
+        stack.supply(supply, 600);
     }
+    for net in nets.iter().filter(|n| *n != "vss" && *n != "vdd") {
+        stack.signal(net, 300, PORTS.contains(&net.as_str()));
+    }
+    stack.column_space = 400;
     let mut cell = stack.build(tech)?;
-    order_ports(&mut cell, &["mon", "vdd", "vss"])?;
+    order_ports(&mut cell, &PORTS)?;
     Ok(cell)
 }
 
@@ -89,6 +177,9 @@ fn order_ports(cell: &mut Cell, ports: &[&str]) -> Result<()> {
         if !cell.ports.iter().any(|p| p == port) {
             return Err(Error::Invalid(format!("{} has no pin {port}", cell.name)));
         }
+    }
+    if cell.ports.len() != ports.len() {
+        return Err(Error::Invalid(format!("{} has pins {:?}, not {:?}", cell.name, cell.ports, ports)));
     }
     cell.ports = ports.iter().map(|p| p.to_string()).collect();
     Ok(())

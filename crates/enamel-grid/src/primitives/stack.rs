@@ -1,19 +1,12 @@
-//! Stacked cells joined by net columns
+//! Two stacks of cells joined by net columns
 
 use std::collections::BTreeMap;
 use std::rc::Rc;
 
 use crate::cell::{Cell, Layer};
 use crate::error::{Error, Result};
-use crate::geom::{Rect, Transform};
+use crate::geom::{Orientation, Rect, Transform};
 use crate::tech::Tech;
-
-/// A primitive cell to stack, with the Metal2 rectangles where its nets can be reached.
-pub struct Item {
-    pub name: String,
-    pub cell: Rc<Cell>,
-    pub ports: Vec<(String, Rect)>,
-}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
@@ -21,108 +14,172 @@ pub enum Side {
     Right,
 }
 
-/// One Metal3 column that joins every port of a net.
+/// A primitive cell to stack, with the Metal2 rectangles where its nets can be reached.
+pub struct Item {
+    pub name: String,
+    pub cell: Rc<Cell>,
+    pub ports: Vec<(String, Rect)>,
+    pub side: Side,
+}
+
+/// A Metal3 column of one net.
 #[derive(Clone, Debug)]
 pub struct Column {
     pub net: String,
-    pub side: Side,
     pub width: i64,
     /// Label the column as a pin of the block.
     pub pin: bool,
 }
 
-/// Cells placed bottom to top with a fixed gap, each port run on Metal2 to its
-/// net's column beside the stack and dropped there through a Via2.
+/// Cells in two stacks, bottom to top, on either side of a channel of signal
+/// columns. The left stack is drawn as given and the right stack mirrored, so
+/// that every signal port runs on Metal2 into the channel and every supply
+/// port runs outward to a supply column. Supply columns of one net on the two
+/// sides are joined by a Metal4 bar below the stacks.
 pub struct Stack {
     pub name: String,
     pub items: Vec<Item>,
-    pub columns: Vec<Column>,
+    pub channel: Vec<Column>,
+    pub supplies: Vec<Column>,
     pub gap: i64,
+    /// Space between neighbouring columns.
+    pub column_space: i64,
+}
+
+struct Via {
+    layer: Layer,
+    size: i64,
 }
 
 impl Stack {
     pub fn new(name: &str) -> Self {
-        Self { name: name.to_string(), items: Vec::new(), columns: Vec::new(), gap: 1000 }
+        Self { name: name.to_string(), items: Vec::new(), channel: Vec::new(), supplies: Vec::new(), gap: 1000, column_space: 240 }
     }
 
-    pub fn item(&mut self, name: &str, cell: Cell, ports: Vec<(String, Rect)>) {
-        self.items.push(Item { name: name.to_string(), cell: Rc::new(cell), ports });
+    pub fn item(&mut self, name: &str, cell: Cell, ports: Vec<(String, Rect)>, side: Side) {
+        self.items.push(Item { name: name.to_string(), cell: Rc::new(cell), ports, side });
     }
 
-    pub fn column(&mut self, net: &str, side: Side, width: i64, pin: bool) {
-        self.columns.push(Column { net: net.to_string(), side, width, pin });
+    pub fn signal(&mut self, net: &str, width: i64, pin: bool) {
+        self.channel.push(Column { net: net.to_string(), width, pin });
+    }
+
+    pub fn supply(&mut self, net: &str, width: i64) {
+        self.supplies.push(Column { net: net.to_string(), width, pin: true });
+    }
+
+    fn via(&self, cell: &mut Cell, via: &Via, x: i64, y: i64) {
+        let half = via.size / 2;
+        cell.rect(via.layer, Rect::new(x - half, y - half, x + half, y + half));
     }
 
     pub fn build(&self, tech: &dyn Tech) -> Result<Cell> {
         let rules = tech.rules();
         let grid = tech.grid();
+        let snap = |v: i64| v.div_euclid(grid) * grid;
+        let space = self.column_space.max(rules.m2_space);
         let mut cell = Cell::new(&self.name);
-        let mut ports: Vec<(String, Rect)> = Vec::new();
 
-        // Stack the items with their left edges aligned
-        let mut cursor = 0;
-        let mut right_edge = 0;
+        // Lay the channel out from x = 0
+        let mut channel_x: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+        let mut x = 0;
+        for column in &self.channel {
+            if channel_x.insert(&column.net, (x, x + column.width)).is_some() {
+                return Err(Error::Invalid(format!("{}: two columns for {}", self.name, column.net)));
+            }
+            x += column.width + space;
+        }
+        let channel_right = x - space;
+
+        // Stack each side against the channel
+        let mut ports: Vec<(String, Rect, Side)> = Vec::new();
+        let mut cursor = [0i64, 0i64];
+        let mut reach = [0i64, channel_right];
         for item in &self.items {
             let bbox = item.cell.bbox().ok_or_else(|| Error::Invalid(format!("{} is empty", item.name)))?;
-            let place = Transform::translate(-bbox.x0, cursor - bbox.y0);
+            let index = usize::from(item.side == Side::Right);
+            let place = match item.side {
+                Side::Left => Transform::translate(-space - bbox.x1, cursor[0] - bbox.y0),
+                Side::Right => Transform::new(Orientation::MY, channel_right + space + bbox.x1, cursor[1] - bbox.y0),
+            };
             let nets: Vec<&str> = item.cell.ports.iter().map(String::as_str).collect();
             cell.place(&item.name, &item.cell, place, &nets)?;
             for (net, rect) in &item.ports {
-                ports.push((net.clone(), place.apply_rect(rect)));
+                ports.push((net.clone(), place.apply_rect(rect), item.side));
             }
-            right_edge = right_edge.max(bbox.width());
-            cursor += bbox.height() + self.gap;
+            let placed = place.apply_rect(&bbox);
+            reach[0] = reach[0].min(placed.x0);
+            reach[1] = reach[1].max(placed.x1);
+            cursor[index] += bbox.height() + self.gap;
         }
 
-        // Place the columns outward from the stack on each side
-        let space = rules.m2_space.max(240);
-        let mut x_of: BTreeMap<&str, Rect> = BTreeMap::new();
-        let (mut left, mut right) = (-space, right_edge + space);
-        for column in &self.columns {
-            let x = match column.side {
-                Side::Left => {
-                    left -= column.width;
-                    let x = left;
-                    left -= space;
-                    x
-                }
-                Side::Right => {
-                    let x = right;
-                    right += column.width + space;
-                    x
-                }
-            };
-            if x_of.insert(&column.net, Rect::new(x, 0, x + column.width, 0)).is_some() {
-                return Err(Error::Invalid(format!("{}: two columns for {}", self.name, column.net)));
-            }
+        // Place a supply column of each net outside each side
+        let mut supply_x: BTreeMap<(&str, usize), (i64, i64)> = BTreeMap::new();
+        let (mut left, mut right) = (reach[0] - space, reach[1] + space);
+        for column in &self.supplies {
+            supply_x.insert((&column.net, 0), (left - column.width, left));
+            left -= column.width + space;
+            supply_x.insert((&column.net, 1), (right, right + column.width));
+            right += column.width + space;
         }
 
         // Run every port to its column
-        let via = rules.via1_size;
+        let via2 = Via { layer: Layer::Via(2), size: rules.via1_size };
         let half_track = rules.m2_width / 2;
+        let via3 = Via { layer: Layer::Via(3), size: rules.via1_size };
         let mut stubs: Vec<(String, Rect)> = Vec::new();
-        let mut spans: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
-        for (net, port) in &ports {
-            let Some(column) = x_of.get(net.as_str()) else {
+        let mut upper: Vec<(String, Rect)> = Vec::new();
+        let mut spans: BTreeMap<(String, usize), (i64, i64)> = BTreeMap::new();
+        for (net, port, side) in &ports {
+            let side_index = usize::from(*side == Side::Right);
+            let (key, (x0, x1)) = if let Some(&span) = channel_x.get(net.as_str()) {
+                ((net.clone(), 2), span)
+            } else if let Some(&span) = supply_x.get(&(net.as_str(), side_index)) {
+                ((net.clone(), side_index), span)
+            } else {
                 return Err(Error::Invalid(format!("{}: no column for net {net}", self.name)));
             };
-            let y = port.centre().y.div_euclid(grid) * grid;
-            let stub = if column.x0 >= port.x1 {
-                Rect::new(port.x0, y - half_track, column.x1, y + half_track)
+            let y = snap(port.centre().y);
+            let column_x = snap((x0 + x1) / 2);
+
+            // Cross the channel from the right stack on Metal4, so that runs
+            // from the two stacks at one height never meet
+            if key.1 == 2 && *side == Side::Right {
+                let landing = snap(port.x0 + rules.via1_size / 2 + rules.via1_endcap);
+                self.via(&mut cell, &via2, landing, y);
+                let pad = 390;
+                let pad_rect = Rect::new(landing - pad / 2, y - pad / 2, landing + pad / 2, y + pad / 2);
+                cell.rect(Layer::Metal(3), pad_rect);
+                self.via(&mut cell, &via3, landing, y);
+                self.via(&mut cell, &via3, column_x, y);
+                let run = Rect::new(x0, y - half_track, landing + pad / 2, y + half_track);
+                cell.rect(Layer::Metal(4), run);
+                upper.push((net.clone(), run));
             } else {
-                Rect::new(column.x0, y - half_track, port.x1, y + half_track)
-            };
-            cell.rect(Layer::Metal(2), stub);
-            let cx = column.centre().x.div_euclid(grid) * grid;
-            cell.rect(Layer::Via(2), Rect::new(cx - via / 2, y - via / 2, cx + via / 2, y + via / 2));
-            stubs.push((net.clone(), stub));
-            let span = spans.entry(net.as_str()).or_insert((y, y));
+                let stub = if x0 >= port.x1 {
+                    Rect::new(port.x0, y - half_track, x1, y + half_track)
+                } else {
+                    Rect::new(x0, y - half_track, port.x1, y + half_track)
+                };
+                cell.rect(Layer::Metal(2), stub);
+                self.via(&mut cell, &via2, column_x, y);
+                stubs.push((net.clone(), stub));
+            }
+            let span = spans.entry(key).or_insert((y, y));
             span.0 = span.0.min(y);
             span.1 = span.1.max(y);
         }
 
-        // Refuse stubs that come too close to another net's metal
-        let mut metal: Vec<(String, Rect)> = ports.clone();
+        for (net, run) in &upper {
+            for (other, rect) in &upper {
+                if other != net && run.grow(rules.m2_space - 1).intersects(rect) {
+                    return Err(Error::Invalid(format!("{}: the Metal4 runs of {net} and {other} meet at {run}", self.name)));
+                }
+            }
+        }
+
+        // Refuse a run that comes too close to another net's metal
+        let mut metal: Vec<(String, Rect)> = ports.iter().map(|(n, r, _)| (n.clone(), *r)).collect();
         metal.extend(stubs.iter().cloned());
         for (net, stub) in &stubs {
             for (other, rect) in &metal {
@@ -135,17 +192,53 @@ impl Stack {
             }
         }
 
+        // Join the two supply columns of a net by a Metal4 bar below the stacks
+        let end = rules.via1_size / 2 + rules.via1_endcap;
+        let bottom = ports.iter().map(|(_, r, _)| r.y0).min().unwrap_or(0) - 2 * (rules.m2_width + space);
+        for (index, column) in self.supplies.iter().enumerate() {
+            let used: Vec<usize> = (0..2).filter(|&side| spans.contains_key(&(column.net.clone(), side))).collect();
+            if used.len() == 2 {
+                let y = bottom - index as i64 * (column.width + space);
+                let (l0, l1) = supply_x[&(column.net.as_str(), 0)];
+                let (r0, r1) = supply_x[&(column.net.as_str(), 1)];
+                cell.rect(Layer::Metal(4), Rect::new(l0, y - column.width / 2, r1, y + column.width / 2));
+                for x in [snap((l0 + l1) / 2), snap((r0 + r1) / 2)] {
+                    self.via(&mut cell, &via3, x, y);
+                }
+                for side in 0..2 {
+                    let span = spans.get_mut(&(column.net.clone(), side)).unwrap();
+                    span.0 = span.0.min(y);
+                }
+            }
+        }
+
         // Draw the columns over their vias
-        let reach = via / 2 + rules.via1_endcap;
-        for column in &self.columns {
-            let Some(&(low, high)) = spans.get(column.net.as_str()) else {
-                return Err(Error::Invalid(format!("{}: column {} reaches no port", self.name, column.net)));
+        let mut draw = |net: &str, key: usize, (x0, x1): (i64, i64), pin: bool| -> Result<()> {
+            let Some(&(low, high)) = spans.get(&(net.to_string(), key)) else {
+                return Ok(());
             };
-            let x = x_of[column.net.as_str()];
-            let rect = Rect::new(x.x0, low - reach, x.x1, (high + reach).max(low - reach + 600));
+            let rect = Rect::new(x0, low - end, x1, (high + end).max(low - end + 600));
             cell.rect(Layer::Metal(3), rect);
-            if column.pin {
-                cell.label(&column.net, Layer::Metal(3), rect);
+            if pin {
+                cell.label(net, Layer::Metal(3), rect);
+            }
+            Ok(())
+        };
+        for column in &self.channel {
+            if !spans.contains_key(&(column.net.clone(), 2)) {
+                return Err(Error::Invalid(format!("{}: column {} reaches no port", self.name, column.net)));
+            }
+            draw(&column.net, 2, channel_x[column.net.as_str()], column.pin)?;
+        }
+        for column in &self.supplies {
+            let mut labelled = false;
+            for side in 0..2 {
+                let has = spans.contains_key(&(column.net.clone(), side));
+                draw(&column.net, side, supply_x[&(column.net.as_str(), side)], has && !labelled)?;
+                labelled |= has;
+            }
+            if !labelled {
+                return Err(Error::Invalid(format!("{}: supply {} reaches no port", self.name, column.net)));
             }
         }
         Ok(cell)
