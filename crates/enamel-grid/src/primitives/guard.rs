@@ -110,7 +110,7 @@ pub fn rail_landing(cell: &mut Cell, tech: &dyn Tech, outer: Rect) -> Rect {
     let y = outer.y0 + ring_width(tech) / 2;
     let x = outer.x0 + ring_width(tech);
     cell.rect(Layer::Via(1), Rect::new(x - size / 2, y - size / 2, x + size / 2, y + size / 2));
-    let length = (144_000 / rules.m2_width + 2 * tech.grid()).max(size + 2 * rules.via1_endcap);
+    let length = (rules.metal_min_area / rules.m2_width + 2 * tech.grid()).max(size + 2 * rules.via1_endcap);
     let landing = Rect::new(x - size / 2 - rules.via1_endcap, y - rules.m2_width / 2, x - size / 2 - rules.via1_endcap + length, y + rules.m2_width / 2);
     cell.rect(Layer::Metal(2), landing);
     landing

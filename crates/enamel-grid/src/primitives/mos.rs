@@ -230,7 +230,7 @@ impl MosArray {
         }
 
         // Join each net's strips on its track
-        let min_track = min_length(rules.m2_width, 144_000);
+        let min_track = min_length(rules.m2_width, rules.metal_min_area);
         for (net, &y) in track_nets.iter().zip(&track_y) {
             let xs: Vec<i64> = region_nets.iter().zip(&strip_x).filter(|(n, _)| *n == net).map(|(_, &x)| x).collect();
             for &x in &xs {
@@ -272,7 +272,7 @@ impl MosArray {
             }
         }
         let pad = rules.cont_size + 2 * rules.cont_in_poly;
-        let min_bus = min_length(bus_height, 90_000);
+        let min_bus = min_length(bus_height, rules.m1_min_area);
         let mut extent = Rect::new(0, strip_low, row_length, strip_high);
         for (side, net) in gate_nets.iter().enumerate() {
             let on_top = side == 0;
@@ -321,8 +321,8 @@ impl MosArray {
             let via = Rect::new(snap(centre.x - size / 2), cont_y - size / 2, snap(centre.x - size / 2) + size, cont_y + size / 2);
             cell.rect(Layer::Via(1), via);
             let landing = via.grow_xy(rules.via1_endcap, 5);
-            let landing = if landing.area() < 144_000 {
-                let extra = snap((144_000 / rules.m2_width - landing.width()) / 2 + grid);
+            let landing = if landing.area() < rules.metal_min_area {
+                let extra = snap((rules.metal_min_area / rules.m2_width - landing.width()) / 2 + grid);
                 landing.grow_xy(extra, 0)
             } else {
                 landing

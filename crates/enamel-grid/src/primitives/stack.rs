@@ -147,7 +147,7 @@ impl Stack {
             if key.1 == 2 && *side == Side::Right {
                 let landing = snap(port.x0 + rules.via1_size / 2 + rules.via1_endcap);
                 self.via(&mut cell, &via2, landing, y);
-                let pad = 390;
+                let pad = ((rules.metal_min_area as f64).sqrt() as i64 / grid + 2) * grid;
                 let pad_rect = Rect::new(landing - pad / 2, y - pad / 2, landing + pad / 2, y + pad / 2);
                 cell.rect(Layer::Metal(3), pad_rect);
                 self.via(&mut cell, &via3, landing, y);

@@ -66,7 +66,10 @@ pub struct Rules {
     pub via1_space: i64,
     pub via1_in_m1: i64,
     pub via1_endcap: i64,
+    pub m1_min_area: i64,
     pub m2_width: i64,
+    /// Smallest area of a piece of Metal2 to Metal5, in nm².
+    pub metal_min_area: i64,
     pub m2_space: i64,
     pub psd_over_pactiv: i64,
     pub psd_to_nactiv: i64,

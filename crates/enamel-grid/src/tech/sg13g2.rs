@@ -33,7 +33,9 @@ const RULES: Rules = Rules {
     via1_space: 220,             // V1.b
     via1_in_m1: 10,              // V1.c
     via1_endcap: 50,             // V1.c1, M2.c1
+    m1_min_area: 90_000,         // M1.d
     m2_width: 200,               // M2.a
+    metal_min_area: 144_000,     // M2.d, M3.d, M4.d, M5.d
     m2_space: 210,               // M2.b
     psd_over_pactiv: 30,         // pSD.c1
     psd_to_nactiv: 180,          // pSD.d
