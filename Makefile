@@ -7,7 +7,7 @@ CARGO ?= cargo
 PYTHON ?= python3
 CONFIG := signoff/uwb_pg.toml
 
-.PHONY: all views test unit bench-tests signoff pending clean
+.PHONY: all views update-views test unit signoff pending clean
 
 all: views
 
@@ -15,10 +15,15 @@ all: views
 views:
 	$(CARGO) run --quiet --release -p uwb-pg -- build
 
+# Copy fresh views over the committed ones after a deliberate change
+update-views: views
+	cp build/lef/*.lef build/spice/*.spice views/
+
 # Run the library's tests and the measures' tests
 unit:
 	$(CARGO) test --quiet --workspace
 	$(PYTHON) -m unittest discover -s tests -v
+	$(PYTHON) -m unittest discover -s benches/study -p 'test_*.py' -v
 
 # Run the whole sign-off and print the open items whatever its verdict
 signoff: views
