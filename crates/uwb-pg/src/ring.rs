@@ -1,5 +1,6 @@
 //! Ring oscillator
 
+use enamel_grid::primitives::cap::CapTiler;
 use enamel_grid::primitives::mos::MosArray;
 use enamel_grid::primitives::res::{Joining, ResTiler};
 use enamel_grid::primitives::stack::{Side, Stack};
@@ -154,16 +155,27 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
                 stack.item(&format!("i{}", spec.name), cell, list, *side);
             }
             Part::Capacitor(spec) => {
-                return Err(Error::Invalid(format!("capacitor {} can't be drawn yet", spec.name)));
+                let tiler = CapTiler::new(spec.name)
+                    .side(spec.side)
+                    .bank(spec.name, spec.top, spec.bottom)
+                    .order("A")
+                    .dummies(false);
+                let (cell, ports) = tiler.build(tech)?;
+                let ports = ports.all();
+                ports.iter().for_each(|(net, _)| note(net));
+                stack.item(&format!("i{}", spec.name), cell, ports, *side);
             }
         }
     }
 
     // Put the supplies outside and every other net in the channel
-    for supply in ["vss", "vdd"] {
-        stack.supply(supply, 600);
+    // The starved rail carries the pull-up current of stages 1 and 2, so it
+    // is run like a supply
+    let supplies = [("vss", 1500), ("vdd", 1500), ("vv", 1000)];
+    for (supply, width) in supplies {
+        stack.supply(supply, width, PORTS.contains(&supply));
     }
-    for net in nets.iter().filter(|n| *n != "vss" && *n != "vdd") {
+    for net in nets.iter().filter(|n| !supplies.iter().any(|(s, _)| s == n)) {
         stack.signal(net, 300, PORTS.contains(&net.as_str()));
     }
     stack.column_space = 400;

@@ -1,5 +1,6 @@
 //! Layout primitives
 
+pub mod cap;
 pub mod guard;
 pub mod mos;
 pub mod res;

@@ -32,6 +32,8 @@ pub struct MosArray {
     pub order: String,
     pub dummies: bool,
     pub ring: bool,
+    /// Width of the Metal2 tracks that carry the source and drain nets.
+    pub track_width: i64,
     /// Net of the tie ring, the bulk and the dummy gates.
     pub rail: String,
 }
@@ -65,6 +67,7 @@ impl MosArray {
             order: String::new(),
             dummies: true,
             ring: true,
+            track_width: 380,
             rail: match kind {
                 MosKind::N => "vss".to_string(),
                 MosKind::P => "vdd".to_string(),
@@ -89,6 +92,11 @@ impl MosArray {
 
     pub fn length(mut self, nm: i64) -> Self {
         self.length = nm;
+        self
+    }
+
+    pub fn track_width(mut self, nm: i64) -> Self {
+        self.track_width = nm;
         self
     }
 
@@ -212,13 +220,14 @@ impl MosArray {
                 track_nets.push(net.clone());
             }
         }
-        let track_pitch = rules.m2_width + rules.m2_space;
+        let track_width = self.track_width.max(rules.m2_width);
+        let track_pitch = track_width + rules.m2_space;
         let tracks = track_nets.len() as i64;
         let track_y: Vec<i64> =
             (0..tracks).map(|i| snap(width / 2 - (tracks - 1) * track_pitch / 2 + i * track_pitch)).collect();
 
         // Contact each strip and cover it with Metal1 that reaches every track
-        let via_reach = rules.via1_size / 2 + rules.via1_endcap;
+        let via_reach = (rules.via1_size / 2 + rules.via1_endcap).max(track_width / 2);
         let strip_low = (track_y[0] - via_reach).min(rules.cont_in_activ - rules.m1_endcap);
         let strip_high = (track_y[track_y.len() - 1] + via_reach).max(width - rules.cont_in_activ + rules.m1_endcap);
         let strip_width = rules.via1_size + 2 * rules.via1_in_m1;
@@ -230,7 +239,7 @@ impl MosArray {
         }
 
         // Join each net's strips on its track
-        let min_track = min_length(rules.m2_width, rules.metal_min_area);
+        let min_track = min_length(track_width, rules.metal_min_area);
         for (net, &y) in track_nets.iter().zip(&track_y) {
             let xs: Vec<i64> = region_nets.iter().zip(&strip_x).filter(|(n, _)| *n == net).map(|(_, &x)| x).collect();
             for &x in &xs {
@@ -244,7 +253,7 @@ impl MosArray {
                 x0 -= extra;
                 x1 += extra;
             }
-            let track = Rect::new(x0, y - rules.m2_width / 2, x1, y + rules.m2_width / 2);
+            let track = Rect::new(x0, y - track_width / 2, x1, y + track_width / 2);
             ports.tracks.push((net.clone(), track));
         }
 

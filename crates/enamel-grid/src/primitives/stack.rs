@@ -64,13 +64,26 @@ impl Stack {
         self.channel.push(Column { net: net.to_string(), width, pin });
     }
 
-    pub fn supply(&mut self, net: &str, width: i64) {
-        self.supplies.push(Column { net: net.to_string(), width, pin: true });
+    pub fn supply(&mut self, net: &str, width: i64, pin: bool) {
+        self.supplies.push(Column { net: net.to_string(), width, pin });
     }
 
     fn via(&self, cell: &mut Cell, via: &Via, x: i64, y: i64) {
         let half = via.size / 2;
         cell.rect(via.layer, Rect::new(x - half, y - half, x + half, y + half));
+    }
+
+    /// Fill the crossing of a run and a column with one row of vias.
+    fn via_row(&self, cell: &mut Cell, tech: &dyn Tech, via: &Via, (x0, x1): (i64, i64), y: i64) {
+        let rules = tech.rules();
+        let grid = tech.grid();
+        let pitch = via.size + rules.via1_space + grid;
+        let usable = x1 - x0 - 2 * rules.via1_endcap;
+        let count = ((usable + rules.via1_space + grid) / pitch).max(1);
+        let first = (x0 + x1) / 2 - (count - 1) * pitch / 2;
+        for index in 0..count {
+            self.via(cell, via, (first + index * pitch).div_euclid(grid) * grid, y);
+        }
     }
 
     pub fn build(&self, tech: &dyn Tech) -> Result<Cell> {
@@ -125,7 +138,6 @@ impl Stack {
 
         // Run every port to its column
         let via2 = Via { layer: Layer::Via(2), size: rules.via1_size };
-        let half_track = rules.m2_width / 2;
         let via3 = Via { layer: Layer::Via(3), size: rules.via1_size };
         let mut stubs: Vec<(String, Rect)> = Vec::new();
         let mut upper: Vec<(String, Rect)> = Vec::new();
@@ -140,19 +152,21 @@ impl Stack {
                 return Err(Error::Invalid(format!("{}: no column for net {net}", self.name)));
             };
             let y = snap(port.centre().y);
-            let column_x = snap((x0 + x1) / 2);
+            let half_track = snap(port.height().max(rules.m2_width) / 2);
 
             // Cross the channel from the right stack on Metal4, so that runs
             // from the two stacks at one height never meet
             if key.1 == 2 && *side == Side::Right {
                 let landing = snap(port.x0 + rules.via1_size / 2 + rules.via1_endcap);
                 self.via(&mut cell, &via2, landing, y);
-                let pad = ((rules.metal_min_area as f64).sqrt() as i64 / grid + 2) * grid;
-                let pad_rect = Rect::new(landing - pad / 2, y - pad / 2, landing + pad / 2, y + pad / 2);
+                let reach = rules.via1_size / 2 + rules.via1_endcap;
+                let half_run = rules.m2_width / 2;
+                let pad_length = (rules.metal_min_area / (2 * half_run) / grid + 1) * grid;
+                let pad_rect = Rect::new(landing - reach, y - half_run, landing - reach + pad_length, y + half_run);
                 cell.rect(Layer::Metal(3), pad_rect);
                 self.via(&mut cell, &via3, landing, y);
-                self.via(&mut cell, &via3, column_x, y);
-                let run = Rect::new(x0, y - half_track, landing + pad / 2, y + half_track);
+                self.via_row(&mut cell, tech, &via3, (x0, x1), y);
+                let run = Rect::new(x0, y - half_run, landing + reach, y + half_run);
                 cell.rect(Layer::Metal(4), run);
                 upper.push((net.clone(), run));
             } else {
@@ -162,7 +176,7 @@ impl Stack {
                     Rect::new(x0, y - half_track, port.x1, y + half_track)
                 };
                 cell.rect(Layer::Metal(2), stub);
-                self.via(&mut cell, &via2, column_x, y);
+                self.via_row(&mut cell, tech, &via2, (x0, x1), y);
                 stubs.push((net.clone(), stub));
             }
             let span = spans.entry(key).or_insert((y, y));
@@ -195,10 +209,12 @@ impl Stack {
         // Join the two supply columns of a net by a Metal4 bar below the stacks
         let end = rules.via1_size / 2 + rules.via1_endcap;
         let bottom = ports.iter().map(|(_, r, _)| r.y0).min().unwrap_or(0) - 2 * (rules.m2_width + space);
-        for (index, column) in self.supplies.iter().enumerate() {
+        let mut bar_y = bottom;
+        for column in &self.supplies {
             let used: Vec<usize> = (0..2).filter(|&side| spans.contains_key(&(column.net.clone(), side))).collect();
             if used.len() == 2 {
-                let y = bottom - index as i64 * (column.width + space);
+                let y = bar_y - column.width / 2;
+                bar_y -= column.width + space;
                 let (l0, l1) = supply_x[&(column.net.as_str(), 0)];
                 let (r0, r1) = supply_x[&(column.net.as_str(), 1)];
                 cell.rect(Layer::Metal(4), Rect::new(l0, y - column.width / 2, r1, y + column.width / 2));
@@ -234,7 +250,7 @@ impl Stack {
             let mut labelled = false;
             for side in 0..2 {
                 let has = spans.contains_key(&(column.net.clone(), side));
-                draw(&column.net, side, supply_x[&(column.net.as_str(), side)], has && !labelled)?;
+                draw(&column.net, side, supply_x[&(column.net.as_str(), side)], column.pin && has && !labelled)?;
                 labelled |= has;
             }
             if !labelled {

@@ -84,6 +84,31 @@ pub struct Rules {
     pub tie_m1_inset: i64,
     /// Largest distance from N+ Activ in the substrate to a substrate tie.
     pub latchup_tie_distance: i64,
+    pub metal_width: i64,
+    pub metal_space: i64,
+    /// Space of Metal2 to Metal5 lines wider than 0.39 um over a parallel run of 1 um.
+    pub metal_space_wide: i64,
+    /// Space of Metal2 to Metal5 lines wider than 10 um over a parallel run of 10 um.
+    pub metal_space_huge: i64,
+    pub vian_size: i64,
+    pub vian_space: i64,
+    pub vian_endcap: i64,
+    pub topvia1_size: i64,
+    pub m5_over_topvia1: i64,
+    pub tm1_over_topvia1: i64,
+    pub tm1_width: i64,
+    pub tm1_space: i64,
+    pub mim_space: i64,
+    pub m5_over_mim: i64,
+    pub mim_over_topvia1: i64,
+    pub tm1_to_mim: i64,
+    /// Smallest and largest MIM area of one capacitor, in nm².
+    pub mim_min_area: i64,
+    pub mim_max_area: i64,
+    /// Space of the Vmim cuts of a MIM top plate.
+    pub vmim_space: i64,
+    /// Space of a Via4 on the bottom plate to the MIM.
+    pub mim_to_via4: i64,
 }
 
 /// The technology module of a kit, by the name the kit's folder has.

@@ -49,6 +49,28 @@ const RULES: Rules = Rules {
     rppd_ext_over: 180,          // Rppd.d
     tie_m1_inset: 20,
     latchup_tie_distance: 20_000, // LU.b
+    metal_width: 200,            // M3.a, M4.a, M5.a
+    metal_space: 210,            // M3.b, M4.b, M5.b
+    metal_space_wide: 240,       // M3.e, M4.e, M5.e
+    metal_space_huge: 600,       // M3.f, M4.f, M5.f
+    vian_size: 190,              // V2.a, V3.a, V4.a
+    vian_space: 220,             // V2.b, V3.b, V4.b
+    vian_endcap: 50,             // V2.c1, V3.c1, V4.c1, M3.c1, M4.c1, M5.c1
+    topvia1_size: 420,           // TV1.a
+    m5_over_topvia1: 100,        // TV1.c
+    tm1_over_topvia1: 420,       // TV1.d
+    tm1_width: 1640,             // TM1.a
+    tm1_space: 1640,             // TM1.b
+    mim_space: 600,              // MIM.b
+    m5_over_mim: 600,            // MIM.c
+    mim_over_topvia1: 360,       // MIM.d
+    tm1_to_mim: 600,             // MIM.e
+    mim_min_area: 1_300_000,     // MIM.f
+    mim_max_area: 5_625_000_000, // MIM.g
+    // Space of the kit's cap_cmim cuts, which Magic's GDS input merges into one top plate contact
+    vmim_space: 840,
+    // MIM.i of earlier revisions, still in the kit's Magic rules
+    mim_to_via4: 810,
 };
 
 const NMOS: DeviceLimits =
