@@ -530,7 +530,7 @@ mod tests {
         for net in ["x", "y", "z"] {
             stack.signal(net, 300, true);
         }
-        stack.supply("vss", 600);
+        stack.supply("vss", 600, true);
         println!("stacking two 1:2 arrays");
         assert!(stack.build(tech.as_ref()).is_ok());
     }
