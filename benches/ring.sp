@@ -1,5 +1,5 @@
 pg_ring at the trim point
-.param vctrl_ring=0.6
+.param vctrl_ring=0.5
 
 * ring under test
 xdut start vctrl mon vdd 0 pg_ring
@@ -16,7 +16,8 @@ vbuf vbuf 0 {vdd}
 
 .control
 set num_threads=1
-tran 1p 5.5n
+* Print every 5 ps, because 1 ps triples the cost on the extracted ring
+tran 5p 5.5n
 let supply = -i(vdd)
 wrdata ring.txt v(mon) v(start) v(vdd) supply
 .endc

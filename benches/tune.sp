@@ -17,12 +17,13 @@ vbuf vbuf 0 {vdd}
 set num_threads=1
 let supply_volts = @vdd[dc]
 
-* Step vctrl from 0 to VDD in twelfths, 0.1 V apart at 1.2 V. The 5.5 ns run
-* measures rings down to 1.9 GHz, and a slower ring can read as dead.
+* Step vctrl from 0 to VDD in twelfths, 0.1 V apart at 1.2 V. The 7.5 ns run
+* measures rings down to 1.3 GHz, and a slower ring can read as dead.
 foreach step 00 01 02 03 04 05 06 07 08 09 10 11 12
   let vctrl_volts = supply_volts * {$step} / 12
   alter vc dc = vctrl_volts
-  tran 1p 5.5n
+  * Print every 5 ps, because 1 ps triples the cost on the extracted ring
+  tran 5p 7.5n
   let supply = -i(vdd)
   wrdata tune_v{$step}.txt v(mon) v(start) v(vdd) supply
 end
