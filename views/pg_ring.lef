@@ -122,7 +122,6 @@ MACRO pg_ring ;
             RECT 19.045 44.78 19.255 46.74 ; 
             RECT 19.345 7.095 19.555 11.055 ; 
             RECT 19.345 14.83 19.555 18.79 ; 
-            RECT 19.36 44.145 32.2 44.355 ; 
             RECT 19.555 44.78 19.765 46.74 ; 
             RECT 19.855 7.095 20.065 11.055 ; 
             RECT 19.855 14.83 20.065 18.79 ; 
@@ -149,6 +148,7 @@ MACRO pg_ring ;
             RECT 23.125 44.78 23.335 46.74 ; 
             RECT 23.425 7.095 23.635 11.055 ; 
             RECT 23.425 14.83 23.635 18.79 ; 
+            RECT 23.44 44.145 28.12 44.355 ; 
             RECT 23.635 44.78 23.845 46.74 ; 
             RECT 23.935 7.095 24.145 11.055 ; 
             RECT 23.935 14.83 24.145 18.79 ; 
@@ -573,13 +573,13 @@ MACRO pg_ring ;
             RECT 17.625 43.685 18.355 43.885 ; 
             RECT 18.96 45.57 33.62 45.95 ; 
             RECT 18.96 45.57 38.645 45.95 ; 
-            RECT 19.47 46.16 32.09 46.54 ; 
-            RECT 19.47 46.16 39.345 46.54 ; 
             RECT 19.805 24.745 20.535 24.945 ; 
             RECT 20.615 11.485 21.345 11.685 ; 
             RECT 20.615 11.485 35.845 11.685 ; 
             RECT 20.615 19.22 21.345 19.42 ; 
             RECT 20.615 19.22 35.845 19.42 ; 
+            RECT 23.55 46.16 28.01 46.54 ; 
+            RECT 23.55 46.16 39.345 46.54 ; 
             RECT 25.415 44.15 26.145 44.35 ; 
             RECT 25.415 44.15 36.545 44.35 ; 
             RECT 25.425 34.435 34.43 34.815 ; 

@@ -86,7 +86,15 @@ impl Default for RingDesign {
             feedback("rf3", "mon", "r3c", feedback_units),
             array("mp3", P, 2000, 130, vec![("p3", "mon", "n2", "vdd")], repeat("A", 14)),
             array("mn3", N, 2000, 130, vec![("n3", "mon", "n2", "vss")], repeat("A", 10)),
-            array("mn1", N, 2000, 130, vec![("n1", "n1", "mon", "s1"), ("start", "s1", "start", "vss")], repeat("BAABBB", 5)),
+            // Keep the n1 fingers together, so that the n1 track is short
+            array(
+                "mn1",
+                N,
+                2000,
+                130,
+                vec![("n1", "n1", "mon", "s1"), ("start", "s1", "start", "vss")],
+                format!("{}{}{}", repeat("B", 9), repeat("A", 10), repeat("B", 11)),
+            ),
             array("mp1", P, 2000, 130, vec![("p1", "n1", "mon", "vv")], repeat("A", 14)),
             array("mg1", P, 1000, 130, vec![("g1", "mon", "vctrl", "r1g")], repeat("A", 2)),
             feedback("rf1", "n1", "r1g", feedback_units),
