@@ -107,3 +107,44 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> Result<GdsElement> {
     }
     Ok(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::Layer;
+    use crate::tech::by_name;
+
+    #[test]
+    fn off_grid_shape_writes_nothing() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut cell = Cell::new("offgrid");
+        cell.rect(Layer::Metal(1), Rect::new(0, 0, 502, 500));
+        let path = std::env::temp_dir().join(format!("enamel_grid_offgrid_{}.gds", std::process::id()));
+        let result = write(&Rc::new(cell), tech.as_ref(), &path);
+        assert!(matches!(result, Err(Error::OffGrid { .. })), "{result:?}");
+        assert!(!path.exists());
+    }
+
+    #[test]
+    fn pins_are_labelled_in_the_top_cell_only() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut child = Cell::new("child");
+        child.pin("a", Layer::Metal(1), Rect::new(0, 0, 500, 500));
+        let child = Rc::new(child);
+        let mut top = Cell::new("top");
+        top.pin("b", Layer::Metal(2), Rect::new(0, 0, 500, 500));
+        top.place("x", &child, crate::geom::Transform::translate(1000, 0), &["b"]).unwrap();
+        let library = library(&Rc::new(top), tech.as_ref()).unwrap();
+        let texts: Vec<(String, String)> = library
+            .structs
+            .iter()
+            .flat_map(|s| {
+                s.elems.iter().filter_map(move |e| match e {
+                    GdsElement::GdsTextElem(t) => Some((s.name.clone(), t.string.clone())),
+                    _ => None,
+                })
+            })
+            .collect();
+        assert_eq!(texts, vec![("top".to_string(), "b".to_string())]);
+    }
+}

@@ -132,3 +132,51 @@ mod tests {
         assert_eq!(micrometres(500), "0.5u");
     }
 }
+
+#[cfg(test)]
+mod device_tests {
+    use super::*;
+    use crate::cell::Device;
+    use crate::primitives::mos::MosArray;
+    use crate::tech::{by_name, MosKind};
+
+    #[test]
+    fn unknown_device_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut cell = Cell::new("bad");
+        cell.devices.push(Device {
+            name: "q".to_string(),
+            model: "nodevice".to_string(),
+            terminals: vec!["a".to_string()],
+            params: Vec::new(),
+            dummy: false,
+        });
+        match flat(&Rc::new(cell), tech.as_ref(), "test") {
+            Err(Error::UnknownDevice(name)) => assert_eq!(name, "nodevice"),
+            other => panic!("expected an unknown device, got {other:?}"),
+        }
+    }
+
+    #[test]
+    fn too_many_fingers_are_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let limit = tech.mos(MosKind::N).fingers_max as usize;
+        let array = MosArray::new("long", MosKind::N).device("a", "d", "g", "vss").order(&"A".repeat(limit + 1));
+        assert!(matches!(array.build(tech.as_ref()), Err(Error::OutOfRange { .. })));
+        let array = MosArray::new("long", MosKind::N).device("a", "d", "g", "vss").order(&"A".repeat(limit));
+        assert!(array.build(tech.as_ref()).is_ok());
+    }
+
+    #[test]
+    fn dummies_and_units_keep_their_roles_in_the_names() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let (array, _) = MosArray::new("n1", MosKind::N).device("a", "y", "g", "vss").order("AA").build(tech.as_ref()).unwrap();
+        let array = Rc::new(array);
+        let mut top = Cell::new("top");
+        top.place("i1", &array, crate::geom::Transform::default(), &["vss", "y", "g"]).unwrap();
+        let text = flat(&Rc::new(top), tech.as_ref(), "test").unwrap();
+        assert!(text.contains("\nxi1_a y g vss vss sg13_lv_nmos w=2u l=0.13u ng=2\n"), "{text}");
+        assert_eq!(text.matches("\nxdum_i1_n1_").count(), 2, "{text}");
+        assert!(!text.contains(" m="));
+    }
+}

@@ -143,4 +143,49 @@ Note the following before layout.
 - The tuning curve is steep between 0.6 V and 0.9 V (at `tt` f0 falls from 7.70 GHz to 3.12 GHz), and shallow below 0.5 V (about 0.5 % a step). The 5.0 GHz trim point at `tt` lies near 0.77 V, where f0 moves by about 28 MHz per mV, so the trim and the noise on `vctrl` must be judged on that slope.
 - `vv` starts at VDD from the stop state and settles as the decoupling discharges. At `vctrl` = VDD the first periods are shorter than the settled one (at `ff` 164 ps, 213 ps and 245 ps against 267 ps after about 1 ns). The measured f0 starts at 0.7 ns as the plan asks, but a burst of 250 ps to 650 ps runs faster than the figure at the slow end, and the `pulse` bench must be read with that in mind.
 - The MIM capacitors of stages 2 and 3 hold the stop-state voltage across them, and the header is the largest device of the cell (600 µm of PMOS).
-- The `half_feedback_resistor` fault halves one chain to a single unit. The halved ring has not been simulated in this study.
+- The `half_feedback_resistor` fault halves one chain to a single unit. Its effect is in the section on the halved resistor below.
+
+## The schematic generated from the layout's description
+
+`pg_ring` is described once in `crates/uwb-pg/src/ring.rs`, and the schematic that signoff compares with the layout is written from that description. It differs from `header_shunt.spice` only where the layout needs it: the header is three arrays of 50 fingers of 4 µm, the decoupling two arrays of 10 fingers, the 1 µm reset PMOS two fingers of 0.5 µm, `xg1` has its source and drain named the other way round, and every array carries a dummy finger at each end. The sweep of the generated schematic was run with
+
+```
+cargo run --release -p uwb-pg -- build FOLDER
+python3 benches/study/sweep.py --cpus 2-7 FOLDER/spice/pg_ring.spice
+```
+
+| Corner | f0 at 0 V | f0 at 1.2 V | Ratio | Monotonic | Start-up growth | Stop current |
+|---|---|---|---|---|---|---|
+| tt | 8.10 | 2.90 | 2.79 | yes | 61 | 0.052 |
+| ss | 6.69 | 2.23 | 3.00 | yes | 62 | 0.014 |
+| ff | 9.85 | 3.78 | 2.61 | yes | 61 | 0.196 |
+
+Every gate holds on the generated schematic too. The dummies cost 0.7 % at `ss`.
+
+## The halved feedback resistor
+
+Each of the three feedback chains was built from one unit instead of two, one at a time, and the generated schematic was swept as above. The stage-3 chain was halved with `tests/faults/half_feedback_resistor.patch`, and the stage-1 and stage-2 chains with the same edit on their lines of `ring.rs`, which is not committed.
+
+| Halved chain | f0 at `ss`, 0 V | Steps that stop | Monotonic |
+|---|---|---|---|
+| none | 6.69 | none | yes at every corner |
+| stage 1 (`rf1`) | 6.69 | none | yes at every corner |
+| stage 2 (`rf2`) | 6.71 | none | yes at every corner |
+| stage 3 (`rf3`) | 6.65 | from 0.9 V at `tt`, 0.8 V at `ss`, 1.0 V at `ff` | no at every corner |
+
+The stage-1 and stage-2 chains are in series with their `vctrl` PMOS, whose resistance dominates, so halving them fails no row. The stage-3 chain is always on, and with half its resistance stage 3 loses too much gain once stages 1 and 2 are starved. The fault therefore halves `rf3`, and its entry names `f0_continuous`, the one row that the halved ring fails at every corner. `f0_low` is not named, because the lowest f0 over the steps that still run (3.9 GHz at `ss`) still meets it.
+
+## After layout
+
+The ring is drawn as two stacks of arrays on either side of a channel of Metal3 columns, one column for each net (see `crates/enamel-grid/src/primitives/stack.rs`). Supplies and `vv` run in wide columns outside the stacks. Magic's RC extraction of this layout loses much more than the 10 % to 20 % that the study allowed for.
+
+The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of attempts 2 and 3 come from one-off ngspice runs of the same deck on `signoff extract signoff/uwb_pg.toml pg_ring`, at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz.
+
+| Layout attempt | Change | f0 at `ss`, 0 V | f0 at `tt`, 0 V | Kept |
+|---|---|---|---|---|
+| 1 | stacked arrays, 380 nm source and drain tracks, 1.5 µm supply columns, 300 nm signal columns | 4.34 | 5.21 | replaced by 3 |
+| 2 | as 1, plus 240 µm² of NMOS decoupling between `vdd` and `vss` in each stack, and 500 nm signal columns | 4.27 | 5.13 | no |
+| 2b | as 2 with 300 nm signal columns | 4.29 | 5.16 | no |
+| 3 | as 1, with the ten n1 fingers of the stage-1 array side by side, so that the n1 track is 2.5 µm long instead of 15 µm | 4.36 | 5.24 | yes |
+
+On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
