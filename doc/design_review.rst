@@ -39,7 +39,9 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - The study sweeps every candidate at ``tt``, ``ss`` and ``ff`` in
        0.1 V steps (``doc/ring_study.md``). The ``tune`` bench counts a step
        only with a swing below 0.2·VDD and above 0.8·VDD and prints 0 for a
-       dead step, on the extracted ring at every corner.
+       dead step. On the extracted ring every step of every corner runs and
+       ``f0_continuous`` is met in ``signoff run``, and at every crossing of
+       ``doc/crossings.md``.
    * - R3
      - The top of the tuning range was short at SS. A plain three-stage ring
        sits near the 5.5 GHz limit, and all-stage starving topped out at
@@ -49,15 +51,20 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        6.6 GHz at SS with every device, the real ``rppd``, the buffer input
        and 2 fF a node. Attempts are recorded, and the limit stays.
      - ``doc/ring_study.md`` and the extracted ``tune`` run at ``ss`` in
-       ``signoff run``.
+       ``signoff run``. The chosen ring gives 6.69 GHz at ``ss`` before
+       layout and 4.36 GHz after extraction (layout attempt 3). ``f0_high``
+       is open in ``signoff/pending``.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
        in each 10 ns period, against a static budget of 0.3 pJ.
      - serious
      - The stop state draws no DC current through the feedback path, or the
        current is counted against the 10 pJ row.
-     - ``tune`` prints ``stop_current_ua`` at every corner. The whole energy
-       row waits for the ``pulse`` bench, which is not built yet.
+     - ``tune`` prints ``stop_current_ua`` at every corner. The chosen ring
+       blocks the feedback of stages 2 and 3 with a series MIM capacitor and
+       keeps both ends of the stage-1 feedback high, so the stop current is
+       leakage (0.19 µA at ``ff`` after extraction). The whole energy row
+       waits for the ``pulse`` bench, which is not built yet.
    * - R5
      - A burst whose mean level moves puts as much power near 1 GHz as at
        f0, and no amplitude met both ``psd_mask`` and ``psd_peak`` with a
@@ -87,7 +94,8 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - Every net that a bench probes is a labelled port. The ring's monitor
        is its port ``mon``.
      - The ``half_feedback_resistor`` fault runs on the extracted ring and
-       reads ``mon``. The top cell's labels wait for ``uwb_pg``.
+       reads ``mon``, a labelled port of ``pg_ring``. The top cell's labels
+       wait for ``uwb_pg``.
    * - R8
      - ``half_feedback_resistor`` was caught only for some values of R, and a
        halved ring that stopped voided the run.
@@ -95,7 +103,10 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - Benches always print their figures. Once R was chosen, the halved
        ring was simulated at every corner, and each row that the clean ring
        passes and the halved one fails has its own named entry.
-     - The ``[[fault]]`` entries in ``signoff/uwb_pg.toml``.
+     - The halved chains were simulated at every corner (``doc/ring_study.md``).
+       Only the stage-3 chain fails a row, ``f0_continuous`` at every corner,
+       and its ``[[fault]]`` entry in ``signoff/uwb_pg.toml`` is caught in
+       ``signoff run``.
    * - R9
      - An open bit-1 unit of the bank makes codes 1 and 2 equal, so
        ``monotonic`` depends on a picosecond of layout offset while DNL is
@@ -123,6 +134,9 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        only inside bursts, one trim a corner. A whole ``signoff run`` is
        timed on two cores.
      - The README records the time of ``.ci/run`` under ``taskset -c 0,1``.
+       The benches of the extracted ring print every 5 ps. In one
+       comparison (``doc/ring_study.md``, after layout) a ``tune`` step took
+       13 s at 5 ps against 44 s at 1 ps, with f0 within 0.1 %.
 
 Cases from the second reading
 -----------------------------

@@ -28,6 +28,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | ring study, design review table and crossing study |
 
+## Sign-off time
+
+CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 14 min 23 s for the commit that added the `half_feedback_resistor` fault (of which `signoff run` was 13 min: spec 8 min, the fault 5 min). Time it again whenever a bench, a corner or a fault is added.
+
 ## Working on a cell
 
 Build the views with `make`, then run one bench on the schematic while you design:

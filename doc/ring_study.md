@@ -179,7 +179,7 @@ The stage-1 and stage-2 chains are in series with their `vctrl` PMOS, whose resi
 
 The ring is drawn as two stacks of arrays on either side of a channel of Metal3 columns, one column for each net (see `crates/enamel-grid/src/primitives/stack.rs`). Supplies and `vv` run in wide columns outside the stacks. Magic's RC extraction of this layout loses much more than the 10 % to 20 % that the study allowed for.
 
-The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of attempts 2 and 3 come from one-off ngspice runs of the same deck on `signoff extract signoff/uwb_pg.toml pg_ring`, at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz.
+The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of attempts 2 and 3 come from one-off ngspice runs of the same deck on `signoff extract signoff/uwb_pg.toml pg_ring`, at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz. On an earlier drawing, before the supply tracks and columns were widened, the same deck at 0 V took 44 s with a 1 ps step and the default solver, 13 s with a 5 ps step, and 7 s with a 5 ps step and KLU, and f0 moved from 4.0081 GHz to 4.0040 GHz. The benches print every 5 ps and keep ngspice's default solver.
 
 | Layout attempt | Change | f0 at `ss`, 0 V | f0 at `tt`, 0 V | Kept |
 |---|---|---|---|---|
