@@ -49,7 +49,7 @@ MACRO pg_ring ;
             RECT 5.25 21.49 5.51 25.185 ; 
             RECT 5.25 25.185 35.095 25.445 ; 
             RECT 5.785 22.355 5.995 24.315 ; 
-            RECT 6.97 21.33 7.19 21.955 ; 
+            RECT 7 21.33 7.16 21.955 ; 
             RECT 7.08 5.97 34.885 6.23 ; 
             RECT 7.08 6.23 7.34 11.925 ; 
             RECT 7.08 11.925 34.885 12.185 ; 
@@ -58,8 +58,8 @@ MACRO pg_ring ;
             RECT 7.08 19.66 34.885 19.92 ; 
             RECT 7.615 7.095 7.825 11.055 ; 
             RECT 7.615 14.83 7.825 18.79 ; 
-            RECT 7.865 6.07 8.085 6.695 ; 
-            RECT 7.865 13.805 8.085 14.43 ; 
+            RECT 7.895 6.07 8.055 6.695 ; 
+            RECT 7.895 13.805 8.055 14.43 ; 
             RECT 8.125 7.095 8.335 11.055 ; 
             RECT 8.125 14.83 8.335 18.79 ; 
             RECT 8.165 22.355 8.375 24.315 ; 
@@ -112,7 +112,7 @@ MACRO pg_ring ;
             RECT 17.815 7.095 18.025 11.055 ; 
             RECT 17.815 14.83 18.025 18.79 ; 
             RECT 18.025 44.78 18.235 46.74 ; 
-            RECT 18.275 43.755 18.495 44.38 ; 
+            RECT 18.305 43.755 18.465 44.38 ; 
             RECT 18.325 7.095 18.535 11.055 ; 
             RECT 18.325 14.83 18.535 18.79 ; 
             RECT 18.535 44.78 18.745 46.74 ; 
@@ -174,8 +174,8 @@ MACRO pg_ring ;
             RECT 25.975 33.94 26.185 35.9 ; 
             RECT 25.975 50.305 26.185 52.265 ; 
             RECT 26.185 44.78 26.395 46.74 ; 
-            RECT 26.225 32.915 26.445 33.54 ; 
-            RECT 26.225 49.28 26.445 49.905 ; 
+            RECT 26.255 32.915 26.415 33.54 ; 
+            RECT 26.255 49.28 26.415 49.905 ; 
             RECT 26.485 7.095 26.695 11.055 ; 
             RECT 26.485 14.83 26.695 18.79 ; 
             RECT 26.485 33.94 26.695 35.9 ; 
@@ -203,7 +203,7 @@ MACRO pg_ring ;
             RECT 28.015 50.305 28.225 52.265 ; 
             RECT 28.225 39.465 28.435 41.425 ; 
             RECT 28.225 44.78 28.435 46.74 ; 
-            RECT 28.475 38.44 28.695 39.065 ; 
+            RECT 28.505 38.44 28.665 39.065 ; 
             RECT 28.525 7.095 28.735 11.055 ; 
             RECT 28.525 14.83 28.735 18.79 ; 
             RECT 28.525 33.94 28.735 35.9 ; 
@@ -279,7 +279,7 @@ MACRO pg_ring ;
             RECT 32.095 56.035 32.305 57.005 ; 
             RECT 32.305 39.465 32.515 41.425 ; 
             RECT 32.305 44.78 32.515 46.74 ; 
-            RECT 32.345 55.015 32.565 55.64 ; 
+            RECT 32.375 55.015 32.535 55.64 ; 
             RECT 32.605 7.095 32.815 11.055 ; 
             RECT 32.605 14.83 32.815 18.79 ; 
             RECT 32.605 33.94 32.815 35.9 ; 
@@ -297,7 +297,7 @@ MACRO pg_ring ;
             RECT 33.115 33.94 33.325 35.9 ; 
             RECT 33.115 50.305 33.325 52.265 ; 
             RECT 33.115 56.035 33.325 57.005 ; 
-            RECT 33.15 21.33 33.37 21.955 ; 
+            RECT 33.18 21.33 33.34 21.955 ; 
             RECT 33.325 39.465 33.535 41.425 ; 
             RECT 33.325 44.78 33.535 46.74 ; 
             RECT 33.625 7.095 33.835 11.055 ; 
@@ -313,15 +313,15 @@ MACRO pg_ring ;
             RECT 33.87 60.735 34.17 61.035 ; 
             RECT 33.87 60.735 34.17 63.595 ; 
             RECT 33.87 63.295 34.17 63.595 ; 
-            RECT 33.875 6.07 34.095 6.695 ; 
-            RECT 33.875 13.805 34.095 14.43 ; 
-            RECT 33.875 32.915 34.095 33.54 ; 
-            RECT 33.875 49.28 34.095 49.905 ; 
-            RECT 33.875 55.015 34.095 55.64 ; 
+            RECT 33.905 6.07 34.065 6.695 ; 
+            RECT 33.905 13.805 34.065 14.43 ; 
+            RECT 33.905 32.915 34.065 33.54 ; 
+            RECT 33.905 49.28 34.065 49.905 ; 
+            RECT 33.905 55.015 34.065 55.64 ; 
             RECT 34.01 29.11 34.835 29.43 ; 
             RECT 34.01 62.005 34.835 62.325 ; 
-            RECT 34.085 38.44 34.305 39.065 ; 
-            RECT 34.085 43.755 34.305 44.38 ; 
+            RECT 34.115 38.44 34.275 39.065 ; 
+            RECT 34.115 43.755 34.275 44.38 ; 
             RECT 34.135 7.095 34.345 11.055 ; 
             RECT 34.135 14.83 34.345 18.79 ; 
             RECT 34.135 33.94 34.345 35.9 ; 
@@ -380,19 +380,19 @@ MACRO pg_ring ;
             RECT 44.045 47.585 44.255 49.545 ; 
             RECT 44.045 64.69 44.255 65.66 ; 
             RECT 44.045 83.57 44.255 84.54 ; 
-            RECT 44.085 28.08 44.305 28.705 ; 
-            RECT 44.085 52.085 44.305 52.71 ; 
+            RECT 44.115 28.08 44.275 28.705 ; 
+            RECT 44.115 52.085 44.275 52.71 ; 
             RECT 44.22 58.595 44.52 58.895 ; 
             RECT 44.22 58.595 44.52 61.455 ; 
             RECT 44.22 61.155 44.52 61.455 ; 
-            RECT 44.295 6.07 44.515 6.695 ; 
-            RECT 44.295 19.12 44.515 19.745 ; 
-            RECT 44.295 46.56 44.515 47.185 ; 
-            RECT 44.295 63.67 44.515 64.295 ; 
-            RECT 44.295 82.74 44.515 83.365 ; 
+            RECT 44.325 6.07 44.485 6.695 ; 
+            RECT 44.325 19.12 44.485 19.745 ; 
+            RECT 44.325 46.56 44.485 47.185 ; 
+            RECT 44.325 63.67 44.485 64.295 ; 
+            RECT 44.325 82.74 44.485 83.365 ; 
             RECT 44.345 28.91 44.555 29.88 ; 
             RECT 44.345 53.11 44.555 55.07 ; 
-            RECT 44.52 24.145 44.74 24.77 ; 
+            RECT 44.55 24.145 44.71 24.77 ; 
             RECT 44.555 7.095 44.765 11.055 ; 
             RECT 44.555 20.145 44.765 21.605 ; 
             RECT 44.555 47.585 44.765 49.545 ; 
@@ -407,7 +407,7 @@ MACRO pg_ring ;
             RECT 44.87 49.97 51.59 50.18 ; 
             RECT 44.87 66.08 45.47 66.29 ; 
             RECT 44.87 84.77 45.47 84.98 ; 
-            RECT 45.02 13.595 45.24 14.22 ; 
+            RECT 45.05 13.595 45.21 14.22 ; 
             RECT 45.065 7.095 45.275 11.055 ; 
             RECT 45.065 20.145 45.275 21.605 ; 
             RECT 45.065 47.585 45.275 49.545 ; 
@@ -425,10 +425,10 @@ MACRO pg_ring ;
             RECT 45.575 47.585 45.785 49.545 ; 
             RECT 45.575 64.69 45.785 65.66 ; 
             RECT 45.575 83.57 45.785 84.54 ; 
-            RECT 45.615 28.08 45.835 28.705 ; 
-            RECT 45.825 19.12 46.045 19.745 ; 
-            RECT 45.825 63.67 46.045 64.295 ; 
-            RECT 45.825 82.74 46.045 83.365 ; 
+            RECT 45.645 28.08 45.805 28.705 ; 
+            RECT 45.855 19.12 46.015 19.745 ; 
+            RECT 45.855 63.67 46.015 64.295 ; 
+            RECT 45.855 82.74 46.015 83.365 ; 
             RECT 45.875 28.91 46.085 29.88 ; 
             RECT 45.875 53.11 46.085 55.07 ; 
             RECT 46.02 58.595 46.32 58.895 ; 
@@ -455,7 +455,7 @@ MACRO pg_ring ;
             RECT 47.06 59.865 47.885 60.185 ; 
             RECT 47.105 7.095 47.315 11.055 ; 
             RECT 47.105 47.585 47.315 49.545 ; 
-            RECT 47.28 24.145 47.5 24.77 ; 
+            RECT 47.31 24.145 47.47 24.77 ; 
             RECT 47.405 53.11 47.615 55.07 ; 
             RECT 47.615 7.095 47.825 11.055 ; 
             RECT 47.615 47.585 47.825 49.545 ; 
@@ -475,7 +475,7 @@ MACRO pg_ring ;
             RECT 49.445 53.11 49.655 55.07 ; 
             RECT 49.655 7.095 49.865 11.055 ; 
             RECT 49.655 47.585 49.865 49.545 ; 
-            RECT 49.695 52.085 49.915 52.71 ; 
+            RECT 49.725 52.085 49.885 52.71 ; 
             RECT 49.955 53.11 50.165 55.07 ; 
             RECT 50.165 7.095 50.375 11.055 ; 
             RECT 50.165 47.585 50.375 49.545 ; 
@@ -487,7 +487,7 @@ MACRO pg_ring ;
             RECT 51.185 47.585 51.395 49.545 ; 
             RECT 51.695 7.095 51.905 11.055 ; 
             RECT 51.695 47.585 51.905 49.545 ; 
-            RECT 51.945 46.56 52.165 47.185 ; 
+            RECT 51.975 46.56 52.135 47.185 ; 
             RECT 52.205 7.095 52.415 11.055 ; 
             RECT 52.205 47.585 52.415 49.545 ; 
             RECT 52.69 46.72 52.95 50.415 ; 
@@ -534,10 +534,10 @@ MACRO pg_ring ;
             RECT 69.545 7.095 69.755 11.055 ; 
             RECT 70.015 14.62 70.225 16.58 ; 
             RECT 70.055 7.095 70.265 11.055 ; 
-            RECT 70.305 6.07 70.525 6.695 ; 
+            RECT 70.335 6.07 70.495 6.695 ; 
             RECT 70.565 7.095 70.775 11.055 ; 
             RECT 71.05 6.23 71.31 11.925 ; 
-            RECT 71.2 13.595 71.42 14.22 ; 
+            RECT 71.23 13.595 71.39 14.22 ; 
             RECT 72.395 14.62 72.605 16.58 ; 
             RECT 72.88 13.755 73.14 17.45 ; 
         LAYER Metal2 ;

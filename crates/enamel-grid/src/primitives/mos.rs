@@ -23,8 +23,8 @@ pub struct MosDevice {
 pub struct MosArray {
     pub name: String,
     pub kind: MosKind,
-    /// Gate length in nanometres.
-    pub length: i64,
+    /// Gate length in nanometres, or None for the kit's shortest.
+    pub length: Option<i64>,
     /// Width of one finger in nanometres.
     pub finger_width: i64,
     pub devices: Vec<MosDevice>,
@@ -32,8 +32,9 @@ pub struct MosArray {
     pub order: String,
     pub dummies: bool,
     pub ring: bool,
-    /// Width of the Metal2 tracks that carry the source and drain nets.
-    pub track_width: i64,
+    /// Width of the Metal2 tracks that carry the source and drain nets, or
+    /// None for the widest that needs no wide-metal space.
+    pub track_width: Option<i64>,
     /// Net of the tie ring, the bulk and the dummy gates.
     pub rail: String,
 }
@@ -61,13 +62,13 @@ impl MosArray {
         Self {
             name: name.to_string(),
             kind,
-            length: 130,
+            length: None,
             finger_width: 1000,
             devices: Vec::new(),
             order: String::new(),
             dummies: true,
             ring: true,
-            track_width: 380,
+            track_width: None,
             rail: match kind {
                 MosKind::N => "vss".to_string(),
                 MosKind::P => "vdd".to_string(),
@@ -91,12 +92,12 @@ impl MosArray {
     }
 
     pub fn length(mut self, nm: i64) -> Self {
-        self.length = nm;
+        self.length = Some(nm);
         self
     }
 
     pub fn track_width(mut self, nm: i64) -> Self {
-        self.track_width = nm;
+        self.track_width = Some(nm);
         self
     }
 
@@ -147,14 +148,15 @@ impl MosArray {
     fn check(&self, tech: &dyn Tech) -> Result<Vec<usize>> {
         let limits = tech.mos(self.kind);
         check_grid(&format!("array {} finger width", self.name), self.finger_width, tech.grid())?;
-        check_grid(&format!("array {} length", self.name), self.length, tech.grid())?;
+        let length = self.length.unwrap_or(limits.l_min);
+        check_grid(&format!("array {} length", self.name), length, tech.grid())?;
         check_range(
             &format!("array {} finger width (nm)", self.name),
             self.finger_width as f64,
             limits.w_min as f64,
             limits.w_max as f64,
         )?;
-        check_range(&format!("array {} length (nm)", self.name), self.length as f64, limits.l_min as f64, limits.l_max as f64)?;
+        check_range(&format!("array {} length (nm)", self.name), length as f64, limits.l_min as f64, limits.l_max as f64)?;
         if self.devices.is_empty() || self.order.is_empty() {
             return Err(Error::Invalid(format!("array {} has no fingers", self.name)));
         }
@@ -182,7 +184,7 @@ impl MosArray {
         let mut cell = Cell::new(&self.name);
         let mut ports = MosPorts::default();
 
-        let length = self.length;
+        let length = self.length.unwrap_or(tech.mos(self.kind).l_min);
         let width = self.finger_width;
         let dummy = usize::from(self.dummies);
 
@@ -220,7 +222,7 @@ impl MosArray {
                 track_nets.push(net.clone());
             }
         }
-        let track_width = self.track_width.max(rules.m2_width);
+        let track_width = self.track_width.unwrap_or(rules.metal_wide_width - 2 * grid).max(rules.m2_width);
         let track_pitch = track_width + rules.m2_space;
         let tracks = track_nets.len() as i64;
         let track_y: Vec<i64> =
@@ -403,7 +405,7 @@ impl MosArray {
         for &(x, y) in &dummy_pads {
             let half = rules.cont_size / 2;
             let low = if self.ring { inner.y0 - rules.tie_m1_inset - rules.cont_size } else { y - half - rules.m1_endcap };
-            cell.rect(Layer::Metal(1), Rect::new(x - half - rules.m1_endcap.min(30), low, x + half + rules.m1_endcap.min(30), y + half + rules.m1_endcap));
+            cell.rect(Layer::Metal(1), Rect::new(x - half, low, x + half, y + half + rules.m1_endcap));
         }
         if !self.ring && self.dummies {
             cell.port(&self.rail);

@@ -42,7 +42,7 @@ pub struct Stack {
     pub channel: Vec<Column>,
     pub supplies: Vec<Column>,
     pub gap: i64,
-    /// Space between neighbouring columns.
+    /// Space between neighbouring columns, at least the kit's space of wide metal.
     pub column_space: i64,
 }
 
@@ -53,7 +53,7 @@ struct Via {
 
 impl Stack {
     pub fn new(name: &str) -> Self {
-        Self { name: name.to_string(), items: Vec::new(), channel: Vec::new(), supplies: Vec::new(), gap: 1000, column_space: 240 }
+        Self { name: name.to_string(), items: Vec::new(), channel: Vec::new(), supplies: Vec::new(), gap: 1000, column_space: 0 }
     }
 
     pub fn item(&mut self, name: &str, cell: Cell, ports: Vec<(String, Rect)>, side: Side) {
@@ -90,7 +90,7 @@ impl Stack {
         let rules = tech.rules();
         let grid = tech.grid();
         let snap = |v: i64| v.div_euclid(grid) * grid;
-        let space = self.column_space.max(rules.m2_space);
+        let space = self.column_space.max(rules.metal_space_wide);
         let mut cell = Cell::new(&self.name);
 
         // Lay the channel out from x = 0

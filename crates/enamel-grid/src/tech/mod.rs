@@ -86,6 +86,8 @@ pub struct Rules {
     pub latchup_tie_distance: i64,
     pub metal_width: i64,
     pub metal_space: i64,
+    /// Width above which a Metal2 to Metal5 line needs the wide space.
+    pub metal_wide_width: i64,
     /// Space of Metal2 to Metal5 lines wider than 0.39 um over a parallel run of 1 um.
     pub metal_space_wide: i64,
     /// Space of Metal2 to Metal5 lines wider than 10 um over a parallel run of 10 um.

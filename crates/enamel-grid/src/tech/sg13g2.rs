@@ -51,6 +51,7 @@ const RULES: Rules = Rules {
     latchup_tie_distance: 20_000, // LU.b
     metal_width: 200,            // M3.a, M4.a, M5.a
     metal_space: 210,            // M3.b, M4.b, M5.b
+    metal_wide_width: 390,       // M2.e to M5.e, width above which they apply
     metal_space_wide: 240,       // M3.e, M4.e, M5.e
     metal_space_huge: 600,       // M3.f, M4.f, M5.f
     vian_size: 190,              // V2.a, V3.a, V4.a
