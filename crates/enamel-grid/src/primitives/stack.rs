@@ -77,9 +77,9 @@ impl Stack {
     fn via_row(&self, cell: &mut Cell, tech: &dyn Tech, via: &Via, (x0, x1): (i64, i64), y: i64) {
         let rules = tech.rules();
         let grid = tech.grid();
-        let pitch = via.size + rules.via1_space + grid;
-        let usable = x1 - x0 - 2 * rules.via1_endcap;
-        let count = ((usable + rules.via1_space + grid) / pitch).max(1);
+        let pitch = via.size + rules.vian_space + grid;
+        let usable = x1 - x0 - 2 * rules.vian_endcap;
+        let count = ((usable + rules.vian_space + grid) / pitch).max(1);
         let first = (x0 + x1) / 2 - (count - 1) * pitch / 2;
         for index in 0..count {
             self.via(cell, via, (first + index * pitch).div_euclid(grid) * grid, y);
@@ -137,8 +137,8 @@ impl Stack {
         }
 
         // Run every port to its column
-        let via2 = Via { layer: Layer::Via(2), size: rules.via1_size };
-        let via3 = Via { layer: Layer::Via(3), size: rules.via1_size };
+        let via2 = Via { layer: Layer::Via(2), size: rules.vian_size };
+        let via3 = Via { layer: Layer::Via(3), size: rules.vian_size };
         let mut stubs: Vec<(String, Rect)> = Vec::new();
         let mut upper: Vec<(String, Rect)> = Vec::new();
         let mut spans: BTreeMap<(String, usize), (i64, i64)> = BTreeMap::new();
@@ -157,9 +157,9 @@ impl Stack {
             // Cross the channel from the right stack on Metal4, so that runs
             // from the two stacks at one height never meet
             if key.1 == 2 && *side == Side::Right {
-                let landing = snap(port.x0 + rules.via1_size / 2 + rules.via1_endcap);
+                let landing = snap(port.x0 + rules.vian_size / 2 + rules.vian_endcap);
                 self.via(&mut cell, &via2, landing, y);
-                let reach = rules.via1_size / 2 + rules.via1_endcap;
+                let reach = rules.vian_size / 2 + rules.vian_endcap;
                 let half_run = rules.m2_width / 2;
                 let pad_length = (rules.metal_min_area / (2 * half_run) / grid + 1) * grid;
                 let pad_rect = Rect::new(landing - reach, y - half_run, landing - reach + pad_length, y + half_run);
@@ -207,7 +207,7 @@ impl Stack {
         }
 
         // Join the two supply columns of a net by a Metal4 bar below the stacks
-        let end = rules.via1_size / 2 + rules.via1_endcap;
+        let end = rules.vian_size / 2 + rules.vian_endcap;
         let bottom = ports.iter().map(|(_, r, _)| r.y0).min().unwrap_or(0) - 2 * (rules.m2_width + space);
         let mut bar_y = bottom;
         for column in &self.supplies {
