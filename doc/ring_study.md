@@ -179,7 +179,7 @@ The stage-1 and stage-2 chains are in series with their `vctrl` PMOS, whose resi
 
 The ring is drawn as two stacks of arrays on either side of a channel of Metal3 columns, one column for each net (see `crates/enamel-grid/src/primitives/stack.rs`). Supplies and `vv` run in wide columns outside the stacks. Magic's RC extraction of this layout loses much more than the 10 % to 20 % that the study allowed for.
 
-The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of attempts 2 and 3 come from one-off ngspice runs of the same deck on `signoff extract signoff/uwb_pg.toml pg_ring`, at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz. On an earlier drawing, before the supply tracks and columns were widened, the same deck at 0 V took 44 s with a 1 ps step and the default solver, 13 s with a 5 ps step, and 7 s with a 5 ps step and KLU, and f0 moved from 4.0081 GHz to 4.0040 GHz. The benches print every 5 ps and keep ngspice's default solver.
+The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of the other attempts come from one-off ngspice runs of the same deck on the netlist that signoff's `pex` check extracted from each layout (the same netlist as `signoff extract signoff/uwb_pg.toml pg_ring` writes), at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz. On an earlier drawing, before the supply tracks and columns were widened, the same deck at 0 V took 44 s with a 1 ps step and the default solver, 13 s with a 5 ps step, and 7 s with a 5 ps step and KLU, and f0 moved from 4.0081 GHz to 4.0040 GHz. The benches print every 5 ps and keep ngspice's default solver.
 
 | Layout attempt | Change | f0 at `ss`, 0 V | f0 at `tt`, 0 V | Kept |
 |---|---|---|---|---|
@@ -187,5 +187,8 @@ The figures of the first attempt come from the `tune` bench in `signoff run sign
 | 2 | as 1, plus 240 µm² of NMOS decoupling between `vdd` and `vss` in each stack, and 500 nm signal columns | 4.27 | 5.13 | no |
 | 2b | as 2 with 300 nm signal columns | 4.29 | 5.16 | no |
 | 3 | as 1, with the ten n1 fingers of the stage-1 array side by side, so that the n1 track is 2.5 µm long instead of 15 µm | 4.36 | 5.24 | yes |
+| 3a | as 3 with every stage 1.5 times wider (PMOS 44 µm, NMOS 32 µm, start 60 µm) | 4.03 | 4.79 | no |
+| 3b | as 3 with every stage 0.7 times as wide (PMOS 20 µm, NMOS 16 µm, start 28 µm) | 4.42 | 5.35 | no |
+| 3c | as 3 with every stage 0.57 times as wide (PMOS 16 µm, NMOS 12 µm, start 20 µm) | 4.44 | 5.42 | no |
 
-On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
+On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
