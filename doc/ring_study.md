@@ -191,4 +191,22 @@ The figures of the first attempt come from the `tune` bench in `signoff run sign
 | 3b | as 3 with every stage 0.7 times as wide (PMOS 20 µm, NMOS 16 µm, start 28 µm) | 4.42 | 5.35 | no |
 | 3c | as 3 with every stage 0.57 times as wide (PMOS 16 µm, NMOS 12 µm, start 20 µm) | 4.44 | 5.42 | no |
 
+The kept layout (attempt 3) gives these figures in `signoff run signoff/uwb_pg.toml`, from the benches `tune`, `ring` and `startup` on the extracted netlist (the `.ci/run` of the commit that kept the n1 fingers together). f0 is in GHz.
+
+| `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.240 | 5.203 | 5.164 | 5.123 | 5.080 | 5.027 | 4.939 | 4.577 | 2.973 | 2.352 | 2.266 | 2.235 | 2.208 |
+| ss | 4.364 | 4.330 | 4.294 | 4.257 | 4.215 | 4.153 | 3.998 | 2.821 | 1.878 | 1.750 | 1.721 | 1.696 | 1.669 |
+| ff | 6.272 | 6.231 | 6.188 | 6.143 | 6.096 | 6.043 | 5.971 | 5.815 | 4.758 | 3.261 | 2.915 | 2.858 | 2.829 |
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| `f0_low` | 2.83 GHz at `ff` | at most 4.5 GHz | met |
+| `f0_high` | 4.36 GHz at `ss` | at least 5.5 GHz | missed, open |
+| `f0_continuous` | 1 at every corner | 1 | met |
+| `f0_sigma` | 0.0031 over 40 samples at `tt`, `vctrl` = 0.5 V | at most 0.02 | met |
+| `startup` (the project's own) | growth of at least 54 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
+
+The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `ff`. `vctrl` = 0.5 V gives 5.03 GHz at `tt` and is the fixed point of the `ring` bench.
+
 On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
