@@ -204,3 +204,30 @@ fn order_ports(cell: &mut Cell, ports: &[&str]) -> Result<()> {
     cell.ports = ports.iter().map(|p| p.to_string()).collect();
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use enamel_grid::tech::by_name;
+    use enamel_grid::write::spice;
+    use std::rc::Rc;
+
+    #[test]
+    fn ring_has_its_ports_and_the_studied_sizes() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let cell = Rc::new(pg_ring(tech.as_ref(), &RingDesign::default()).unwrap());
+        assert_eq!(cell.ports, PORTS);
+        let text = spice::flat(&cell, tech.as_ref(), "test").unwrap();
+        println!("{text}");
+        for line in [
+            "ximp1_p1 n1 mon vv vdd sg13_lv_pmos w=28u l=0.13u ng=14",
+            "ximn1_n1 n1 mon s1 vss sg13_lv_nmos w=20u l=0.13u ng=10",
+            "ximn1_start s1 start vss vss sg13_lv_nmos w=40u l=0.13u ng=20",
+            "xicf2_c_cf2_0 r2c n1 cap_cmim w=8u l=8u",
+        ] {
+            assert!(text.contains(line), "missing: {line}");
+        }
+        assert_eq!(text.matches(" rppd ").count(), 12, "six feedback units and six dummies");
+        assert!(!text.contains(" m="));
+    }
+}
