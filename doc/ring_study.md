@@ -147,7 +147,7 @@ Note the following before layout.
 
 ## The schematic generated from the layout's description
 
-`pg_ring` is described once in `crates/uwb-pg/src/ring.rs`, and the schematic that signoff compares with the layout is written from that description. It differs from `header_shunt.spice` only where the layout needs it: the header is three arrays of 50 fingers of 4 µm, the decoupling two arrays of 10 fingers, the 1 µm reset PMOS two fingers of 0.5 µm, `xg1` has its source and drain named the other way round, and every array carries a dummy finger at each end. The five attempts above were written by hand as SPICE files before the library could draw them. Only the chosen ring is generated from the Rust description, and the sweep of that generated schematic was run with
+`pg_ring` is described once in `crates/uwb-pg/src/ring.rs`, and the schematic that signoff compares with the layout is written from that description. It differs from `header_shunt.spice` only where the layout needs it: the header is three arrays of 50 fingers of 4 µm, the decoupling two arrays of 10 fingers, the 1 µm reset PMOS two fingers of 0.5 µm, `xg1` has its source and drain named the other way round, and every array carries a dummy finger at each end. The five attempts above were written directly as SPICE files before the library could draw them. Only the chosen ring is generated from the Rust description, and the sweep of that generated schematic was run with
 
 ```
 cargo run --release -p uwb-pg -- build FOLDER
