@@ -4,7 +4,7 @@
 
 `pg_ring` is laid out from `benches/study/candidates/header_shunt.spice`. It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
 
-Before layout the chosen ring meets every gate of the study. After layout and RC extraction it meets `f0_low`, `f0_continuous`, `f0_sigma` and the start-up row at every corner, and misses `f0_high` at `ss` with 4.36 GHz against 5.5 GHz, because the wiring of the stacked layout costs far more than the study allowed for (see "After layout"). That row stays open.
+Before layout the chosen ring meets every gate of the study. After layout and RC extraction it meets `f0_low`, `f0_continuous` and the start-up row at every corner and `f0_sigma` at `tt`, and misses `f0_high` at `ss` with 4.36 GHz against 5.5 GHz, because the wiring of the stacked layout costs far more than the study allowed for (see "After layout"). That row stays open.
 
 Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
 
