@@ -192,6 +192,8 @@ The figures of the first attempt come from the `tune` bench in `signoff run sign
 | 3a | as 3 with every stage 1.5 times wider (PMOS 44 µm, NMOS 32 µm, start 60 µm) | 4.03 | 4.79 | no |
 | 3b | as 3 with every stage 0.7 times as wide (PMOS 20 µm, NMOS 16 µm, start 28 µm) | 4.42 | 5.35 | no |
 | 3c | as 3 with every stage 0.57 times as wide (PMOS 16 µm, NMOS 12 µm, start 20 µm) | 4.44 | 5.42 | no |
+| 3d | as 3 with the PMOS arrays in one stack and the NMOS arrays in the other, stage by stage, and the feedback parts above them | 4.07 | 4.89 | no |
+| 3e | as 3d with the feedback parts between the stages and all three headers in one stack | 4.15 | 4.98 | no |
 
 The kept layout (attempt 3) gives these figures in `signoff run signoff/uwb_pg.toml`, from the benches `tune`, `ring` and `startup` on the extracted netlist (the `.ci/run` of the commit that kept the n1 fingers together). f0 is in GHz.
 
@@ -211,4 +213,4 @@ The kept layout (attempt 3) gives these figures in `signoff run signoff/uwb_pg.t
 
 The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `ff`. `vctrl` = 0.5 V gives 5.03 GHz at `tt` and is the fixed point of the `ring` bench.
 
-On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
+On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
