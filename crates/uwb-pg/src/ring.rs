@@ -179,12 +179,14 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     // Put the supplies outside and every other net in the channel
     // The starved rail carries the pull-up current of stages 1 and 2, so it
     // is run like a supply
-    let supplies = [("vss", 1500), ("vdd", 1500), ("vv", 1000)];
+    let supplies = [("vss", 3000), ("vdd", 3000), ("vv", 2500)];
     for (supply, width) in supplies {
         stack.supply(supply, width, PORTS.contains(&supply));
     }
     for net in nets.iter().filter(|n| !supplies.iter().any(|(s, _)| s == n)) {
-        stack.signal(net, 300, PORTS.contains(&net.as_str()));
+        // Widen the ring nodes' columns, whose resistance costs more than their capacitance
+        let width = if ["n1", "n2", "mon"].contains(&net.as_str()) { 800 } else { 300 };
+        stack.signal(net, width, PORTS.contains(&net.as_str()));
     }
     stack.column_space = 400;
     let mut cell = stack.build(tech)?;
