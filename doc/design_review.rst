@@ -52,7 +52,7 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        and 2 fF a node. Attempts are recorded, and the limit stays.
      - ``doc/ring_study.md`` and the extracted ``tune`` run at ``ss`` in
        ``signoff run``. The chosen ring gives 6.69 GHz at ``ss`` before
-       layout and 4.36 GHz after extraction (layout attempt 3). ``f0_high``
+       layout and 4.51 GHz after extraction (layout attempt 4). ``f0_high``
        is open in ``signoff/pending``.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ

@@ -4,7 +4,7 @@
 
 `pg_ring` is laid out from `benches/study/candidates/header_shunt.spice`. It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
 
-Before layout the chosen ring meets every gate of the study. After layout and RC extraction it meets `f0_low`, `f0_continuous` and the start-up row at every corner and `f0_sigma` at `tt`, and misses `f0_high` at `ss` with 4.36 GHz against 5.5 GHz, because the wiring of the stacked layout costs far more than the study allowed for (see "After layout"). That row stays open.
+Before layout the chosen ring meets every gate of the study. After layout and RC extraction it meets `f0_low`, `f0_continuous` and the start-up row at every corner and `f0_sigma` at `tt`, and misses `f0_high` at `ss` with 4.51 GHz against 5.5 GHz, because the wiring of the stacked layout costs far more than the study allowed for (see "After layout"). That row stays open.
 
 Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
 
@@ -188,29 +188,36 @@ The figures of the first attempt come from the `tune` bench in `signoff run sign
 | 1 | stacked arrays, 380 nm source and drain tracks, 1.5 µm supply columns, 300 nm signal columns | 4.34 | 5.21 | replaced by 3 |
 | 2 | as 1, plus 240 µm² of NMOS decoupling between `vdd` and `vss` in each stack, and 500 nm signal columns | 4.27 | 5.13 | no |
 | 2b | as 2 with 300 nm signal columns | 4.29 | 5.16 | no |
-| 3 | as 1, with the ten n1 fingers of the stage-1 array side by side, so that the n1 track is 2.5 µm long instead of 15 µm | 4.36 | 5.24 | yes |
+| 3 | as 1, with the ten n1 fingers of the stage-1 array side by side, so that the n1 track is 2.5 µm long instead of 15 µm | 4.36 | 5.24 | replaced by 4 |
 | 3a | as 3 with every stage 1.5 times wider (PMOS 44 µm, NMOS 32 µm, start 60 µm) | 4.03 | 4.79 | no |
 | 3b | as 3 with every stage 0.7 times as wide (PMOS 20 µm, NMOS 16 µm, start 28 µm) | 4.42 | 5.35 | no |
 | 3c | as 3 with every stage 0.57 times as wide (PMOS 16 µm, NMOS 12 µm, start 20 µm) | 4.44 | 5.42 | no |
 | 3d | as 3 with the PMOS arrays in one stack and the NMOS arrays in the other, stage by stage, and the feedback parts above them | 4.07 | 4.89 | no |
 | 3e | as 3d with the feedback parts between the stages and all three headers in one stack | 4.15 | 4.98 | no |
+| 3f | as 3 with 800 nm columns for `n1`, `n2` and `mon` | 4.40 | 5.30 | no |
+| 4 | as 3f with 3 µm columns for `vdd` and `vss` and 2.5 µm for `vv` | 4.51 | 5.44 | yes |
+| 4a | as 4 with 6 µm and 5 µm supply columns | 4.53 | 5.46 | no |
+| 4b | as 4 with the header's fingers 8 µm wide | 4.51 | 5.44 | no |
+| 4c | as 4 with 800 nm source and drain tracks and two vias on each strip | 4.54 | 5.50 | no, fails M2.e |
 
-The kept layout (attempt 3) gives these figures in `signoff run signoff/uwb_pg.toml`, from the benches `tune`, `ring` and `startup` on the extracted netlist (the `.ci/run` of the commit that kept the n1 fingers together). f0 is in GHz.
+The kept layout (attempt 4) gives these figures in `signoff run signoff/uwb_pg.toml`, from the benches `tune`, `ring` and `startup` on the extracted netlist (the `.ci/run` of the commit that widened the ring-node and supply columns). f0 is in GHz.
 
 | `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.240 | 5.203 | 5.164 | 5.123 | 5.080 | 5.027 | 4.939 | 4.577 | 2.973 | 2.352 | 2.266 | 2.235 | 2.208 |
-| ss | 4.364 | 4.330 | 4.294 | 4.257 | 4.215 | 4.153 | 3.998 | 2.821 | 1.878 | 1.750 | 1.721 | 1.696 | 1.669 |
-| ff | 6.272 | 6.231 | 6.188 | 6.143 | 6.096 | 6.043 | 5.971 | 5.815 | 4.758 | 3.261 | 2.915 | 2.858 | 2.829 |
+| tt | 5.442 | 5.405 | 5.365 | 5.324 | 5.278 | 5.221 | 5.124 | 4.715 | 2.975 | 2.372 | 2.284 | 2.253 | 2.225 |
+| ss | 4.514 | 4.479 | 4.443 | 4.405 | 4.360 | 4.294 | 4.126 | 2.860 | 1.888 | 1.758 | 1.728 | 1.703 | 1.676 |
+| ff | 6.545 | 6.504 | 6.461 | 6.415 | 6.366 | 6.310 | 6.232 | 6.057 | 4.878 | 3.309 | 2.951 | 2.893 | 2.864 |
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| `f0_low` | 2.83 GHz at `ff` | at most 4.5 GHz | met |
-| `f0_high` | 4.36 GHz at `ss` | at least 5.5 GHz | missed, open |
+| `f0_low` | 2.86 GHz at `ff` | at most 4.5 GHz | met |
+| `f0_high` | 4.51 GHz at `ss` | at least 5.5 GHz | missed, open |
 | `f0_continuous` | 1 at every corner | 1 | met |
-| `f0_sigma` | 0.0031 over 40 samples at `tt`, `vctrl` = 0.5 V | at most 0.02 | met |
-| `startup` (the project's own) | growth of at least 54 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
+| `f0_sigma` | 0.0028 over 40 samples at `tt`, `vctrl` = 0.5 V | at most 0.02 | met |
+| `startup` (the project's own) | growth of at least 55 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
-The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `ff`. `vctrl` = 0.5 V gives 5.03 GHz at `tt` and is the fixed point of the `ring` bench.
+The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `ff`.
 
-On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
+In that run the `ring` bench still held `vctrl` at 0.5 V, the 5.0 GHz point of attempt 1, where attempt 4 runs at 5.24 GHz. `signoff sim signoff/uwb_pg.toml ring --corner tt --samples 0` on attempt 4 gave 5.090, 5.046, 4.984 and 4.887 GHz at 0.62, 0.64, 0.66 and 0.68 V, so the bench now holds `vctrl` at 0.65 V.
+
+On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. Wider columns (attempts 3f and 4) gave 3.4 %, and more metal beyond them gives less than 1 %. On the extracted netlist of attempt 4, one-off runs at `ss` and 0 V with the wire resistance of one group of nets set to 1 mΩ gave 4.90 GHz for `vdd` and `vss`, 4.75 GHz for `vv` and 4.78 GHz for the ring nodes, and 5.58 GHz for all nets, so most of the remaining resistance lies inside the arrays (contacts, strips, vias and tracks), not in the columns. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
