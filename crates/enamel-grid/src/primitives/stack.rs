@@ -184,9 +184,10 @@ impl Stack {
             span.1 = span.1.max(y);
         }
 
+        // Refuse Metal4 runs of two nets that come too close
         for (net, run) in &upper {
             for (other, rect) in &upper {
-                if other != net && run.grow(rules.m2_space - 1).intersects(rect) {
+                if other != net && run.grow(rules.metal_space - 1).intersects(rect) {
                     return Err(Error::Invalid(format!("{}: the Metal4 runs of {net} and {other} meet at {run}", self.name)));
                 }
             }
@@ -258,5 +259,70 @@ impl Stack {
             }
         }
         Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::by_name;
+
+    fn item(ports: &[(&str, Rect)]) -> Cell {
+        let mut cell = Cell::new("part");
+        for (net, rect) in ports {
+            cell.rect(Layer::Metal(2), *rect);
+            cell.label(net, Layer::Metal(2), *rect);
+        }
+        cell
+    }
+
+    fn ports(list: &[(&str, Rect)]) -> Vec<(String, Rect)> {
+        list.iter().map(|(n, r)| (n.to_string(), *r)).collect()
+    }
+
+    #[test]
+    fn runs_from_both_stacks_at_one_height_cross_on_two_layers() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let left = [("a", Rect::new(0, 0, 2000, 200)), ("vss", Rect::new(0, 1000, 2000, 1200))];
+        let right = [("b", Rect::new(0, 0, 2000, 200)), ("vss", Rect::new(0, 1000, 2000, 1200))];
+        let mut stack = Stack::new("pair");
+        stack.item("l", item(&left), ports(&left), Side::Left);
+        stack.item("r", item(&right), ports(&right), Side::Right);
+        stack.supply("vss", 1000, true);
+        stack.signal("b", 300, true);
+        stack.signal("a", 300, true);
+        let cell = stack.build(tech.as_ref()).unwrap();
+        assert!(cell.shapes.iter().any(|s| s.layer == Layer::Metal(4)));
+        assert!(cell.check_grid(tech.grid()).is_ok());
+        assert_eq!(cell.pins.iter().filter(|p| p.name == "vss").count(), 1);
+    }
+
+    #[test]
+    fn a_run_too_close_to_another_net_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let space = tech.rules().m2_space;
+        for gap in [space - 5, space] {
+            // The port of b lies on the path of a's run, gap away from it
+            let list = [("a", Rect::new(0, 0, 500, 200)), ("b", Rect::new(1000, 200 + gap, 1500, 400 + gap))];
+            let mut stack = Stack::new("close");
+            stack.item("x", item(&list), ports(&list), Side::Left);
+            stack.signal("a", 300, false);
+            stack.signal("b", 300, false);
+            let result = stack.build(tech.as_ref());
+            if gap < space {
+                assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("too close")), "gap {gap}");
+            } else {
+                assert!(result.is_ok(), "gap {gap}: {:?}", result.err());
+            }
+        }
+    }
+
+    #[test]
+    fn a_net_without_a_column_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let list = [("a", Rect::new(0, 0, 500, 200))];
+        let mut stack = Stack::new("lost");
+        stack.item("x", item(&list), ports(&list), Side::Left);
+        assert!(matches!(stack.build(tech.as_ref()), Err(Error::Invalid(ref text)) if text.contains("no column")));
     }
 }
