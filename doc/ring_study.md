@@ -213,11 +213,11 @@ The kept layout (attempt 4) gives these figures in `signoff run signoff/uwb_pg.t
 | `f0_low` | 2.86 GHz at `ff` | at most 4.5 GHz | met |
 | `f0_high` | 4.51 GHz at `ss` | at least 5.5 GHz | missed, open |
 | `f0_continuous` | 1 at every corner | 1 | met |
-| `f0_sigma` | 0.0028 over 40 samples at `tt`, `vctrl` = 0.5 V | at most 0.02 | met |
+| `f0_sigma` | 0.0028 over 40 samples at `tt`, `vctrl` = 0.5 V (0.0028 at 0.65 V, see below) | at most 0.02 | met |
 | `startup` (the project's own) | growth of at least 55 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
 The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `ff`.
 
-In that run the `ring` bench still held `vctrl` at 0.5 V, the 5.0 GHz point of attempt 1, where attempt 4 runs at 5.24 GHz. `signoff sim signoff/uwb_pg.toml ring --corner tt --samples 0` on attempt 4 gave 5.090, 5.046, 4.984 and 4.887 GHz at 0.62, 0.64, 0.66 and 0.68 V, so the bench now holds `vctrl` at 0.65 V.
+In that run the `ring` bench still held `vctrl` at 0.5 V, the 5.0 GHz point of attempt 1, where attempt 4 runs at 5.24 GHz. `signoff sim signoff/uwb_pg.toml ring --corner tt --samples 0` on attempt 4 gave 5.090, 5.046, 4.984 and 4.887 GHz at 0.62, 0.64, 0.66 and 0.68 V, so the bench now holds `vctrl` at 0.65 V. There `signoff run` (the `.ci/run` of the commit that moved the point) gave a spread of 0.0027784 over the 40 samples.
 
 On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. Wider columns (attempts 3f and 4) gave 3.4 %, and more metal beyond them gives less than 1 %. On the extracted netlist of attempt 4, one-off runs at `ss` and 0 V with the wire resistance of one group of nets set to 1 mΩ gave 4.90 GHz for `vdd` and `vss`, 4.75 GHz for `vv` and 4.78 GHz for the ring nodes, and 5.58 GHz for all nets, so most of the remaining resistance lies inside the arrays (contacts, strips, vias and tracks), not in the columns. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
