@@ -12,6 +12,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import ringmeas  # noqa: E402
 from ringmeas import MeasureError, read_wrdata, rising_crossings, ring_f0  # noqa: E402
 
 VDD = 1.2
@@ -75,11 +76,10 @@ def read_candidate(path):
 
 def monotonic(frequencies):
     """1 when every step oscillates and f0 falls at every step, else 0."""
-    if not frequencies:
-        raise StudyError("no sweep steps")
-    if any(f0 <= 0 for f0 in frequencies):
-        return 0
-    return int(all(later < earlier for earlier, later in zip(frequencies, frequencies[1:])))
+    try:
+        return ringmeas.tune_figures(frequencies)["monotonic"]
+    except MeasureError as error:
+        raise StudyError(str(error)) from error
 
 
 def window_swing(times, values, start, cycles=CYCLES):
@@ -94,27 +94,17 @@ def window_swing(times, values, start, cycles=CYCLES):
     return min(levels), max(levels)
 
 
-def interpolate(times, values, at):
-    for index in range(1, len(times)):
-        if times[index] >= at:
-            fraction = (at - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    raise StudyError("the waveform ends before the kick")
-
-
 def startup_growth(times, values, kick_end=KICK_END, span=STARTUP_SPAN):
     """Largest excursion from the equilibrium within span after the kick, over the kick."""
     if times[0] != 0:
         raise StudyError("the start-up waveform does not begin at the operating point")
-    if times[-1] < kick_end + span:
-        raise StudyError("the start-up waveform is shorter than the span")
-    equilibrium = values[0]
-    offset = abs(interpolate(times, values, kick_end) - equilibrium)
-    if not 5e-3 <= offset <= 20e-3:
-        raise StudyError(f"the kick moved mon by {offset * 1e3:.2f} mV, not about 10 mV")
-    excursion = max(abs(v - equilibrium) for t, v in zip(times, values)
-                    if kick_end <= t <= kick_end + span)
-    return excursion / offset
+    try:
+        kick, _, growth = ringmeas.startup_growth(times, values, kick_end, span)
+    except MeasureError as error:
+        raise StudyError(str(error)) from error
+    if not 5e-3 <= kick <= 20e-3:
+        raise StudyError(f"the kick moved mon by {kick * 1e3:.2f} mV, not about 10 mV")
+    return growth
 
 
 def parse_log(text):
