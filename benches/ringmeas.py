@@ -167,8 +167,28 @@ def first_edge(times, values, level):
     return crossings[0]
 
 
-def tune_step(path):
-    """f0 in Hz and stop-state supply current in A of one sweep step.
+def first_periods(times, mon, start, vdd, count=2):
+    """Frequency in Hz of the first `count` whole periods of mon after start rises.
+
+    The periods run between the rising vdd/2 crossings of mon that follow the
+    rising vdd/2 crossing of start. Crossings before that edge do not count.
+    """
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    if count < 1:
+        raise MeasureError("count must be at least 1")
+
+    starts = rising_crossings(times, start, vdd / 2)
+    if not starts:
+        raise MeasureError("start never rises through vdd/2")
+    edges = [t for t in rising_crossings(times, mon, vdd / 2) if t > starts[0]]
+    if len(edges) < count + 1:
+        raise MeasureError(f"{len(edges)} rising edges of mon after start, {count + 1} needed")
+    return count / (edges[count] - edges[0])
+
+
+def read_step(path):
+    """Times, mon, start, vdd and supply current of one bench run.
 
     Columns: mon, start, vdd, supply current.
     """
@@ -179,12 +199,21 @@ def tune_step(path):
     vdd = supply[0]
     if vdd <= 0:
         raise MeasureError(f"{path}: vdd must be positive")
+    return times, mon, start, vdd, current
 
+
+def step_figures(times, mon, start, vdd, current):
+    """f0 in Hz and stop-state supply current in A of one bench run."""
     # Average the stop current over the first half of the time before start
     # rises, because the gate charge of the start edge would swamp a leakage.
     edge = first_edge(times, start, vdd / 2)
     stop_current = mean_over(times, current, times[0], (times[0] + edge) / 2)
     return ring_f0(times, mon, vdd, edge + SETTLE_S), stop_current
+
+
+def tune_step(path):
+    """f0 in Hz and stop-state supply current in A of one sweep step."""
+    return step_figures(*read_step(path))
 
 
 def print_figure(name, value, digits=4):
@@ -210,8 +239,20 @@ def report_tune(folder):
 
 
 def report_ring(folder):
-    f0, _ = tune_step(os.path.join(folder, "ring.txt"))
+    path = os.path.join(folder, "ring.txt")
+    times, mon, start, vdd, current = read_step(path)
+    f0, _ = step_figures(times, mon, start, vdd, current)
+    first = first_periods(times, mon, start, vdd)
+
+    # Fail a ring that does not settle, because it must not pass as a ratio of 0 or inf
+    if f0 == 0:
+        raise MeasureError(f"{path}: no settled f0, so first_ratio can't be formed")
+    print(f"ringmeas: ring.txt f0 {f0 / 1e9:.4f} GHz, first two periods {first / 1e9:.4f} GHz",
+          file=sys.stderr)
+
     print_figure("f0_ghz", f0 / 1e9)
+    print_figure("first2_ghz", first / 1e9)
+    print_figure("first_ratio", first / f0)
 
 
 def report_startup(folder):

@@ -1,5 +1,6 @@
 """Tests of the ring oscillator measures"""
 
+import bisect
 import math
 import os
 import re
@@ -26,6 +27,43 @@ def sine(frequency, low, high, end=5.5e-9, step=STEP, phase=0.3):
     times = [index * step for index in range(int(round(end / step)) + 1)]
     values = [middle + amplitude * math.sin(2 * math.pi * frequency * t + phase) for t in times]
     return times, values
+
+
+def ring_wave(edges, end=5.5e-9, step=STEP):
+    """mon between 0.05 and 0.95 of VDD, rising through VDD/2 exactly at each of edges.
+
+    mon rests high before the first edge and after the last one.
+    """
+    middle, amplitude = 0.5 * VDD, 0.45 * VDD
+    times = [index * step for index in range(int(round(end / step)) + 1)]
+    values = []
+    for t in times:
+        index = bisect.bisect_right(edges, t) - 1
+        if index < 0:
+            phase = max(-1.5 * math.pi, 2 * math.pi * (t - edges[0]) / (edges[1] - edges[0]))
+        elif index == len(edges) - 1:
+            phase = 2 * math.pi * index + min(
+                0.5 * math.pi, 2 * math.pi * (t - edges[-1]) / (edges[-1] - edges[-2]))
+        else:
+            span = edges[index + 1] - edges[index]
+            phase = 2 * math.pi * (index + (t - edges[index]) / span)
+        values.append(middle + amplitude * math.sin(phase))
+    return times, values
+
+
+def start_ramp(times, rise=0.2e-9):
+    """start low until rise, then up to VDD in 10 ps."""
+    return [min(VDD, max(0.0, (t - rise) / 10e-12 * VDD)) for t in times]
+
+
+def periods_after(first, periods, settled, end=5.5e-9):
+    """Edges at first, then after each of periods, then every settled period up to end."""
+    edges = [first]
+    for period in periods:
+        edges.append(edges[-1] + period)
+    while edges[-1] + settled < end:
+        edges.append(edges[-1] + settled)
+    return edges
 
 
 def tune_columns(frequency, stop_current=1e-9):
@@ -266,6 +304,110 @@ class TestTunePost(unittest.TestCase):
 
     def test_no_folder_fails(self):
         result = run_script("tune")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout), {})
+
+
+class TestFirstPeriods(unittest.TestCase):
+    UNEQUAL = periods_after(0.3e-9, [150e-12, 200e-12], 250e-12)
+
+    def test_unequal_first_periods(self):
+        times, mon = ring_wave(self.UNEQUAL)
+        first = ringmeas.first_periods(times, mon, start_ramp(times), VDD)
+        self.assertAlmostEqual(first / (2 / 350e-12), 1.0, delta=1e-4)
+
+    def test_count_of_one_and_three(self):
+        times, mon = ring_wave(self.UNEQUAL)
+        start = start_ramp(times)
+        for count, span in ((1, 150e-12), (3, 600e-12)):
+            with self.subTest(count=count):
+                first = ringmeas.first_periods(times, mon, start, VDD, count)
+                self.assertAlmostEqual(first / (count / span), 1.0, delta=1e-4)
+
+    def test_edges_before_start_do_not_count(self):
+        edges = [0.1e-9, 0.2e-9, 0.3e-9, 0.4e-9] + periods_after(0.6e-9, [150e-12, 200e-12], 250e-12)
+        times, mon = ring_wave(edges)
+        first = ringmeas.first_periods(times, mon, start_ramp(times, rise=0.4e-9), VDD)
+        self.assertAlmostEqual(first / (2 / 350e-12), 1.0, delta=1e-4)
+
+    def test_three_edges_just_suffice(self):
+        times, mon = ring_wave([0.3e-9, 0.45e-9, 0.65e-9])
+        first = ringmeas.first_periods(times, mon, start_ramp(times), VDD)
+        self.assertAlmostEqual(first / (2 / 350e-12), 1.0, delta=1e-4)
+
+    def test_fewer_than_three_edges_fails(self):
+        for edges in ([0.3e-9, 0.45e-9], [0.05e-9, 0.1e-9, 0.3e-9, 0.45e-9]):
+            with self.subTest(edges=edges):
+                times, mon = ring_wave(edges)
+                with self.assertRaises(ringmeas.MeasureError):
+                    ringmeas.first_periods(times, mon, start_ramp(times), VDD)
+
+    def test_flat_mon_fails(self):
+        times = [index * STEP for index in range(5501)]
+        with self.assertRaises(ringmeas.MeasureError):
+            ringmeas.first_periods(times, [VDD] * len(times), start_ramp(times), VDD)
+
+    def test_start_that_never_rises_fails(self):
+        times, mon = ring_wave(self.UNEQUAL)
+        for level in (0.0, VDD):
+            with self.subTest(level=level), self.assertRaises(ringmeas.MeasureError):
+                ringmeas.first_periods(times, mon, [level] * len(times), VDD)
+
+    def test_bad_count_or_vdd_fails(self):
+        times, mon = ring_wave(self.UNEQUAL)
+        start = start_ramp(times)
+        with self.assertRaises(ringmeas.MeasureError):
+            ringmeas.first_periods(times, mon, start, VDD, 0)
+        with self.assertRaises(ringmeas.MeasureError):
+            ringmeas.first_periods(times, mon, start, 0.0)
+
+    def test_constant_frequency_by_hand(self):
+        for frequency in (5.0e9, 2.5e9):
+            with self.subTest(frequency=frequency):
+                times, mon = sine(frequency, 0.05, 0.95)
+                first = ringmeas.first_periods(times, mon, start_ramp(times), VDD)
+                self.assertAlmostEqual(first / frequency, 1.0, delta=1e-3)
+
+    def test_first_period_half_the_settled_one(self):
+        times, mon = ring_wave(periods_after(0.3e-9, [125e-12], 250e-12))
+        start = start_ramp(times)
+        edge = ringmeas.first_edge(times, start, VDD / 2)
+        settled = ringmeas.ring_f0(times, mon, VDD, edge + ringmeas.SETTLE_S)
+        self.assertAlmostEqual(settled / 4.0e9, 1.0, delta=1e-4)
+
+        # Two periods of 125 ps and 250 ps against 250 ps, and one of 125 ps
+        for count, ratio in ((2, 4 / 3), (1, 2.0)):
+            with self.subTest(count=count):
+                first = ringmeas.first_periods(times, mon, start, VDD, count)
+                self.assertAlmostEqual(first / settled, ratio, delta=1e-3)
+                self.assertGreater(abs(first / settled - 1), 0.3)
+
+
+class TestRingPost(unittest.TestCase):
+    def run_ring(self, edges):
+        times, mon = ring_wave(edges, step=5e-12)
+        columns = [mon, start_ramp(times), [VDD] * len(times), [1e-9] * len(times)]
+        with tempfile.TemporaryDirectory() as folder:
+            write_wrdata(os.path.join(folder, "ring.txt"), times, columns)
+            return run_script("ring", folder)
+
+    def test_prints_both_figures(self):
+        result = self.run_ring(TestFirstPeriods.UNEQUAL)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        self.assertEqual(set(values), {"f0_ghz", "first2_ghz", "first_ratio"})
+        self.assertAlmostEqual(values["f0_ghz"], 4.0, delta=0.005)
+        self.assertAlmostEqual(values["first2_ghz"], 2 / 0.35, delta=0.005)
+        self.assertAlmostEqual(values["first_ratio"], 2 / 0.35 / 4.0, delta=0.002)
+
+    def test_ring_that_dies_before_settling_fails(self):
+        result = self.run_ring(periods_after(0.3e-9, [150e-12, 200e-12], 250e-12, end=1.5e-9))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("first_ratio", result.stderr)
+        self.assertEqual(figures(result.stdout), {})
+
+    def test_dead_ring_fails(self):
+        result = self.run_ring([5.8e-9, 5.9e-9])
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(figures(result.stdout), {})
 

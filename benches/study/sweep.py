@@ -36,7 +36,14 @@ GATES = {
     "f0_ss_min_ghz": 6.6,
     "f0_ff_max_ghz": 4.3,
     "stop_current_max_ua": 25.0,
+    "f0_ss_wired_min_ghz": 6.0,
 }
+
+WIRED_NODES = ("n1", "n2", "mon")
+DECK_WIRING_FF = {node: 2.0 for node in WIRED_NODES}
+WIRING_FLOOR_FF = 15.0
+WIRED_CORNER = "ss"
+WIRED_STEPS = ["00"]
 
 PORT_LINE = re.compile(r"^\.subckt\s+pg_ring\s+start\s+vctrl\s+mon\s+vdd\s+vss\s*$", re.I | re.M)
 IDEAL_ELEMENT = re.compile(r"^\s*[rcl]\S*\s", re.I)
@@ -74,6 +81,42 @@ def read_candidate(path):
     return text
 
 
+def parse_wiring(text):
+    """Wiring in fF of each ring node from 'n1=37f,n2=28f,mon=27f'."""
+    wiring = {}
+    for item in text.split(","):
+        node, equals, value = item.strip().partition("=")
+        node, value = node.strip().lower(), value.strip()
+        if not equals or node not in WIRED_NODES:
+            raise StudyError(f"wiring '{item.strip()}' is not n1=, n2= or mon= a value in fF")
+        if node in wiring:
+            raise StudyError(f"wiring of {node} is given twice")
+        if value.startswith("-"):
+            raise StudyError(f"wiring of {node} is negative: {value}")
+        number = value[:-1] if value.lower().endswith("f") else value
+        if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", number):
+            raise StudyError(f"wiring of {node} is not a value in fF: '{value}'")
+        wiring[node] = float(number)
+
+    missing = [node for node in WIRED_NODES if node not in wiring]
+    if missing:
+        raise StudyError(f"no wiring for {', '.join(missing)}")
+    return wiring
+
+
+def floored_wiring(wiring=None):
+    """Wiring in fF of the wired run, never less than WIRING_FLOOR_FF a node."""
+    wiring = wiring or {}
+    return {node: max(wiring.get(node, 0.0), WIRING_FLOOR_FF) for node in WIRED_NODES}
+
+
+def wiring_option(text):
+    try:
+        return parse_wiring(text)
+    except StudyError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+
+
 def monotonic(frequencies):
     """1 when every step oscillates and f0 falls at every step, else 0."""
     try:
@@ -107,7 +150,7 @@ def startup_growth(times, values, kick_end=KICK_END, span=STARTUP_SPAN):
     return growth
 
 
-def parse_log(text):
+def parse_log(text, steps=STEPS):
     """Stop-state currents by vctrl step from the deck's echo lines."""
     currents = {}
     for line in text.splitlines():
@@ -121,7 +164,7 @@ def parse_log(text):
                 raise StudyError(f"garbled line: {line}") from error
     if "study done" not in text:
         raise StudyError("ngspice did not finish the deck")
-    missing = [step for step in STEPS if step not in currents]
+    missing = [step for step in steps if step not in currents]
     if missing:
         raise StudyError(f"no stop-state current for vctrl {', '.join(missing)}")
     return currents
@@ -153,16 +196,33 @@ def measure_corner(folder, log_text):
     }
 
 
+def measure_wired(folder, log_text, wiring):
+    """f0 in GHz at vctrl = 0 of the wired run, with the wiring it used."""
+    parse_log(log_text, WIRED_STEPS)
+    try:
+        times, values = read_wrdata(folder / f"sweep_{WIRED_STEPS[0]}")
+        f0 = ring_f0(times, values, VDD, WINDOW_START, CYCLES)
+    except MeasureError as error:
+        raise StudyError(str(error)) from error
+    return {"wiring_ff": dict(wiring), "f0_ghz": f0 / 1e9}
+
+
 def ratio(figures):
     low = figures["f0_ghz"][-1]
     return figures["f0_ghz"][0] / low if low > 0 else 0.0
 
 
-def judge(results):
-    """Each gate with its figure and 1 or 0, from the figures of every corner."""
+def judge(results, wired):
+    """Each gate with its figure and 1 or 0, from the figures of every corner and the wired run."""
     for corner in CORNERS:
         if corner not in results:
             raise StudyError(f"no results for corner {corner}")
+    if not wired or "f0_ghz" not in wired:
+        raise StudyError("no results for the wired run")
+    thin = [node for node in WIRED_NODES
+            if wired.get("wiring_ff", {}).get(node, 0.0) < WIRING_FLOOR_FF]
+    if thin:
+        raise StudyError(f"the wired run has less than {WIRING_FLOOR_FF:g} fF on {', '.join(thin)}")
     gates = {
         "f0_ss_vctrl0_ghz": (results["ss"]["f0_ghz"][0],
                              results["ss"]["f0_ghz"][0] >= GATES["f0_ss_min_ghz"]),
@@ -175,18 +235,36 @@ def judge(results):
         "stop_current_ua": (max(results[c]["stop_current_ua"] for c in CORNERS),
                             all(results[c]["stop_current_ua"] <= GATES["stop_current_max_ua"]
                                 for c in CORNERS)),
+        "f0_ss_wired_ghz": (wired["f0_ghz"], wired["f0_ghz"] >= GATES["f0_ss_wired_min_ghz"]),
     }
     return {name: (figure, int(passed)) for name, (figure, passed) in gates.items()}
 
 
-def write_deck(template, candidate, corner, folder):
+def femtofarads(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "f"
+
+
+def deck_text(template, candidate, corner, wiring=DECK_WIRING_FF, steps=STEPS):
     mos, res, cap = CORNERS[corner]
     text = (template.replace("@CANDIDATE@", candidate.name)
             .replace("@CORNER@", corner)
             .replace("@MOS@", mos).replace("@RES@", res).replace("@CAP@", cap)
             .replace("@CELL@", str(candidate.resolve()))
-            .replace("@STEPS@", " ".join(STEPS))
-            .replace("@TSTOP@", TRAN_STOP))
+            .replace("@STEPS@", " ".join(steps))
+            .replace("@TSTOP@", TRAN_STOP)
+            .replace("@CW_N1@", femtofarads(wiring["n1"]))
+            .replace("@CW_N2@", femtofarads(wiring["n2"]))
+            .replace("@CW_MON@", femtofarads(wiring["mon"])))
+
+    # Refuse a template parameter that nothing filled in
+    left = re.search(r"@\w+@", text)
+    if left:
+        raise StudyError(f"deck template parameter {left.group(0)} is not filled in")
+    return text
+
+
+def write_deck(template, candidate, corner, folder, wiring=DECK_WIRING_FF, steps=STEPS):
+    text = deck_text(template, candidate, corner, wiring, steps)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
 
@@ -210,7 +288,7 @@ def run_jobs(jobs, cpus, environment):
     return failed
 
 
-def report(name, results, gates):
+def report(name, results, wired, gates):
     print(f"\n{name}")
     print("corner  f0(0) GHz  f0(1.2) GHz  ratio  low V  high V  monotonic  startup x  stop uA")
     for corner in CORNERS:
@@ -222,6 +300,8 @@ def report(name, results, gates):
     for corner in CORNERS:
         steps = " ".join(f"{f0:.3f}" for f0 in results[corner]["f0_ghz"])
         print(f"{corner} f0 GHz by vctrl step: {steps}")
+    wiring = ", ".join(f"{node} {wired['wiring_ff'][node]:g} fF" for node in WIRED_NODES)
+    print(f"{WIRED_CORNER} wired ({wiring}) f0 GHz at vctrl 0: {wired['f0_ghz']:.3f}")
     for gate, (figure, passed) in gates.items():
         print(f"gate {gate} = {figure:.4g} {'pass' if passed else 'FAIL'}")
 
@@ -230,7 +310,11 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Sweep pg_ring candidates over vctrl at tt, ss and ff.")
     parser.add_argument("candidates", nargs="+", type=Path)
     parser.add_argument("--cpus", default="2-5", help="cores for taskset (default 2-5)")
+    parser.add_argument("--wiring", type=wiring_option, metavar="n1=C,n2=C,mon=C",
+                        help=f"measured wiring of each ring node in fF for the extra {WIRED_CORNER} run"
+                             f" (never less than {WIRING_FLOOR_FF:g} fF, the default)")
     options = parser.parse_args(arguments)
+    wiring = floored_wiring(options.wiring)
 
     try:
         pdk_root = os.environ["PDK_ROOT"]
@@ -254,12 +338,22 @@ def main(arguments):
     scratch = Path(tempfile.mkdtemp(prefix="ring_study_"))
     print(f"scratch folder {scratch}", flush=True)
     jobs = []
-    for candidate in options.candidates:
-        for corner in CORNERS:
-            folder = scratch / candidate.stem / corner
-            write_deck(template, candidate, corner, folder)
+    try:
+        for candidate in options.candidates:
+            for corner in CORNERS:
+                folder = scratch / candidate.stem / corner
+                write_deck(template, candidate, corner, folder)
+                shutil.copy(spiceinit, folder / ".spiceinit")
+                jobs.append(folder)
+
+            # Run the slow corner once more at vctrl = 0 with the wiring of the layout
+            folder = scratch / candidate.stem / f"{WIRED_CORNER}_wired"
+            write_deck(template, candidate, WIRED_CORNER, folder, wiring, WIRED_STEPS)
             shutil.copy(spiceinit, folder / ".spiceinit")
             jobs.append(folder)
+    except StudyError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
 
     # Run ngspice
     failed = run_jobs(jobs, options.cpus, environment)
@@ -277,12 +371,14 @@ def main(arguments):
             for corner in CORNERS:
                 folder = scratch / candidate.stem / corner
                 results[corner] = measure_corner(folder, (folder / "ngspice.log").read_text())
-            gates = judge(results)
+            folder = scratch / candidate.stem / f"{WIRED_CORNER}_wired"
+            wired = measure_wired(folder, (folder / "ngspice.log").read_text(), wiring)
+            gates = judge(results, wired)
         except StudyError as error:
             print(f"sweep: {candidate}: {error}", file=sys.stderr)
             return 2
-        report(candidate.stem, results, gates)
-        summary[candidate.stem] = {"corners": results, "gates": gates}
+        report(candidate.stem, results, wired, gates)
+        summary[candidate.stem] = {"corners": results, "wired": wired, "gates": gates}
         if not all(passed for _, passed in gates.values()):
             status = 1
 
