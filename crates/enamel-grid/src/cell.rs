@@ -1,6 +1,6 @@
 //! Cells: shapes, instances, pins and devices
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::rc::Rc;
 
 use crate::error::{check_grid, Error, Result};
@@ -54,6 +54,14 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// The direction of a port in the abstract.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
 /// A placed child cell; `nets` binds the child's ports, in order, to nets of this cell.
 #[derive(Clone, Debug)]
 pub struct Instance {
@@ -102,6 +110,8 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     pub devices: Vec<Device>,
     pub arrays: Vec<ArrayRecord>,
+    /// Ports without an entry are inout.
+    directions: BTreeMap<String, Direction>,
 }
 
 impl Cell {
@@ -130,6 +140,19 @@ impl Cell {
     pub fn label(&mut self, name: &str, layer: Layer, rect: Rect) {
         self.port(name);
         self.pins.push(Pin { name: name.to_string(), layer, rect });
+    }
+
+    /// Record the direction of an existing port.
+    pub fn set_direction(&mut self, port: &str, direction: Direction) -> Result<()> {
+        if !self.ports.iter().any(|p| p == port) {
+            return Err(Error::Invalid(format!("{} has no port {port} to give a direction", self.name)));
+        }
+        self.directions.insert(port.to_string(), direction);
+        Ok(())
+    }
+
+    pub fn direction(&self, port: &str) -> Direction {
+        self.directions.get(port).copied().unwrap_or(Direction::Inout)
     }
 
     pub fn place(&mut self, name: &str, cell: &Rc<Cell>, transform: Transform, nets: &[&str]) -> Result<()> {

@@ -1,12 +1,13 @@
 //! Views of the pulse generator
 
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::rc::Rc;
 
 use enamel_grid::tech::by_name;
 use enamel_grid::write::{gds, lef, spice};
-use enamel_grid::{Cell, Result};
+use enamel_grid::{Cell, Error, Result};
 use uwb_pg::ring::{pg_ring, RingDesign};
 
 const GENERATOR: &str = "uwb-pg (crates/uwb-pg)";
@@ -28,11 +29,23 @@ fn normalise(mut cell: Cell) -> Cell {
     cell
 }
 
+/// Name the file or folder in an I/O error, without the OS error number.
+fn io_error(action: &str, path: &Path, error: std::io::Error) -> Error {
+    let text = error.to_string();
+    let reason = text.split(" (os error").next().unwrap_or(&text);
+    Error::Invalid(format!("can't {action} {}: {reason}", path.display()))
+}
+
+fn write_file(path: &Path, contents: &[u8]) -> Result<()> {
+    std::fs::write(path, contents).map_err(|e| io_error("write", path, e))
+}
+
 fn write_views(cell: Cell, out: &Path) -> Result<()> {
     let tech = by_name("ihp-sg13g2")?;
     let cell = Rc::new(normalise(cell));
     for folder in ["gds", "spice", "lef"] {
-        std::fs::create_dir_all(out.join(folder))?;
+        let path = out.join(folder);
+        std::fs::create_dir_all(&path).map_err(|e| io_error("create", &path, e))?;
     }
 
     // Render every view before writing any of them
@@ -43,10 +56,10 @@ fn write_views(cell: Cell, out: &Path) -> Result<()> {
     let name = &cell.name;
     println!("writing {name}");
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| enamel_grid::Error::Gds(format!("{e:?}")))?;
-    std::fs::write(out.join("gds").join(format!("{name}.gds")), bytes)?;
-    std::fs::write(out.join("spice").join(format!("{name}.spice")), netlist)?;
-    std::fs::write(out.join("lef").join(format!("{name}.lef")), abstract_view)?;
+    library.write(&mut bytes).map_err(|e| Error::Gds(format!("{e:?}")))?;
+    write_file(&out.join("gds").join(format!("{name}.gds")), &bytes)?;
+    write_file(&out.join("spice").join(format!("{name}.spice")), netlist.as_bytes())?;
+    write_file(&out.join("lef").join(format!("{name}.lef")), abstract_view.as_bytes())?;
     Ok(())
 }
 
@@ -56,16 +69,26 @@ fn build(out: &Path) -> Result<()> {
     Ok(())
 }
 
+/// The output folder of `build [FOLDER]`, or None for any other command line.
+fn parse(arguments: &[OsString]) -> Option<PathBuf> {
+    let (command, rest) = arguments.split_first()?;
+    if command != "build" {
+        return None;
+    }
+    match rest {
+        [] => Some(PathBuf::from("build")),
+        [folder] if !folder.is_empty() && !folder.to_string_lossy().starts_with('-') => Some(PathBuf::from(folder)),
+        _ => None,
+    }
+}
+
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    let result = match arguments.first().map(String::as_str) {
-        Some("build") => build(&PathBuf::from(arguments.get(1).map_or("build", String::as_str))),
-        _ => {
-            eprintln!("usage: uwb-pg build [FOLDER]");
-            return ExitCode::from(2);
-        }
+    let arguments: Vec<OsString> = std::env::args_os().skip(1).collect();
+    let Some(out) = parse(&arguments) else {
+        eprintln!("usage: uwb-pg build [FOLDER]");
+        return ExitCode::from(2);
     };
-    match result {
+    match build(&out) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("uwb-pg: {error}");

@@ -8,7 +8,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::cell::{Cell, Layer};
+use crate::cell::{Cell, Direction, Layer};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::tech::Tech;
@@ -59,9 +59,14 @@ pub fn block_macro(cell: &Cell, tech: &dyn Tech) -> Result<LefMacro> {
             "vss" => Some(LefPinUse::Ground),
             _ => Some(LefPinUse::Signal),
         };
+        let direction = match cell.direction(port) {
+            Direction::Input => LefPinDirection::Input,
+            Direction::Output => LefPinDirection::Output { tristate: false },
+            Direction::Inout => LefPinDirection::Inout,
+        };
         lef.pins.push(LefPin {
             name: port.clone(),
-            direction: Some(LefPinDirection::Inout),
+            direction: Some(direction),
             use_,
             ports: vec![LefPort { class: None, layers }],
             ..Default::default()
@@ -86,10 +91,31 @@ pub fn block_macro(cell: &Cell, tech: &dyn Tech) -> Result<LefMacro> {
     Ok(lef)
 }
 
+/// Drop the semicolon that lef21 0.2.0 writes after the macro name. The LEF
+/// grammar has none there, and OpenROAD discards a library that contains one.
+fn fix_macro_line(text: &str, name: &str) -> Result<String> {
+    let written = format!("MACRO {name} ; ");
+    let count = text.lines().filter(|line| *line == written).count();
+    if count != 1 {
+        return Err(Error::Lef(format!("expected one line '{written}' from lef21, found {count}")));
+    }
+    let mut fixed = String::with_capacity(text.len());
+    for line in text.split_inclusive('\n') {
+        if line.trim_end_matches('\n') == written {
+            fixed.push_str(&format!("MACRO {name}\n"));
+        } else {
+            fixed.push_str(line);
+        }
+    }
+    Ok(fixed)
+}
+
 pub fn to_string(cell: &Cell, tech: &dyn Tech, generator: &str) -> Result<String> {
     let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(block_macro(cell, tech)?);
     let text = library.to_string().map_err(|e| Error::Lef(format!("{e:?}")))?;
+    let text = fix_macro_line(&text, &cell.name)?;
     Ok(format!("# {} abstract, written by {generator}\n{text}", cell.name))
 }
 
@@ -97,4 +123,85 @@ pub fn write(cell: &Cell, tech: &dyn Tech, generator: &str, path: &Path) -> Resu
     let text = to_string(cell, tech, generator)?;
     std::fs::write(path, text)?;
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::by_name;
+
+    fn unit_cell() -> Cell {
+        let mut cell = Cell::new("unit");
+        cell.pin("a", Layer::Metal(3), Rect::new(0, 0, 500, 500));
+        cell.pin("y", Layer::Metal(3), Rect::new(1000, 0, 1500, 500));
+        cell.pin("bias", Layer::Metal(2), Rect::new(2000, 0, 2500, 500));
+        cell.pin("vdd", Layer::Metal(3), Rect::new(0, 1000, 2500, 1500));
+        cell.pin("vss", Layer::Metal(3), Rect::new(0, 2000, 2500, 2500));
+        cell
+    }
+
+    fn pin_block<'a>(text: &'a str, name: &str) -> &'a str {
+        let start = text.find(&format!("PIN {name} \n")).unwrap_or_else(|| panic!("no pin {name}:\n{text}"));
+        let end = text[start..].find(&format!("END {name} ")).unwrap() + start;
+        &text[start..end]
+    }
+
+    #[test]
+    fn macro_line_has_no_semicolon_and_version_is_given() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let text = to_string(&unit_cell(), tech.as_ref(), "test").unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "# unit abstract, written by test");
+        assert_eq!(lines[1].trim_end(), "VERSION 5.8 ;");
+        assert_eq!(lines[2], "MACRO unit");
+        assert!(!text.contains("MACRO unit ;"), "{text}");
+        assert!(text.contains("\nEND unit \nEND LIBRARY \n"), "{text}");
+    }
+
+    #[test]
+    fn pins_carry_their_directions_and_uses() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut cell = unit_cell();
+        cell.set_direction("a", Direction::Input).unwrap();
+        cell.set_direction("y", Direction::Output).unwrap();
+        let text = to_string(&cell, tech.as_ref(), "test").unwrap();
+        for (pin, direction, use_) in [
+            ("a", "INPUT", "SIGNAL"),
+            ("y", "OUTPUT", "SIGNAL"),
+            ("bias", "INOUT", "SIGNAL"),
+            ("vdd", "INOUT", "POWER"),
+            ("vss", "INOUT", "GROUND"),
+        ] {
+            let block = pin_block(&text, pin);
+            assert!(block.contains(&format!("DIRECTION {direction} ;")), "{block}");
+            assert!(block.contains(&format!("USE {use_} ;")), "{block}");
+        }
+        assert!(pin_block(&text, "bias").contains("LAYER Metal2 ;"));
+    }
+
+    #[test]
+    fn direction_of_a_missing_port_is_refused() {
+        let mut cell = unit_cell();
+        assert!(matches!(cell.set_direction("nopin", Direction::Input), Err(Error::Invalid(_))));
+        assert_eq!(cell.direction("nopin"), Direction::Inout);
+        assert_eq!(cell.direction("a"), Direction::Inout);
+    }
+
+    #[test]
+    fn macro_line_of_another_form_is_refused() {
+        let written = "VERSION 5.8 ; \nMACRO unit ; \n    CLASS BLOCK  ;\nEND unit \nEND LIBRARY \n\n";
+        assert_eq!(
+            fix_macro_line(written, "unit").unwrap(),
+            "VERSION 5.8 ; \nMACRO unit\n    CLASS BLOCK  ;\nEND unit \nEND LIBRARY \n\n"
+        );
+        for text in [
+            "MACRO unit\nEND unit \n",
+            "MACRO unit ;\nEND unit \n",
+            "MACRO other ; \nEND other \n",
+            "MACRO unit ; \nMACRO unit ; \n",
+            "",
+        ] {
+            assert!(matches!(fix_macro_line(text, "unit"), Err(Error::Lef(_))), "accepted {text:?}");
+        }
+    }
 }
