@@ -434,10 +434,87 @@ impl CapTiler {
     }
 }
 
+/// Where the floorplan reaches the plates of a bare unit, in the unit's coordinates.
+#[derive(Clone, Debug)]
+pub struct PlatePorts {
+    /// A strip of the Metal5 bottom plate clear of the MIM, for Via4.
+    pub bottom: Rect,
+    /// A square of the TopMetal1 tab clear of the bottom plate, for a TopVia1 stack down.
+    pub top: Rect,
+}
+
+impl CapTiler {
+    /// Draw one unit with its plates only, to sit over other parts: the MIM, the
+    /// Metal5 bottom plate widened on the left for vias, the Vmim cuts and the
+    /// TopMetal1 top plate with a tab on the right. The floorplan lands on the plates.
+    pub fn build_plates(&self, tech: &dyn Tech) -> Result<(Cell, PlatePorts)> {
+        let letters = self.check(tech)?;
+        if letters.len() != 1 || self.dummies {
+            return Err(Error::Invalid(format!("capacitor {}: a bare unit is one unit without dummies", self.name)));
+        }
+        let rules = tech.rules();
+        let grid = tech.grid();
+        let up = |v: i64| -(-v).div_euclid(grid) * grid;
+        let side = self.side;
+        let bank = &self.banks[0];
+        let mut cell = Cell::new(&self.name);
+
+        // Draw the MIM, its bottom plate and the strip for the bottom plate's vias
+        let mim = Rect::new(0, 0, side, side);
+        cell.rect(Layer::Mim, mim);
+        let strip = Rect::new(-rules.mim_to_via4 - rules.vian_size - rules.vian_in_metal, 0, -rules.mim_to_via4 + rules.vian_in_metal, side);
+        let plate = Rect::new(strip.x0, -rules.m5_over_mim, side + rules.m5_over_mim, side + rules.m5_over_mim);
+        cell.rect(Layer::Metal(5), plate);
+
+        // Spread the Vmim cuts evenly, at the pitch that Magic reads back as one contact
+        let cut = rules.topvia1_size;
+        let cut_pitch = cut + rules.vmim_space;
+        let cuts = (side - 2 * rules.mim_over_topvia1 + rules.vmim_space) / cut_pitch;
+        let first = ((side - cuts * cut_pitch + rules.vmim_space) / 2).div_euclid(grid) * grid;
+        for i in 0..cuts {
+            for j in 0..cuts {
+                let (x, y) = (first + i * cut_pitch, first + j * cut_pitch);
+                cell.rect(Layer::Vmim, Rect::new(x, y, x + cut, y + cut));
+            }
+        }
+
+        // Draw the top plate and a tab that reaches past the bottom plate far enough for a TopVia1
+        let overhang = (rules.tm1_over_topvia1 - rules.mim_over_topvia1).max(up((rules.tm1_width - side) / 2));
+        let top_plate = mim.grow(overhang);
+        cell.rect(Layer::TopMetal1, top_plate);
+        let landing = cut + 2 * rules.tm1_over_topvia1;
+        let land_x0 = up(plate.x1 + rules.metal_space_huge);
+        let centre = side / 2;
+        let top = Rect::new(land_x0, centre - landing / 2, land_x0 + landing, centre - landing / 2 + landing);
+        let tab_height = rules.tm1_width.max(landing);
+        let tab = Rect::new(top_plate.x1 - grid, centre - tab_height / 2, top.x1, centre - tab_height / 2 + tab_height);
+        cell.rect(Layer::TopMetal1, tab);
+
+        cell.label(&bank.bottom, Layer::Metal(5), plate);
+        cell.label(&bank.top, Layer::TopMetal1, top_plate);
+        cell.label(&bank.top, Layer::TopMetal1, tab);
+        cell.devices.push(Device {
+            name: format!("c_{}_0", bank.name),
+            model: "cap_cmim".to_string(),
+            terminals: vec![bank.top.clone(), bank.bottom.clone()],
+            params: vec![("w".to_string(), Param::Length(side)), ("l".to_string(), Param::Length(side))],
+            dummy: false,
+        });
+        cell.arrays.push(ArrayRecord {
+            kind: "cap_cmim".to_string(),
+            name: self.name.clone(),
+            row_ends: vec![(false, false)],
+            extent: plate.union(&tab),
+        });
+        Ok((cell, PlatePorts { bottom: strip, top }))
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::primitives::stack::{Side, Stack};
+    use crate::geom::Point;
+    use crate::primitives::floorplan::{Floorplan, Piece};
     use crate::tech::by_name;
 
     fn ratio() -> CapTiler {
@@ -520,19 +597,39 @@ mod tests {
     }
 
     #[test]
-    fn a_stack_runs_the_landings_from_either_side() {
+    fn a_row_of_two_arrays_keeps_every_landing_reachable() {
         let tech = by_name("ihp-sg13g2").unwrap();
-        let mut stack = Stack::new("caps");
-        for (name, side) in [("il", Side::Left), ("ir", Side::Right)] {
+        let mut plan = Floorplan::new("caps", tech.as_ref());
+        let mut pieces = Vec::new();
+        for name in ["il", "ir"] {
             let (cell, ports) = ratio().build(tech.as_ref()).unwrap();
-            stack.item(name, cell, ports.all(), side);
+            pieces.push(Piece::new(name, cell, ports.all(), Layer::Metal(2)));
         }
-        for net in ["x", "y", "z"] {
-            stack.signal(net, 300, true);
+        println!("placing two 1:2 arrays in a row");
+        let placed = plan.row(Point::new(0, 0), 2000, pieces).unwrap();
+        for (part, bbox) in ["il", "ir"].iter().zip(&placed) {
+            for net in ["x", "y", "z", "vss"] {
+                let pin = plan.pin(part, net).unwrap();
+                assert!(bbox.contains(&pin.rect), "{part} {net}");
+            }
         }
-        stack.supply("vss", 600, true);
-        println!("stacking two 1:2 arrays");
-        assert!(stack.build(tech.as_ref()).is_ok());
+        let result = plan.build();
+        assert!(result.is_ok(), "{:?}", result.err());
+    }
+
+    #[test]
+    fn a_bare_unit_has_its_plates_and_one_device() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let (cell, ports) = single().build_plates(tech.as_ref()).unwrap();
+        assert_eq!(cell.devices.len(), 1);
+        assert_eq!(cell.devices[0].terminals, ["p", "n"]);
+        let plate = cell.shapes.iter().find(|s| s.layer == Layer::Metal(5)).unwrap().rect;
+        assert!(plate.contains(&ports.bottom));
+        let rules = tech.rules();
+        assert!(ports.top.x0 >= plate.x1 + rules.metal_space_huge, "the top landing clears the bottom plate");
+        assert_eq!(ports.top.width(), rules.topvia1_size + 2 * rules.tm1_over_topvia1);
+        assert!(cell.check_grid(tech.grid()).is_ok());
+        assert!(matches!(ratio().build_plates(tech.as_ref()), Err(Error::Invalid(_))));
     }
 
     #[test]

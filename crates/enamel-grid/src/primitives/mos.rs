@@ -37,6 +37,16 @@ pub struct MosArray {
     pub track_width: Option<i64>,
     /// Net of the tie ring, the bulk and the dummy gates.
     pub rail: String,
+    /// Gate net strapped above the row, or None for the gate of the first finger.
+    pub top_gate: Option<String>,
+    /// Gate nets landed at the left end of their bus instead of its centre.
+    pub left_landings: Vec<String>,
+    /// Source and drain nets from the bottom track to the top, or empty for their order along the row.
+    pub track_order: Vec<String>,
+    /// Extra space between the gate buses and the tie ring, in nanometres.
+    pub ring_clearance: i64,
+    /// Vias from each gate bus to its Metal2 landing.
+    pub gate_vias: usize,
 }
 
 /// Where an array's nets can be reached, in the array's coordinates.
@@ -73,6 +83,11 @@ impl MosArray {
                 MosKind::N => "vss".to_string(),
                 MosKind::P => "vdd".to_string(),
             },
+            top_gate: None,
+            left_landings: Vec::new(),
+            track_order: Vec::new(),
+            ring_clearance: 0,
+            gate_vias: 1,
         }
     }
 
@@ -98,6 +113,36 @@ impl MosArray {
 
     pub fn track_width(mut self, nm: i64) -> Self {
         self.track_width = Some(nm);
+        self
+    }
+
+    /// Strap this gate net above the row, and the other below it.
+    pub fn top_gate(mut self, net: &str) -> Self {
+        self.top_gate = Some(net.to_string());
+        self
+    }
+
+    /// Order the source and drain tracks from the bottom up.
+    pub fn tracks(mut self, nets: &[&str]) -> Self {
+        self.track_order = nets.iter().map(|n| n.to_string()).collect();
+        self
+    }
+
+    /// Keep the tie ring this much further from the gate buses.
+    pub fn ring_clearance(mut self, nm: i64) -> Self {
+        self.ring_clearance = nm;
+        self
+    }
+
+    /// Join each gate bus to its landing through this many vias, as many as the bus holds.
+    pub fn gate_vias(mut self, count: usize) -> Self {
+        self.gate_vias = count;
+        self
+    }
+
+    /// Land this gate net at the left end of its bus.
+    pub fn land_left(mut self, net: &str) -> Self {
+        self.left_landings.push(net.to_string());
         self
     }
 
@@ -222,31 +267,56 @@ impl MosArray {
                 track_nets.push(net.clone());
             }
         }
+        if !self.track_order.is_empty() {
+            let mut ordered: Vec<String> = self.track_order.iter().filter(|n| track_nets.contains(n)).cloned().collect();
+            if ordered.len() != track_nets.len() {
+                return Err(Error::Invalid(format!("array {}: track order {:?} does not name every net of {:?}", self.name, self.track_order, track_nets)));
+            }
+            std::mem::swap(&mut ordered, &mut track_nets);
+        }
         let track_width = self.track_width.unwrap_or(rules.metal_wide_width - 2 * grid).max(rules.m2_width);
         let track_pitch = track_width + rules.m2_space;
         let tracks = track_nets.len() as i64;
+
+        // Spread the tracks over the finger, as far apart as it allows, because
+        // neighbouring tracks couple along the whole row
+        let edge = (rules.via1_size / 2 + rules.via1_endcap).max(track_width / 2);
+        let spread = if tracks > 1 { ((width - 2 * edge) / (tracks - 1)).max(track_pitch) } else { 0 };
         let track_y: Vec<i64> =
-            (0..tracks).map(|i| snap(width / 2 - (tracks - 1) * track_pitch / 2 + i * track_pitch)).collect();
+            (0..tracks).map(|i| snap(width / 2 - (tracks - 1) * spread / 2 + i * spread)).collect();
 
         // Contact each strip and cover it with Metal1 that reaches every track
         let via_reach = (rules.via1_size / 2 + rules.via1_endcap).max(track_width / 2);
         let strip_low = (track_y[0] - via_reach).min(rules.cont_in_activ - rules.m1_endcap);
         let strip_high = (track_y[track_y.len() - 1] + via_reach).max(width - rules.cont_in_activ + rules.m1_endcap);
+        // Keep each strip as narrow as its contacts and widen it only under its vias, because
+        // the strips of source and drain couple along the whole finger
         let strip_width = rules.via1_size + 2 * rules.via1_in_m1;
-        for &x in &strip_x {
+        let narrow = rules.cont_size.max(rules.m1_width);
+        for (&x, net) in strip_x.iter().zip(&region_nets) {
             for y in guard::contact_centres(tech, rules.cont_in_activ, width - rules.cont_in_activ) {
                 guard::contact(&mut cell, tech, x, y);
             }
-            cell.rect(Layer::Metal(1), Rect::new(x - strip_width / 2, strip_low, x + strip_width / 2, strip_high));
+            let own = track_y[track_nets.iter().position(|n| n == net).expect("every region net has a track")];
+            let low = strip_low.max((own - via_reach).min(rules.cont_in_activ - rules.m1_endcap));
+            let high = strip_high.min((own + via_reach).max(width - rules.cont_in_activ + rules.m1_endcap));
+            cell.rect(Layer::Metal(1), Rect::new(x - narrow / 2, low, x + narrow / 2, high));
+            cell.rect(Layer::Metal(1), Rect::new(x - strip_width / 2, own - via_reach, x + strip_width / 2, own + via_reach));
         }
 
         // Join each net's strips on its track
         let min_track = min_length(track_width, rules.metal_min_area);
         for (net, &y) in track_nets.iter().zip(&track_y) {
             let xs: Vec<i64> = region_nets.iter().zip(&strip_x).filter(|(n, _)| *n == net).map(|(_, &x)| x).collect();
+            // Stack as many vias on each strip as the track holds, to lower the strip's resistance
+            let size = rules.via1_size;
+            let pitch = size + rules.via1_space;
+            let stacked = ((track_width - 2 * rules.via1_endcap + rules.via1_space) / pitch).max(1);
             for &x in &xs {
-                let size = rules.via1_size;
-                cell.rect(Layer::Via(1), Rect::new(x - size / 2, y - size / 2, x + size / 2, y + size / 2));
+                for k in 0..stacked {
+                    let cy = y - (stacked - 1) * pitch / 2 + k * pitch;
+                    cell.rect(Layer::Via(1), Rect::new(x - size / 2, cy - size / 2, x + size / 2, cy + size / 2));
+                }
             }
             let mut x0 = xs[0] - via_reach;
             let mut x1 = xs[xs.len() - 1] + via_reach;
@@ -281,6 +351,13 @@ impl MosArray {
             if !gate_nets.contains(net) {
                 gate_nets.push(net.clone());
             }
+        }
+        if let Some(top) = &self.top_gate {
+            let index = gate_nets
+                .iter()
+                .position(|n| n == top)
+                .ok_or_else(|| Error::Invalid(format!("array {}: no gate net {top} to strap on top", self.name)))?;
+            gate_nets.swap(0, index);
         }
         let pad = rules.cont_size + 2 * rules.cont_in_poly;
         let min_bus = min_length(bus_height, rules.m1_min_area);
@@ -326,11 +403,10 @@ impl MosArray {
             }
             cell.rect(Layer::Metal(1), bus);
 
-            // Land the gate on Metal2 through one via at the bus centre
+            // Land the gate on Metal2 through one via, at the bus centre or its left end
             let centre = bus.centre();
             let size = rules.via1_size;
             let via = Rect::new(snap(centre.x - size / 2), cont_y - size / 2, snap(centre.x - size / 2) + size, cont_y + size / 2);
-            cell.rect(Layer::Via(1), via);
             let landing = via.grow_xy(rules.via1_endcap, 5);
             let landing = if landing.area() < rules.metal_min_area {
                 let extra = snap((rules.metal_min_area / rules.m2_width - landing.width()) / 2 + grid);
@@ -338,6 +414,22 @@ impl MosArray {
             } else {
                 landing
             };
+            // Spread more vias along the bus where asked, and widen the landing over them
+            let pitch = size + rules.via1_space;
+            let count = (self.gate_vias as i64).min(((bus.width() - 2 * rules.via1_endcap + rules.via1_space) / pitch).max(1)).max(1);
+            let (via, landing) = if count > 1 {
+                let first = snap(centre.x - ((count - 1) * pitch + size) / 2);
+                let via = Rect::new(first, via.y0, first + (count - 1) * pitch + size, via.y1);
+                (via, landing.union(&via.grow_xy(rules.via1_endcap, 5)))
+            } else {
+                (via, landing)
+            };
+            let shift = if self.left_landings.contains(net) { (bus.x0 - landing.x0).min(0) } else { 0 };
+            let (via, landing) = (via.translate(shift, 0), landing.translate(shift, 0));
+            for k in 0..count {
+                let x = via.x0 + k * pitch;
+                cell.rect(Layer::Via(1), Rect::new(x, via.y0, x + size, via.y1));
+            }
             cell.rect(Layer::Metal(2), landing);
             ports.gates.push((net.clone(), landing));
             extent = extent.union(&strap).union(&bus).union(&landing);
@@ -367,9 +459,9 @@ impl MosArray {
         );
         let inner = Rect::new(
             snap(extent.x0.min(0) - side),
-            snap(extent.y0 - rules.poly_to_activ.max(rules.m1_space - rules.tie_m1_inset) - grid),
+            snap(extent.y0 - rules.poly_to_activ.max(rules.m1_space - rules.tie_m1_inset) - self.ring_clearance - grid),
             snap(extent.x1.max(row_length) + side + grid - 1) + grid,
-            snap(extent.y1 + rules.poly_to_activ.max(rules.m1_space - rules.tie_m1_inset) + grid) + grid,
+            snap(extent.y1 + rules.poly_to_activ.max(rules.m1_space - rules.tie_m1_inset) + self.ring_clearance + grid) + grid,
         );
         let ring_kind = match self.kind {
             MosKind::N => RingKind::Substrate,

@@ -61,6 +61,10 @@ pub struct Rules {
     pub cont_to_gate: i64,
     pub m1_width: i64,
     pub m1_space: i64,
+    /// Width above which a Metal1 line needs the wide space.
+    pub m1_wide_width: i64,
+    /// Space of Metal1 lines wider than 0.3 um over a parallel run of 1 um.
+    pub m1_space_wide: i64,
     pub m1_endcap: i64,
     pub via1_size: i64,
     pub via1_space: i64,
@@ -75,6 +79,8 @@ pub struct Rules {
     pub psd_to_nactiv: i64,
     pub psd_to_nactiv_in_nwell: i64,
     pub nwell_over_tie: i64,
+    /// Space of two NWells of one net that are not merged.
+    pub nwell_space: i64,
     pub nwell_to_ptie: i64,
     pub ext_to_psd: i64,
     pub salblock_over_poly: i64,
@@ -92,9 +98,19 @@ pub struct Rules {
     pub metal_space_wide: i64,
     /// Space of Metal2 to Metal5 lines wider than 10 um over a parallel run of 10 um.
     pub metal_space_huge: i64,
+    /// Width above which a Metal2 to Metal5 line needs the huge space.
+    pub metal_huge_width: i64,
+    /// Parallel run beyond which the wide spaces apply.
+    pub wide_run: i64,
+    /// Parallel run beyond which the huge space applies.
+    pub huge_run: i64,
     pub vian_size: i64,
     pub vian_space: i64,
     pub vian_endcap: i64,
+    /// Enclosure of Via2 to Via4 by their metals on the sides without an end cap.
+    pub vian_in_metal: i64,
+    /// Space of vias in an array of more than three rows and three columns.
+    pub via_array_space: i64,
     pub topvia1_size: i64,
     pub m5_over_topvia1: i64,
     pub tm1_over_topvia1: i64,

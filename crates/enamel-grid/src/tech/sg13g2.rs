@@ -28,6 +28,8 @@ const RULES: Rules = Rules {
     cont_to_gate: 110,           // Cnt.f
     m1_width: 160,               // M1.a
     m1_space: 180,               // M1.b
+    m1_wide_width: 300,          // M1.e, width above which it applies
+    m1_space_wide: 220,          // M1.e
     m1_endcap: 50,               // M1.c1
     via1_size: 190,              // V1.a
     via1_space: 220,             // V1.b
@@ -41,6 +43,7 @@ const RULES: Rules = Rules {
     psd_to_nactiv: 180,          // pSD.d
     psd_to_nactiv_in_nwell: 30,  // pSD.d1
     nwell_over_tie: 240,         // NW.e
+    nwell_space: 620,            // NW.b
     nwell_to_ptie: 240,          // NW.f
     ext_to_psd: 310,             // EXT.c
     salblock_over_poly: 200,     // Sal.c
@@ -54,9 +57,14 @@ const RULES: Rules = Rules {
     metal_wide_width: 390,       // M2.e to M5.e, width above which they apply
     metal_space_wide: 240,       // M3.e, M4.e, M5.e
     metal_space_huge: 600,       // M3.f, M4.f, M5.f
+    metal_huge_width: 10_000,    // M2.f to M5.f, width above which they apply
+    wide_run: 1000,              // M1.e, M2.e to M5.e, parallel run
+    huge_run: 10_000,            // M1.f, M2.f to M5.f, parallel run
     vian_size: 190,              // V2.a, V3.a, V4.a
     vian_space: 220,             // V2.b, V3.b, V4.b
     vian_endcap: 50,             // V2.c1, V3.c1, V4.c1, M3.c1, M4.c1, M5.c1
+    vian_in_metal: 5,            // V2.c, V3.c, V4.c
+    via_array_space: 290,        // V1.b1, V2.b1, V3.b1, V4.b1
     topvia1_size: 420,           // TV1.a
     m5_over_topvia1: 100,        // TV1.c
     tm1_over_topvia1: 420,       // TV1.d
