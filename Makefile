@@ -7,7 +7,7 @@ CARGO ?= cargo
 PYTHON ?= python3
 CONFIG := signoff/uwb_pg.toml
 
-.PHONY: all views update-views test unit signoff pending clean
+.PHONY: all views update-views test unit signoff pending ring-cost clean
 
 all: views
 
@@ -29,6 +29,11 @@ unit:
 signoff: views
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Extract the ring and print its node wiring and what the wiring costs f0 at ss
+ring-cost: views
+	signoff extract $(CONFIG) pg_ring
+	$(PYTHON) scripts/ring_cost.py --corner ss build/extracted/pg_ring.spice
 
 pending:
 	@echo "Open items (signoff/pending):"

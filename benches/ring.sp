@@ -1,5 +1,5 @@
 pg_ring at the trim point
-.param vctrl_ring=0.65
+.param vctrl_ring=0.704
 
 * ring under test
 xdut start vctrl mon vdd 0 pg_ring

@@ -50,10 +50,13 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - ``f0_high`` at SS is the principal risk. The pre-layout gate is
        6.6 GHz at SS with every device, the real ``rppd``, the buffer input
        and 2 fF a node. Attempts are recorded, and the limit stays.
-     - ``doc/ring_study.md`` and the extracted ``tune`` run at ``ss`` in
-       ``signoff run``. The chosen ring gives 6.69 GHz at ``ss`` before
-       layout and 4.51 GHz after extraction (layout attempt 4). ``f0_high``
-       is open in ``signoff/pending``.
+     - ``doc/ring_study.md`` and the extracted ``tune`` run in ``signoff
+       run``. The stacked layout gave 4.51 GHz at ``ss`` after extraction.
+       The ring resized for its rows layout gives 6.86 GHz at ``ss`` before
+       layout, and the rows layout (attempt 8) gives 5.538 GHz at ``ss``,
+       6.726 GHz at ``tt`` and 8.158 GHz at ``ff`` after extraction, so
+       ``f0_high`` is met, by 0.7 % at ``ss``. It misses at the two slow
+       crossings at 1.14 V (``doc/crossings.md``), which are listed.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
        in each 10 ns period, against a static budget of 0.3 pJ.
@@ -104,9 +107,10 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        ring was simulated at every corner, and each row that the clean ring
        passes and the halved one fails has its own named entry.
      - The halved chains were simulated at every corner (``doc/ring_study.md``).
-       Only the stage-3 chain fails a row, ``f0_continuous`` at every corner,
-       and its ``[[fault]]`` entry in ``signoff/uwb_pg.toml`` is caught in
-       ``signoff run``.
+       Before the rows layout only the stage-3 chain failed a row,
+       ``f0_continuous`` at every corner. On the extracted rows layout the
+       halved stage-3 chain fails no row, so its ``[[fault]]`` entry is
+       listed as a miss in ``signoff/pending``.
    * - R9
      - An open bit-1 unit of the bank makes codes 1 and 2 equal, so
        ``monotonic`` depends on a picosecond of layout offset while DNL is
@@ -137,6 +141,44 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        The benches of the extracted ring print every 5 ps. In one
        comparison (``doc/ring_study.md``, after layout) a ``tune`` step took
        13 s at 5 ps against 44 s at 1 ps, with f0 within 0.1 %.
+
+After the first layout
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failing case
+     - Fix in the design
+     - State
+   * - R12
+     - The stacked layout put 37 fF, 28 fF and 27 fF of wiring on ``n1``,
+       ``n2`` and ``mon`` and covered 8,021 µm², and f0 at SS fell from
+       6.69 GHz to 4.51 GHz.
+     - Blocks are drawn in rows with their fast nodes local, the ring within
+       2,000 µm² (the project's ``ring_area`` row). The study's gates add
+       6.0 GHz at SS with the measured wiring of each node.
+     - The rows layout covers 1,993 µm² and meets ``f0_high``. Its nodes
+       still carry 29, 26 and 25 fF, most of it inside the arrays, and the
+       study's wired gate gives 5.965 GHz, 0.6 % short. Both are listed in
+       ``signoff/pending``.
+   * - R13
+     - A layout with half the wiring capacitance still misses ``f0_high`` if
+       the wire resistance stays.
+     - Each attempt is judged by f0 with every wire resistor shorted and with
+       every wire capacitor removed, each at most 1.15 times f0 as extracted.
+     - ``scripts/ring_cost.py`` prints both. Attempt 8 gives 1.12 with the
+       resistors shorted (met) and 1.22 with the capacitors removed (missed,
+       listed).
+   * - R14
+     - A burst starts with ``vv`` at VDD, so its first periods run faster
+       than the settled f0 that a ``cal``-mode trim measures.
+     - The ``ring`` bench prints the frequency of the first two periods after
+       ``start`` rises beside the settled f0.
+     - Recorded at every corner in ``doc/ring_study.md``: up to 7 % faster
+       at ``ss``. The ``pulse`` bench that must use it is not built yet.
 
 Cases from the second reading
 -----------------------------

@@ -11,6 +11,7 @@ enamel-grid is a Rust library of analog layout primitives for IHP SG13G2 1.2 V C
 | Rust (cargo) | the library, the pulse generator and its views |
 | `signoff` | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, extraction and the benches against `signoff/uwb_pg.limits.toml` |
 | ngspice, KLayout, Magic, netgen | run by `signoff`, and ngspice by the measures' tests |
+| OpenROAD | reads every committed LEF in the tests |
 | Python 3 | the benches' post-processing and its tests |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | models, rule decks and Magic's technology files |
 
@@ -25,6 +26,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | `benches/` | ngspice decks, their post-processing and the ring study |
 | `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
 | `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run |
+| `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | ring study, design review table and crossing study |
 
@@ -39,3 +41,5 @@ Build the views with `make`, then run one bench on the schematic while you desig
     signoff sim signoff/uwb_pg.toml tune --corner ss --schematic
 
 and the whole sign-off with `make signoff` (a few minutes). Each run leaves its report in `build/signoff/uwb_pg/report.json`.
+
+While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed.

@@ -10,21 +10,21 @@ signoff sim signoff/crossings.toml tune --corner CROSSING -j 1 --out build/signo
 
 ## Ring oscillator
 
-Only `pg_ring` is built, so only `tune` runs here. `glitch` and `pulse` wait for their blocks and are listed in `signoff/pending`. The figures below were printed by the command above on the layout of attempt 4 of the ring study. f0 is in GHz and the stop current in µA.
+Only `pg_ring` is built, so only `tune` runs here. `glitch` and `pulse` wait for their blocks and are listed in `signoff/pending`. The figures below were printed on the rows layout of attempt 8 of the ring study by `signoff sim signoff/crossings.toml tune -j 2 --out build/signoff/cross_all`, which runs every crossing in one call. f0 is in GHz and the stop current in µA.
 
 | Crossing | MOS | Passives | VDD | Temperature | f0 at 0 V | f0 at 1.2 V | Monotonic | Stop current | f0_high (at least 5.5) | f0_low (at most 4.5) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 4.07 | 1.55 | 1 | 0.018 | missed | met |
-| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 3.99 | 1.30 | 1 | 0.006 | missed | met |
-| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 7.05 | 3.02 | 1 | 0.128 | met | met |
-| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 6.07 | 2.73 | 1 | 0.385 | met | met |
-| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 4.50 | 1.62 | 1 | 0.013 | missed | met |
-| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 6.53 | 2.86 | 1 | 0.189 | met | met |
-| `sf` | sf | typ | 1.20 V | 27 °C | 5.54 | 2.36 | 1 | 0.040 | met | met |
-| `fs` | fs | typ | 1.20 V | 27 °C | 5.34 | 2.10 | 1 | 0.082 | missed | met |
+| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 4.93 | 1.67 | 1 | 0.021 | missed | met |
+| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 4.95 | 1.44 | 1 | 0.006 | missed | met |
+| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 8.93 | 3.27 | 1 | 0.127 | met | met |
+| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 7.46 | 2.95 | 1 | 0.527 | met | met |
+| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 5.53 | 1.77 | 1 | 0.013 | met | met |
+| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 8.15 | 3.09 | 1 | 0.202 | met | met |
+| `sf` | sf | typ | 1.20 V | 27 °C | 6.87 | 2.52 | 1 | 0.042 | met | met |
+| `fs` | fs | typ | 1.20 V | 27 °C | 6.59 | 2.23 | 1 | 0.085 | met | met |
 
 Every step of every crossing oscillates with full swing, and f0 falls at every step, so `f0_continuous` holds across the whole range. The stop current is leakage only.
 
-The top of the range misses at every slow crossing and at `fs`, as it does at `ss`. It is the same fault as the open `f0_high` row, the wiring of the stacked layout (see the ring study), and it is mended with that row. Note that at both slow crossings at 1.14 V the ring can't reach the 5.0 GHz trim target at all, so the `pulse` bench would trim to the fastest point there.
+The top of the range misses at both slow crossings at 1.14 V, by 10 %, which is about what the lower supply costs a ring that meets `f0_high` at `ss` by 0.7 %. `ss_fast_passives` meets it by 0.5 %. Both misses are listed in `signoff/pending`. Note that at the two slow crossings at 1.14 V the ring can't reach the 5.0 GHz trim target at all, so the `pulse` bench would trim to its fastest point there.
 
-At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.30 GHz, at the slowest frequency that the 7.5 ns sweep of `tune` can measure. A slower ring at that crossing would read as a dead step.
+At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.44 GHz, above the 1.3 GHz that the 7.5 ns sweep of `tune` can measure.

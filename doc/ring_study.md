@@ -2,9 +2,9 @@
 
 ## The chosen ring
 
-`pg_ring` is laid out from `benches/study/candidates/header_shunt.spice`. It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
+`pg_ring` is the ring of `benches/study/candidates/header_shunt.spice`, resized for its layout in rows (see "Resizing for the rows layout"). It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
 
-Before layout the chosen ring meets every gate of the study. After layout and RC extraction it meets `f0_low`, `f0_continuous` and the start-up row at every corner and `f0_sigma` at `tt`, and misses `f0_high` at `ss` with 4.51 GHz against 5.5 GHz, because the wiring of the stacked layout costs far more than the study allowed for (see "After layout"). That row stays open.
+Drawn in rows and extracted with RC, the ring meets `f0_high` at `tt`, `ss` and `ff` (5.538 GHz at `ss`, 0.7 % above the limit), `f0_low`, `f0_continuous`, `f0_sigma` and the start-up row, and covers 1,993 µm² (see "Layout in rows"). The stacked layout of the first ring issue gave 4.51 GHz at `ss`.
 
 Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
 
@@ -19,35 +19,37 @@ In the stop state (`start` low) `n1` and `mon` are high and `n2` is low. Both en
 
 ### Devices
 
-All transistors have l = 0.13 µm unless stated, and every finger is between 0.5 µm and 2 µm wide.
+All transistors have l = 0.13 µm unless stated. The ring's own fingers are 3 µm wide, and every other finger is between 0.5 µm and 10 µm wide.
 
 | Device | Type | Drain, gate, source, bulk | w | l | ng |
 |---|---|---|---|---|---|
-| `xp1` | `sg13_lv_pmos` | n1, mon, vv, vdd | 28 µm | 0.13 µm | 14 |
-| `xn1` | `sg13_lv_nmos` | n1, mon, s1, vss | 20 µm | 0.13 µm | 10 |
-| `xstart` | `sg13_lv_nmos` | s1, start, vss, vss | 40 µm | 0.13 µm | 20 |
-| `xreset` | `sg13_lv_pmos` | n1, start, vdd, vdd | 1 µm | 0.13 µm | 1 |
-| `xp2` | `sg13_lv_pmos` | n2, n1, vv, vdd | 28 µm | 0.13 µm | 14 |
-| `xn2` | `sg13_lv_nmos` | n2, n1, vss, vss | 20 µm | 0.13 µm | 10 |
-| `xp3` | `sg13_lv_pmos` | mon, n2, vdd, vdd | 28 µm | 0.13 µm | 14 |
-| `xn3` | `sg13_lv_nmos` | mon, n2, vss, vss | 20 µm | 0.13 µm | 10 |
-| `xheader` | `sg13_lv_pmos` | vv, vctrl, vdd, vdd | 600 µm | 0.13 µm | 300 |
-| `xbleed` | `sg13_lv_pmos` | vv, vss, vdd, vdd | 3 µm | 0.13 µm | 2 |
-| `xdecap` | `sg13_lv_nmos` (gate capacitor) | vss, vv, vss, vss | 40 µm | 2 µm | 20 |
+| `xp1` | `sg13_lv_pmos` | n1, mon, vv, vdd | 42 µm | 0.13 µm | 14 |
+| `xn1` | `sg13_lv_nmos` | n1, mon, s1, vss | 30 µm | 0.13 µm | 10 |
+| `xstart` | `sg13_lv_nmos` | s1, start, vss, vss | 78 µm | 0.13 µm | 26 |
+| `xreset` | `sg13_lv_pmos` | vdd, start, n1, vdd | 1 µm | 0.13 µm | 2 |
+| `xp2` | `sg13_lv_pmos` | n2, n1, vv, vdd | 42 µm | 0.13 µm | 14 |
+| `xn2` | `sg13_lv_nmos` | n2, n1, vss, vss | 30 µm | 0.13 µm | 10 |
+| `xp3` | `sg13_lv_pmos` | mon, n2, vdd, vdd | 42 µm | 0.13 µm | 14 |
+| `xn3` | `sg13_lv_nmos` | mon, n2, vss, vss | 30 µm | 0.13 µm | 10 |
+| `xheader` | `sg13_lv_pmos` | vv, vctrl, vdd, vdd | 600 µm | 0.13 µm | 60 |
+| `xbleed` | `sg13_lv_pmos` | vdd, vss, vv, vdd | 4.5 µm | 0.13 µm | 2 |
+| `xdecap` | `sg13_lv_nmos` (gate capacitor) | vss, vv, vss, vss | 40 µm | 2 µm | 5 |
 | `xshunt` | `sg13_lv_nmos` | vv, vctrl, sh, vss | 0.5 µm | 1 µm | 1 |
-| `xshuntstart` | `sg13_lv_nmos` | sh, start, vss, vss | 1 µm | 0.13 µm | 1 |
-| `xg1` | `sg13_lv_pmos` | r1g, vctrl, mon, vdd | 2 µm | 0.13 µm | 1 |
-| `xg2` | `sg13_lv_pmos` | r2g, vctrl, r2c, vdd | 2 µm | 0.13 µm | 1 |
-| `xc2` | `cap_cmim` | r2c, n1 | 8 µm | 8 µm | |
-| `xc3` | `cap_cmim` | r3c, n2 | 8 µm | 8 µm | |
+| `xshuntstart` | `sg13_lv_nmos` | vss, start, sh, vss | 1 µm | 0.13 µm | 2 |
+| `xg1` | `sg13_lv_pmos` | mon, vctrl, r1g, vdd | 2 µm | 0.13 µm | 2 |
+| `xg2` | `sg13_lv_pmos` | r2c, vctrl, r2g, vdd | 2 µm | 0.13 µm | 2 |
+| `xc2` | `cap_cmim` | n1 (top plate), r2c | 8 µm | 8 µm | |
+| `xc3` | `cap_cmim` | n2 (top plate), r3c | 8 µm | 8 µm | |
 
-Every feedback resistor is a chain of two identical `rppd` units (w = 0.5 µm, l = 2 µm, b = 0, body on `vss`).
+Every array carries a dummy finger at each end. Every feedback resistor is a chain of two identical `rppd` units (w = 0.5 µm, l = 2 µm, b = 0, body on `vss`).
 
 | Resistor | Units | Path |
 |---|---|---|
 | `xr1_0`, `xr1_1` | 2 | n1 to r1g, then `xg1` to mon |
 | `xr2_0`, `xr2_1` | 2 | n2 to r2g, then `xg2` and `xc2` to n1 |
 | `xr3_0`, `xr3_1` | 2 | mon to r3c, then `xc3` to n2 |
+
+The series capacitors put the ring node on the top plate, which lies furthest from the metal below it, and the resistor's end on the bottom plate.
 
 ## Running the study
 
@@ -67,7 +69,7 @@ A candidate is one `.subckt pg_ring start vctrl mon vdd vss` with ring nodes nam
 
 ### Test conditions
 
-Each corner runs at 1.2 V and 27 °C: `tt` (mos_tt, res_typ, cap_typ), `ss` (mos_ss, res_wcs, cap_wcs) and `ff` (mos_ff, res_bcs, cap_bcs). `mon` drives a first buffer stage built from kit devices (1 µm/2 µm inverter driving a 4 µm/8 µm inverter, on a supply of its own), and each ring node carries 2 fF of wiring.
+Each corner runs at 1.2 V and 27 °C: `tt` (mos_tt, res_typ, cap_typ), `ss` (mos_ss, res_wcs, cap_wcs) and `ff` (mos_ff, res_bcs, cap_bcs). `mon` drives a first buffer stage built from kit devices (1 µm/2 µm inverter driving a 4 µm/8 µm inverter, on a supply of its own), and each ring node carries 2 fF of wiring. One more run at `ss` and `vctrl` = 0 puts the measured wiring of each node on it, at least 15 fF a node (`--wiring n1=29.4,n2=26.3,mon=25.4`, 15 fF a node without the option).
 
 | Figure | How it is measured |
 |---|---|
@@ -82,6 +84,7 @@ Each corner runs at 1.2 V and 27 °C: `tt` (mos_tt, res_typ, cap_typ), `ss` (mos
 | Gate | Limit |
 |---|---|
 | f0 at `ss`, `vctrl` = 0 | at least 6.6 GHz |
+| f0 at `ss`, `vctrl` = 0, measured wiring of each node, at least 15 fF | at least 6.0 GHz |
 | f0 at `ff`, `vctrl` = VDD | at most 4.3 GHz (and not 0) |
 | monotonic | at every corner |
 | start-up growth | at least 10 at every corner and step |
@@ -135,7 +138,7 @@ f0 of `header_shunt` at each step, from the same run:
 
 `header_gated` switches the feedback of the starved stages off with `vctrl` and meets every gate, but above 0.9 V f0 falls by as little as 0.007 % a step at `ss`, because only the header's leakage still changes. `header_shunt` adds the shunt, and the smallest step becomes 0.44 % (`ff`), 0.50 % (`tt`) and 0.56 % (`ss`).
 
-## Gates of the chosen ring
+## Gates of `header_shunt`
 
 `header_shunt` meets every gate. f0 at `ss` with `vctrl` = 0 is 6.74 GHz, 2 % above the 6.6 GHz gate, and f0 at `ff` with `vctrl` = VDD is 3.81 GHz, 11 % below the 4.3 GHz gate. The swing stays below 0.06 V and above 1.11 V, every step starts from a 10 mV kick with a growth of at least 61, and the stop-state current is leakage only (0.195 µA at `ff`).
 
@@ -146,8 +149,9 @@ Note the following before layout.
 - `vv` starts at VDD from the stop state and settles as the decoupling discharges. At `vctrl` = VDD the first periods are shorter than the settled one (at `ff` 164 ps, 213 ps and 245 ps against 267 ps after about 1 ns). The measured f0 starts at 0.7 ns as the plan asks, but a burst of 250 ps to 650 ps runs faster than the figure at the slow end, and the `pulse` bench must be read with that in mind.
 - The MIM capacitors of stages 2 and 3 hold the stop-state voltage across them, and the header is the largest device of the cell (600 µm of PMOS).
 - The `half_feedback_resistor` fault halves one chain to a single unit. Its effect is in the section on the halved resistor below.
+- The first periods after `start` rises are recorded for the resized ring in "First periods of a burst".
 
-## The schematic generated from the layout's description
+## The first schematic generated from the layout's description
 
 `pg_ring` is described once in `crates/uwb-pg/src/ring.rs`, and the schematic that signoff compares with the layout is written from that description. It differs from `header_shunt.spice` only where the layout needs it: the header is three arrays of 50 fingers of 4 µm, the decoupling two arrays of 10 fingers, the 1 µm reset PMOS two fingers of 0.5 µm, `xg1` has its source and drain named the other way round, and every array carries a dummy finger at each end. The five attempts above were written directly as SPICE files before the library could draw them. Only the chosen ring is generated from the Rust description, and the sweep of that generated schematic was run with
 
@@ -162,9 +166,11 @@ python3 benches/study/sweep.py --cpus 2-7 FOLDER/spice/pg_ring.spice
 | ss | 6.69 | 2.23 | 3.00 | yes | 62 | 0.014 |
 | ff | 9.85 | 3.78 | 2.61 | yes | 61 | 0.196 |
 
-Every gate holds on the generated schematic too. The dummies cost 0.7 % at `ss`.
+Every gate holds on that generated schematic too. The dummies cost 0.7 % at `ss`. The resized ring's schematic is swept in "Resizing for the rows layout".
 
 ## The halved feedback resistor
+
+### Before the rows layout
 
 Each of the three feedback chains was built from one unit instead of two, one at a time, and the generated schematic was swept as above. The stage-3 chain was halved with `tests/faults/half_feedback_resistor.patch`, and the stage-1 and stage-2 chains with the same edit on their lines of `ring.rs`, which is not committed.
 
@@ -177,9 +183,21 @@ Each of the three feedback chains was built from one unit instead of two, one at
 
 The stage-1 and stage-2 chains are in series with their `vctrl` PMOS, whose resistance dominates, so halving them fails no row. The stage-3 chain is always on, and with half its resistance stage 3 loses too much gain once stages 1 and 2 are starved. The fault therefore halves `rf3`, and its entry names `f0_continuous`, the one row that the halved ring fails at every corner. `f0_low` is not named, because the lowest f0 over the steps that still run (3.9 GHz at `ss`) still meets it.
 
-## After layout
+### On the extracted rows layout
 
-The ring is drawn as two stacks of arrays on either side of a channel of Metal3 columns, one column for each net (see `crates/enamel-grid/src/primitives/stack.rs`). Supplies and `vv` run in wide columns outside the stacks. Magic's RC extraction of this layout loses much more than the 10 % to 20 % that the study allowed for.
+The same patch was applied to a copy of the project with the resized ring of layout attempt 8, and the extracted benches were run there with `signoff sim signoff/uwb_pg.toml tune`, `startup` and `ring`. Before layout the resized ring with one stage-3 unit (`rf3_one`, below) still stops from 0.8 V at `ss`. The extracted halved ring does not: every step of every corner runs and f0 falls at every step.
+
+| Corner | f0 at 0 V, halved | f0 at 0 V, whole | f0 at 1.2 V, halved | Monotonic | Start-up |
+|---|---|---|---|---|---|
+| tt | 6.741 | 6.726 | 2.370 | 1 | grows |
+| ss | 5.537 | 5.538 | 1.748 | 1 | grows |
+| ff | 8.188 | 8.158 | 3.135 | 1 | grows |
+
+The halved ring fails no row, so the entry on `f0_continuous` stays in `signoff/uwb_pg.toml` and is a listed miss in `signoff/pending`. The resistance was not moved to get a catch.
+
+## The stacked layout
+
+The ring of the first issue was drawn as two stacks of arrays on either side of a channel of Metal3 columns, one column for each net (a primitive of the library then, removed once the rows layout replaced it). Supplies and `vv` run in wide columns outside the stacks. Magic's RC extraction of this layout loses much more than the 10 % to 20 % that the study allowed for.
 
 The figures of the first attempt come from the `tune` bench in `signoff run signoff/uwb_pg.toml` on the extracted netlist. The figures of the other attempts come from one-off ngspice runs of the same deck on the netlist that signoff's `pex` check extracted from each layout (the same netlist as `signoff extract signoff/uwb_pg.toml pg_ring` writes), at steps 0 and 12 only, with KLU and a 5 ps step. That deck is not committed. On attempt 1 it gave the same f0 at `ss` and 0 V as the bench, 4.3365 GHz. On an earlier drawing, before the supply tracks and columns were widened, the same deck at 0 V took 44 s with a 1 ps step and the default solver, 13 s with a 5 ps step, and 7 s with a 5 ps step and KLU, and f0 moved from 4.0081 GHz to 4.0040 GHz. The benches print every 5 ps and keep ngspice's default solver.
 
@@ -220,4 +238,76 @@ The stop-state current is 0.05 µA at `tt`, 0.013 µA at `ss` and 0.19 µA at `f
 
 In that run the `ring` bench still held `vctrl` at 0.5 V, the 5.0 GHz point of attempt 1, where attempt 4 runs at 5.24 GHz. `signoff sim signoff/uwb_pg.toml ring --corner tt --samples 0` on attempt 4 gave 5.090, 5.046, 4.984 and 4.887 GHz at 0.62, 0.64, 0.66 and 0.68 V, so the bench now holds `vctrl` at 0.65 V. There `signoff run` (the `.ci/run` of the commit that moved the point) gave a spread of 0.0027784 over the 40 samples.
 
-On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. Wider columns (attempts 3f and 4) gave 3.4 %, and more metal beyond them gives less than 1 %. On the extracted netlist of attempt 4, one-off runs at `ss` and 0 V with the wire resistance of one group of nets set to 1 mΩ gave 4.90 GHz for `vdd` and `vss`, 4.75 GHz for `vv` and 4.78 GHz for the ring nodes, and 5.58 GHz for all nets, so most of the remaining resistance lies inside the arrays (contacts, strips, vias and tracks), not in the columns. `f0_high` therefore stays open. The next attempt is a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack cannot draw.
+On the extracted netlist of attempt 1, one-off runs of the same deck at `ss` and 0 V showed where the loss is. With every wire resistance set to 1 mΩ f0 was 5.58 GHz, and with every wire capacitance removed (resistances kept) it was 5.76 GHz. Shorting only the supply wires gave 4.75 GHz, only `vv` 4.62 GHz, only the three ring nodes 4.67 GHz. In attempt 1 each ring node carries 28 fF to 37 fF of wiring, against the 2 fF of the study. One-off runs of `header_shunt` with capacitors added to its ring nodes show the scale: 55 fF, 35 fF and 40 fF on `n1`, `n2` and `mon` (the wiring of a first single-stack layout) gave 4.72 GHz at `ss`, and 20 fF, 15 fF and 15 fF gave 5.87 GHz. The loss is spread over the wiring of every net, and the stacked floorplan makes the ring nodes 30 µm to 50 µm long. Resizing the stages moves f0 by a few per cent at most (attempts 3a to 3c), so the smaller stages were not adopted before their tuning range, start-up and energy are checked. Reordering the stacks (attempts 3d and 3e) did not shorten the ring nodes enough to help, because the feedback parts and the capacitors still join nodes that sit far apart. Wider columns (attempts 3f and 4) gave 3.4 %, and more metal beyond them gives less than 1 %. On the extracted netlist of attempt 4, one-off runs at `ss` and 0 V with the wire resistance of one group of nets set to 1 mΩ gave 4.90 GHz for `vdd` and `vss`, 4.75 GHz for `vv` and 4.78 GHz for the ring nodes, and 5.58 GHz for all nets, so most of the remaining resistance lies inside the arrays (contacts, strips, vias and tracks), not in the columns. The next attempt was therefore a floorplan with the three stages side by side and the ring nodes run locally between them, which the stack could not draw.
+
+## Resizing for the rows layout
+
+A row floorplan halves the wiring between the arrays, but the arrays keep their own: the source and drain strips of Metal1 run side by side along every finger, and each gate bus and its poly strap lie over the tie ring's well or substrate. The ring was therefore resized so that a fixed amount of wiring costs it less. Each candidate is the generated schematic of the first ring with the change in its first line, run with `python3 benches/study/sweep.py --cpus 2-5 benches/study/candidates/NAME.spice`. f0 is in GHz at `vctrl` = 0 unless stated, and "wired" is `ss` with 15 fF on each node.
+
+| Candidate | `ss` | `ss` wired | `ff` at 1.2 V | Monotonic | Gates |
+|---|---|---|---|---|---|
+| `generated` (2 µm fingers, 40 µm start switch) | 6.691 | 6.001 | 3.780 | yes | every gate |
+| `wide125` (2.5 µm fingers) | 6.760 | 6.187 | 3.359 | yes | every gate |
+| `wide150` (3 µm fingers) | 6.804 | 6.313 | 3.043 | yes | every gate |
+| `wide200` (4 µm fingers) | 6.852 | 6.471 | 2.589 | no, `ss` stops from 0.9 V | monotonic fails |
+| `start80` (80 µm start switch) | 6.830 | 6.127 | 3.810 | yes | every gate |
+| `rf_three` (three units a chain) | 6.654 | 5.971 | 3.663 | yes | wired fails |
+| `rf_one` (one unit a chain) | 6.668 | 5.968 | 0 | no | three fail |
+| `mim6` (6 µm capacitors) | 6.651 | 5.962 | 3.631 | yes | wired fails |
+| `wide150_start78_b45` (3 µm fingers, 78 µm start switch, 4.5 µm bleed) | 6.866 | 6.371 | 3.745 | yes | every gate |
+| `rows_h600` (as `wide150_start78_b45`, header and decoupling as the rows layout draws them) | 6.865 | 6.370 | 3.745 | yes | every gate |
+| `rows_h400` (as `rows_h600`, 400 µm header) | 6.801 | 6.309 | 3.743 | yes | every gate |
+
+Only wider stages and a wider start switch raise f0. Fewer feedback units stop the ring, more units and smaller capacitors slow it. Without the wider bleed the slow end at `ss` falls to 1.78 GHz, near the 1.7 GHz that the study's 6 ns sweep can read. `wide150_start78_b45` is the chosen size. The schematic that the layout's description generates for it was swept with
+
+```
+cargo run --release -p uwb-pg -- build FOLDER
+python3 benches/study/sweep.py --cpus 2-5 FOLDER/spice/pg_ring.spice --wiring n1=29.4,n2=26.3,mon=25.4
+```
+
+| Corner | f0 at 0 V | f0 at 1.2 V | Ratio | Monotonic | Start-up growth | Stop current |
+|---|---|---|---|---|---|---|
+| tt | 8.30 | 2.88 | 2.88 | yes | 62 | 0.053 |
+| ss | 6.86 | 2.24 | 3.06 | yes | 63 | 0.014 |
+| ff | 10.09 | 3.74 | 2.70 | yes | 62 | 0.208 |
+
+It meets the 6.6 GHz gate and, with 15 fF a node, gives 6.366 GHz (the run without `--wiring`). With the wiring measured on layout attempt 8 it gives 5.965 GHz, 0.6 % short of the 6.0 GHz gate, and that gate stays open in `signoff/pending`. The extracted layout nevertheless gives 5.538 GHz at `ss`. Lumped capacitors on the schematic's devices are pessimistic here, because the devices that Magic extracts carry less junction area than the model's defaults: the extracted netlist with every wire resistor shorted and every wire capacitor removed runs at 7.54 GHz at `ss`, against 6.86 GHz for the schematic with 2 fF a node.
+
+## Layout in rows
+
+`crates/enamel-grid/src/primitives/floorplan.rs` places cells in rows and joins named pins by straight straps and via stacks. `pg_ring` is drawn with it, from the bottom up:
+
+1. the three feedback resistors, each under its stage's output;
+2. the NMOS row (rail shunt and its start switch, then the three stage arrays), with the `vss` rail over the arrays' source tracks;
+3. the PMOS row (stage-2 feedback switch, the three stage arrays with the reset beside stage 1, and the stage-1 feedback switch beside stage 3), each stage's PMOS array above its NMOS array with the gate landings in one line and joined by one Metal2 strap;
+4. the header with the decoupling and the bleed beside it, and over it the `vdd`, `vv` and upper `vss` rails;
+5. the series capacitors over the header, each top plate landed on its node's strap.
+
+`n1` and `n2` cross the gap between the rows on Metal3 to the next stage's gate strap, and `mon` returns over the PMOS sources on Metal4 to the stage-1 gate. `vctrl` and `start` run on Metal5 trunks, `vctrl` at the left edge and `start` beside the reset.
+
+Each layout attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ring` and measured with `python3 scripts/ring_cost.py --corner ss build/extracted/pg_ring.spice` (and `--corner tt`), which prints the wiring of each ring node and f0 at `vctrl` = 0 as extracted, with every wire resistor set to 1 mΩ and with every wire capacitor removed. Attempt 7 was measured with a one-off variant of that script, which writes the same deck and is not committed. f0 is in GHz, wiring in fF, area in µm² (the cell's bounding box).
+
+| Attempt | Change | `n1`, `n2`, `mon` | R shorted | C removed | Area | `ss` | `tt` |
+|---|---|---|---|---|---|---|---|
+| 5 | first rows layout of the first ring (2 µm fingers), capacitors over the NMOS row, one via at each strap | 30.9, 29.0, 22.5 | 1.174 | 1.295 | 1,867 | 4.863 | |
+| 6 | resized ring, tracks spread over each finger, capacitors over the header with the node on the top plate, 400 nm more between each gate bus and the tie ring | 29.9, 27.2, 24.6 | 1.266 | 1.221 | 2,198 | 4.881 | |
+| 7 | as 6 with two vias on each strip, four on each gate bus, 800 nm node straps, 1 µm supply straps kept 1 µm from the nodes, and strips as narrow as their contacts | 30.2, 27.6, 26.9 | 1.113 | 1.235 | 2,198 | 5.512 | |
+| 8 | as 7 with the header as 60 fingers of 10 µm beside the decoupling, the `vss` rail over the NMOS row, the stage-1 feedback switch beside stage 3, the NMOS drain tracks doubled on Metal3 and the resistors turned to face their stages | 29.4, 26.3, 25.4 | 1.118 | 1.225 | 1,993 | 5.538 | 6.726 |
+
+Attempt 8 is kept. In `signoff run` it gives `f0_high` 5.538 GHz at `ss`, 6.726 GHz at `tt` and 8.158 GHz at `ff`.
+
+The wire resistance cost most in attempt 6. There each strap landed on a track through one Via2 and each gate through one Via1, so the stage outputs saw about 12 Ω of wiring and the gates 26 Ω more (effective resistances computed from the extracted network). With more vias the resistance ratio fell from 1.27 to 1.11. One attempt with 600 nm node straps, which hold one via across, gave 5.26 GHz at `ss`, and 1.2 µm straps gave 5.50 GHz, so 800 nm was kept.
+
+The capacitance is now mostly inside the arrays. Each stage array was extracted alone with the same settings: the stage-1 PMOS drain carries 5.9 fF, the stage-1 NMOS drain 4.8 fF (3.9 fF of it to `s1`), and the stage-2 gates 3.5 fF (PMOS) and 2.5 fF (NMOS), 16.7 fF of `n1`'s 29.4 fF before any wire. The Metal1 strips of source and drain face each other along every finger, and the gate bus and its poly strap lie over the tie ring's well. Strips as narrow as their contacts saved 0.7 fF a PMOS array, 4 µm fingers saved nothing in f0, and more space between the gate bus and the ring saved 0.8 fF of each gate's coupling but cost area and gave no f0. The aims of at most 15 fF a node and a capacitance ratio of at most 1.15 are therefore not met with finger arrays of this size, and both are listed in `signoff/pending`. The resistance ratio (1.12) meets its 1.15.
+
+## First periods of a burst
+
+A burst lasts two or three periods and starts from the stop state with `vv` at VDD. The `ring` bench holds `vctrl` at the point that gives 5.0 GHz at `tt` on attempt 8 (0.704 V, found with `python3 scripts/ring_cost.py --corner tt --vctrl V` at 0.700, 0.705 and 0.710 V) and prints the frequency of the first two periods after `start` rises beside the settled f0. The figures below are from `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0`.
+
+| Corner | Settled f0 | First two periods | Ratio |
+|---|---|---|---|
+| tt | 5.008 | 5.122 | 1.023 |
+| ss | 2.801 | 3.002 | 1.072 |
+| ff | 7.217 | 7.191 | 0.996 |
+
+At the trim point the burst runs up to 7 % faster than the settled ring at `ss`, so the spectrum study must take the burst's own periods, as the plan asks.
