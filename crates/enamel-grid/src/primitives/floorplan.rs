@@ -802,6 +802,57 @@ mod tests {
         assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("of part right")), "{:?}", result.err());
     }
 
+    fn plate(name: &str, layer: Layer, rect: Rect) -> Piece {
+        let mut cell = Cell::new(name);
+        cell.rect(layer, rect);
+        cell.label("p", layer, rect);
+        Piece::new(name, cell, Vec::new(), layer)
+    }
+
+    #[test]
+    fn a_part_over_others_may_overlap_their_boxes_but_not_their_metal() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = pair(tech.as_ref());
+        assert!(plan.place_over(plate("over", Layer::Metal(5), Rect::new(0, 0, 4000, 1000)), Point::new(500, 200)).is_ok());
+        let result = plan.place_over(plate("under", Layer::Metal(2), Rect::new(0, 0, 1000, 300)), Point::new(500, 200));
+        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part left")), "{result:?}");
+        assert!(plan.bbox("under").is_err(), "a refused part is not kept");
+    }
+
+    #[test]
+    fn a_run_that_would_clash_is_not_drawn() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = pair(tech.as_ref());
+        let b = plan.pin("right", "b").unwrap();
+        plan.rect("b", Layer::Metal(3), Rect::new(3000, 1000, 5000, 1400)).unwrap();
+        plan.land("b", b.rect, Layer::Metal(2), Layer::Metal(3)).unwrap();
+        let a = plan.pin("right", "a").unwrap();
+        let mark = plan.mark();
+        let blocked = plan.try_run("a", Layer::Metal(3), 400, Along::X(4000), &[a.clone(), plan.drawn_pin("a", Layer::Metal(3), Rect::new(3000, 2000, 5000, 2400))]);
+        assert!(matches!(blocked, Ok(None)), "{blocked:?}");
+        assert_eq!(plan.mark(), mark);
+        assert!(plan.refused.as_deref().is_some_and(|text| text.contains("closer than")));
+        let free = plan.try_run("a", Layer::Metal(3), 400, Along::X(4000), &[a]);
+        assert!(matches!(free, Ok(Some(_))), "{free:?}");
+    }
+
+    #[test]
+    fn a_tall_stack_spaces_its_rows_as_an_array() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = Floorplan::new("tall", tech.as_ref());
+        plan.place(block("pad", &[("a", Rect::new(0, 0, 1000, 3000))]), Point::new(0, 0)).unwrap();
+        let pin = plan.pin("pad", "a").unwrap();
+        plan.vias("a", pin.rect, Layer::Metal(2), Layer::Metal(3)).unwrap();
+        let cell = plan.build().unwrap();
+        let mut rows: Vec<i64> = cell.shapes.iter().filter(|s| s.layer == Layer::Via(2)).map(|s| s.rect.y0).collect();
+        rows.sort();
+        rows.dedup();
+        println!("via rows at {rows:?}");
+        assert!(rows.len() > 3);
+        let rules = tech.rules();
+        assert!(rows.windows(2).all(|w| w[1] - w[0] - rules.vian_size > rules.via_array_space));
+    }
+
     #[test]
     fn a_via_stack_fills_its_area_and_pads_the_inner_metals() {
         let tech = by_name("ihp-sg13g2").unwrap();

@@ -616,6 +616,48 @@ mod tests {
     }
 
     #[test]
+    fn tracks_spread_over_the_finger_in_the_order_given() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let array = MosArray::new("p", MosKind::P).device("a", "out", "in", "vdd").order("AAAA").finger_width(3000);
+        let (_, ports) = array.clone().tracks(&["out", "vdd"]).build(tech.as_ref()).unwrap();
+        let y = |net: &str| ports.tracks.iter().find(|(n, _)| n == net).unwrap().1.centre().y;
+        println!("out at {} nm, vdd at {} nm", y("out"), y("vdd"));
+        assert!(y("out") < y("vdd"));
+        assert!(y("vdd") - y("out") > 2000, "spread over a 3 um finger");
+        let (_, ports) = array.tracks(&["vdd", "out"]).build(tech.as_ref()).unwrap();
+        let y = |net: &str| ports.tracks.iter().find(|(n, _)| n == net).unwrap().1.centre().y;
+        assert!(y("out") > y("vdd"));
+    }
+
+    #[test]
+    fn a_track_order_without_every_net_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let array = inverter_pair().tracks(&["out", "vss"]);
+        assert!(matches!(array.build(tech.as_ref()), Err(Error::Invalid(ref text)) if text.contains("track order")));
+    }
+
+    #[test]
+    fn the_top_gate_must_be_a_gate_of_the_array() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let (_, ports) = inverter_pair().top_gate("in2").build(tech.as_ref()).unwrap();
+        let y = |net: &str| ports.gates.iter().find(|(n, _)| n == net).unwrap().1.centre().y;
+        assert!(y("in2") > y("in"));
+        let result = inverter_pair().top_gate("nowhere").build(tech.as_ref());
+        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("no gate net nowhere")));
+    }
+
+    #[test]
+    fn gate_vias_and_wide_tracks_multiply_the_cuts() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let array = || MosArray::new("n", MosKind::N).device("a", "out", "in", "vss").order(&"A".repeat(8)).finger_width(3000);
+        let cuts = |cell: &Cell| cell.shapes.iter().filter(|s| s.layer == Layer::Via(1)).count();
+        let (plain, _) = array().build(tech.as_ref()).unwrap();
+        let (more, _) = array().gate_vias(4).track_width(700).build(tech.as_ref()).unwrap();
+        println!("{} cuts plain, {} with four gate vias and 700 nm tracks", cuts(&plain), cuts(&more));
+        assert_eq!(cuts(&more) - cuts(&plain), 3 + 11, "three more gate cuts and one more on each of 11 strips");
+    }
+
+    #[test]
     fn unknown_letter_is_refused() {
         let tech = by_name("ihp-sg13g2").unwrap();
         assert!(matches!(inverter_pair().order("ABC").build(tech.as_ref()), Err(Error::Invalid(_))));
