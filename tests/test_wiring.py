@@ -22,7 +22,7 @@ import wiring  # noqa: E402
 
 FEMTO = 1e-15
 
-# Sums of wiring_small.spice by hand, in fF
+# Sums of wiring_small.spice, one term for each capacitor that counts, in fF
 SMALL_WIRING_FF = {
     "n1": 2 + 10,            # Cw1 to n2, Cw2 to vss, not Cw0 inside n1
     "n2": 2 + 4.5 + 3,       # Cw1 to n1, Cw3 to vss, Cw6 to mon
