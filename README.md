@@ -32,7 +32,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 
 ## Sign-off time
 
-CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 14 min 23 s for the commit that added the `half_feedback_resistor` fault, 15 min 20 s for the commit that kept the n1 fingers together, and 17 min 37 s for the commit that widened the columns, while other simulations ran on the machine's other cores (of which `signoff run` was about 16 min: spec 10 min, the fault 6 min). Time it again whenever a bench, a corner or a fault is added.
+CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 12 min 53 s (`make test` 773 s) for the commit that recorded the rows layout of the ring, of which `signoff run` spent 7 min 12 s on the benches and 4 min 21 s on the `half_feedback_resistor` fault. Earlier commits with the stacked ring took 13 to 18 minutes. Time it again whenever a bench, a corner or a fault is added.
 
 ## Working on a cell
 

@@ -294,7 +294,7 @@ Each layout attempt below was extracted with `signoff extract signoff/uwb_pg.tom
 | 7 | as 6 with two vias on each strip, four on each gate bus, 800 nm node straps, 1 µm supply straps kept 1 µm from the nodes, and strips as narrow as their contacts | 30.2, 27.6, 26.9 | 1.113 | 1.235 | 2,198 | 5.512 | |
 | 8 | as 7 with the header as 60 fingers of 10 µm beside the decoupling, the `vss` rail over the NMOS row, the stage-1 feedback switch beside stage 3, the NMOS drain tracks doubled on Metal3 and the resistors turned to face their stages | 29.4, 26.3, 25.4 | 1.118 | 1.225 | 1,993 | 5.538 | 6.726 |
 
-Attempt 8 is kept. In `signoff run` it gives `f0_high` 5.538 GHz at `ss`, 6.726 GHz at `tt` and 8.158 GHz at `ff`.
+Attempt 8 is kept. In `signoff run` (the `.ci/run` of the commit that recorded it) it gives `f0_high` 5.538 GHz at `ss`, 6.726 GHz at `tt` and 8.158 GHz at `ff`, `f0_low` 3.09 GHz at `ff`, a spread of 0.0035 over the 40 samples of `f0_sigma` at `tt` with `vctrl` at 0.704 V, and grows tenfold from the start-up kick at every corner.
 
 The wire resistance cost most in attempt 6. There each strap landed on a track through one Via2 and each gate through one Via1, so the stage outputs saw about 12 Ω of wiring and the gates 26 Ω more (effective resistances computed from the extracted network). With more vias the resistance ratio fell from 1.27 to 1.11. One attempt with 600 nm node straps, which hold one via across, gave 5.26 GHz at `ss`, and 1.2 µm straps gave 5.50 GHz, so 800 nm was kept.
 
