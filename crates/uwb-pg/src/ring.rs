@@ -487,7 +487,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
 
 /// A horizontal strap on `layer` from a pin's centre to `x`, with a via stack onto the pin.
 fn tap(plan: &mut Floorplan, net: &str, pin: &PartPin, layer: Layer, x: i64) -> Result<PartPin> {
-    let grid = 5;
+    let grid = plan.grid();
     let y = pin.rect.centre().y.div_euclid(grid) * grid;
     let px = pin.rect.centre().x.div_euclid(grid) * grid;
     let rect = Rect::new(px.min(x) - STRAP / 2, y - STRAP / 2, px.max(x) + STRAP / 2, y + STRAP / 2);
@@ -520,8 +520,8 @@ fn link_on(plan: &mut Floorplan, net: &str, a: &PartPin, b: &PartPin, vertical: 
 }
 
 fn link_between(plan: &mut Floorplan, net: &str, a: &PartPin, b: &PartPin, verticals: (Layer, Layer), layer: Layer, heights: &[i64]) -> Result<PartPin> {
+    let grid = plan.grid();
     let candidates = |pin: &PartPin, toward: i64| -> Vec<i64> {
-        let grid = 5;
         if pin.rect.width() < STRAP + 100 {
             return vec![pin.rect.centre().x.div_euclid(grid) * grid];
         }
@@ -534,7 +534,7 @@ fn link_between(plan: &mut Floorplan, net: &str, a: &PartPin, b: &PartPin, verti
     let xs_a = candidates(a, b.rect.centre().x);
     let xs_b = candidates(b, a.rect.centre().x);
     let mut reason = String::new();
-    let own = [a, b].map(|p| p.rect.centre().y.div_euclid(5) * 5);
+    let own = [a, b].map(|p| p.rect.centre().y.div_euclid(grid) * grid);
     for &y in heights.iter().chain(own.iter()) {
         for &xa in &xs_a {
             for &xb in &xs_b {
@@ -563,7 +563,7 @@ fn link_between(plan: &mut Floorplan, net: &str, a: &PartPin, b: &PartPin, verti
 
 /// Drop a strap from a pin to a rail at up to `wanted` places along the pin where nothing is in the way.
 fn drop_along(plan: &mut Floorplan, net: &str, from: &PartPin, rail: &PartPin, wanted: usize, part: &str) -> Result<usize> {
-    let grid = 5;
+    let grid = plan.grid();
     let mut done = 0;
 
     // Keep supply straps a micrometre from the ring nodes, which they would load along their

@@ -74,6 +74,8 @@ struct Part {
     pins: Vec<PartPin>,
     /// Metal and cut shapes in the floorplan's coordinates.
     shapes: Vec<(Layer, Rect)>,
+    /// Placed over other parts, whose boxes it may overlap.
+    over: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -107,6 +109,16 @@ impl<'t> Floorplan<'t> {
 
     /// Place a piece with the lower left corner of its turned bounding box at `at`.
     pub fn place(&mut self, piece: Piece, at: Point) -> Result<Rect> {
+        self.insert(piece, at, false)
+    }
+
+    /// Place a piece over others, such as a MIM over transistors. It may overlap other
+    /// parts' boxes, but no shape of it may crowd another part's shape on the same layer.
+    pub fn place_over(&mut self, piece: Piece, at: Point) -> Result<Rect> {
+        self.insert(piece, at, true)
+    }
+
+    fn insert(&mut self, piece: Piece, at: Point, over: bool) -> Result<Rect> {
         self.on_grid(&format!("part {}", piece.name), at)?;
         if self.parts.iter().any(|p| p.name == piece.name) {
             return Err(Error::Invalid(format!("{}: two parts named {}", self.name, piece.name)));
@@ -116,8 +128,8 @@ impl<'t> Floorplan<'t> {
         let transform = Transform::new(piece.orientation, at.x - turned.x0, at.y - turned.y0);
         let placed = transform.apply_rect(&bbox);
 
-        // Refuse a part that overlaps another
-        if let Some(other) = self.parts.iter().find(|p| p.bbox.intersects(&placed)) {
+        // Refuse a part whose box overlaps another's, unless one of them lies over the other
+        if let Some(other) = self.parts.iter().find(|p| !over && !p.over && p.bbox.intersects(&placed)) {
             return Err(Error::Invalid(format!(
                 "{}: part {} at {placed} overlaps part {} at {}",
                 self.name, piece.name, other.name, other.bbox
@@ -142,43 +154,23 @@ impl<'t> Floorplan<'t> {
             .into_iter()
             .filter(|s| s.layer.is_metal() || matches!(s.layer, Layer::Via(_) | Layer::TopVia1))
             .map(|s| (s.layer, transform.apply_rect(&s.rect)))
-            .collect();
-        self.parts.push(Part { name: piece.name, cell: Rc::new(piece.cell), transform, bbox: placed, pins, shapes });
-        Ok(placed)
-    }
+            .collect::<Vec<(Layer, Rect)>>();
 
-    /// Place a piece over others, such as a MIM over transistors. It may overlap other
-    /// parts' boxes, but no shape of it may crowd another part's shape on the same layer.
-    pub fn place_over(&mut self, piece: Piece, at: Point) -> Result<Rect> {
-        let others: Vec<usize> = (0..self.parts.len()).collect();
-        let saved: Vec<Rect> = others.iter().map(|&i| self.parts[i].bbox).collect();
-
-        // Hide the others' boxes while placing, then check shape by shape
-        for &i in &others {
-            self.parts[i].bbox = Rect::new(0, 0, 0, 0);
-        }
-        let result = self.place(piece, at);
-        for (&i, bbox) in others.iter().zip(saved) {
-            self.parts[i].bbox = bbox;
-        }
-        let placed = result?;
-        let new = self.parts.last().unwrap();
-        for other in &self.parts[..self.parts.len() - 1] {
-            if !other.bbox.intersects(&placed) {
-                continue;
-            }
-            for (layer, rect) in &new.shapes {
-                for (other_layer, other_rect) in other.shapes.iter().filter(|(l, _)| l == layer) {
+        // Where one of two parts lies over the other, compare their shapes layer by layer
+        for other in self.parts.iter().filter(|p| (over || p.over) && p.bbox.intersects(&placed)) {
+            for (layer, rect) in &shapes {
+                for (_, other_rect) in other.shapes.iter().filter(|(l, _)| l == layer) {
                     let space = space_between(self.tech, *layer, rect, other_rect);
                     if rect.grow(space).intersects(other_rect) {
-                        let name = new.name.clone();
-                        let text = format!("{}: part {name} at {rect} on {other_layer:?} crowds part {} at {other_rect}", self.name, other.name);
-                        self.parts.pop();
-                        return Err(Error::Invalid(text));
+                        return Err(Error::Invalid(format!(
+                            "{}: part {} at {rect} on {layer:?} crowds part {} at {other_rect}",
+                            self.name, piece.name, other.name
+                        )));
                     }
                 }
             }
         }
+        self.parts.push(Part { name: piece.name, cell: Rc::new(piece.cell), transform, bbox: placed, pins, shapes, over });
         Ok(placed)
     }
 
@@ -199,6 +191,11 @@ impl<'t> Floorplan<'t> {
             .iter()
             .find(|p| p.name == name)
             .ok_or_else(|| Error::Invalid(format!("{}: there is no part {name}", self.name)))
+    }
+
+    /// The manufacturing grid of the floorplan's technology.
+    pub fn grid(&self) -> i64 {
+        self.tech.grid()
     }
 
     /// The bounding box of every part placed so far.
@@ -817,6 +814,16 @@ mod tests {
         let result = plan.place_over(plate("under", Layer::Metal(2), Rect::new(0, 0, 1000, 300)), Point::new(500, 200));
         assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part left")), "{result:?}");
         assert!(plan.bbox("under").is_err(), "a refused part is not kept");
+    }
+
+    #[test]
+    fn a_part_placed_after_an_overlay_is_judged_by_its_shapes() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = Floorplan::new("late", tech.as_ref());
+        plan.place_over(plate("over", Layer::Metal(5), Rect::new(0, 0, 4000, 4000)), Point::new(0, 0)).unwrap();
+        assert!(plan.place(block("under", &[("a", Rect::new(0, 0, 1000, 400))]), Point::new(500, 500)).is_ok());
+        let result = plan.place(plate("clash", Layer::Metal(5), Rect::new(0, 0, 500, 500)), Point::new(3000, 3000));
+        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part over")), "{result:?}");
     }
 
     #[test]
