@@ -197,6 +197,23 @@ impl Cell {
         out
     }
 
+    /// The cell moved so that its bounding box starts at the origin, as LEF needs.
+    pub fn moved_to_origin(mut self) -> Self {
+        let Some(bbox) = self.bbox() else { return self };
+        let (dx, dy) = (-bbox.x0, -bbox.y0);
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.translate(dx, dy);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.translate(dx, dy);
+        }
+        for instance in &mut self.instances {
+            instance.transform.offset.x += dx;
+            instance.transform.offset.y += dy;
+        }
+        self
+    }
+
     /// The bounding box of all drawn shapes.
     pub fn bbox(&self) -> Option<Rect> {
         let shapes = self.flat_shapes();

@@ -8,26 +8,10 @@ use std::rc::Rc;
 use enamel_grid::tech::by_name;
 use enamel_grid::write::{gds, lef, spice};
 use enamel_grid::{Cell, Error, Result};
+use uwb_pg::glitch::{pg_bank, pg_glitch, pg_start, GlitchDesign};
 use uwb_pg::ring::{pg_ring, RingDesign};
 
 const GENERATOR: &str = "uwb-pg (crates/uwb-pg)";
-
-fn normalise(mut cell: Cell) -> Cell {
-    // Move the cell so that its bounding box starts at the origin
-    let Some(bbox) = cell.bbox() else { return cell };
-    let (dx, dy) = (-bbox.x0, -bbox.y0);
-    for shape in &mut cell.shapes {
-        shape.rect = shape.rect.translate(dx, dy);
-    }
-    for pin in &mut cell.pins {
-        pin.rect = pin.rect.translate(dx, dy);
-    }
-    for instance in &mut cell.instances {
-        instance.transform.offset.x += dx;
-        instance.transform.offset.y += dy;
-    }
-    cell
-}
 
 /// Name the file or folder in an I/O error, without the OS error number.
 fn io_error(action: &str, path: &Path, error: std::io::Error) -> Error {
@@ -42,7 +26,7 @@ fn write_file(path: &Path, contents: &[u8]) -> Result<()> {
 
 fn write_views(cell: Cell, out: &Path) -> Result<()> {
     let tech = by_name("ihp-sg13g2")?;
-    let cell = Rc::new(normalise(cell));
+    let cell = Rc::new(cell.moved_to_origin());
     for folder in ["gds", "spice", "lef"] {
         let path = out.join(folder);
         std::fs::create_dir_all(&path).map_err(|e| io_error("create", &path, e))?;
@@ -66,6 +50,10 @@ fn write_views(cell: Cell, out: &Path) -> Result<()> {
 fn build(out: &Path) -> Result<()> {
     let tech = by_name("ihp-sg13g2")?;
     write_views(pg_ring(tech.as_ref(), &RingDesign::default())?, out)?;
+    let glitch = GlitchDesign::default();
+    write_views(pg_glitch(tech.as_ref(), &glitch)?, out)?;
+    write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
+    write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
     Ok(())
 }
 

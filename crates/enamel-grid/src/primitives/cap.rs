@@ -424,6 +424,7 @@ impl CapTiler {
 
         let mut ports = CapPorts::default();
         for (net, rect) in landings {
+            cell.label(&net, Layer::Metal(2), rect);
             if self.banks.iter().any(|b| b.top == net || b.bottom == net) {
                 ports.plates.push((net, rect));
             } else {
@@ -630,6 +631,20 @@ mod tests {
         assert_eq!(ports.top.width(), rules.topvia1_size + 2 * rules.tm1_over_topvia1);
         assert!(cell.check_grid(tech.grid()).is_ok());
         assert!(matches!(ratio().build_plates(tech.as_ref()), Err(Error::Invalid(_))));
+    }
+
+    #[test]
+    fn tiler_abstract_has_a_pin_on_each_landing() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let (cell, ports) = ratio().build(tech.as_ref()).unwrap();
+        let text = crate::write::lef::to_string(&cell.moved_to_origin(), tech.as_ref(), "test").unwrap();
+        for (net, _) in ports.all() {
+            let start = text.find(&format!("PIN {net} \n")).unwrap_or_else(|| panic!("no pin {net}:\n{text}"));
+            let block = &text[start..start + text[start..].find(&format!("END {net} ")).unwrap()];
+            assert!(block.contains("LAYER Metal2 ;"), "{block}");
+        }
+        assert!(text.contains("OBS"), "the plates lie under OBS");
+        assert!(text.contains("LAYER TopMetal1 ;"), "the top plates lie under OBS");
     }
 
     #[test]

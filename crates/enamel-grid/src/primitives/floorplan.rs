@@ -51,6 +51,14 @@ impl Piece {
             .ok_or_else(|| Error::Invalid(format!("part {} has no pin {net} on {layer:?}", self.name)))
     }
 
+    /// Every given pin, where it would lie with the turned bounding box's lower left corner at `at`.
+    pub fn pins_at(&self, at: Point) -> Result<Vec<PartPin>> {
+        let bbox = self.cell.bbox().ok_or_else(|| Error::Invalid(format!("part {} is empty", self.name)))?;
+        let turned = Transform::new(self.orientation, 0, 0).apply_rect(&bbox);
+        let transform = Transform::new(self.orientation, at.x - turned.x0, at.y - turned.y0);
+        Ok(self.pins.iter().map(|(net, layer, rect)| PartPin { net: net.clone(), layer: *layer, rect: transform.apply_rect(rect) }).collect())
+    }
+
     /// The size of the piece's bounding box once turned.
     pub fn size(&self) -> Result<(i64, i64)> {
         let bbox = self.cell.bbox().ok_or_else(|| Error::Invalid(format!("part {} is empty", self.name)))?;

@@ -47,6 +47,8 @@ pub struct MosArray {
     pub ring_clearance: i64,
     /// Vias from each gate bus to its Metal2 landing.
     pub gate_vias: usize,
+    /// Run every source and drain track the whole length of the row, so that it can be reached anywhere along it.
+    pub full_tracks: bool,
 }
 
 /// Where an array's nets can be reached, in the array's coordinates.
@@ -88,6 +90,7 @@ impl MosArray {
             track_order: Vec::new(),
             ring_clearance: 0,
             gate_vias: 1,
+            full_tracks: false,
         }
     }
 
@@ -137,6 +140,12 @@ impl MosArray {
     /// Join each gate bus to its landing through this many vias, as many as the bus holds.
     pub fn gate_vias(mut self, count: usize) -> Self {
         self.gate_vias = count;
+        self
+    }
+
+    /// Run every track the whole length of the row.
+    pub fn full_tracks(mut self) -> Self {
+        self.full_tracks = true;
         self
     }
 
@@ -318,8 +327,9 @@ impl MosArray {
                     cell.rect(Layer::Via(1), Rect::new(x - size / 2, cy - size / 2, x + size / 2, cy + size / 2));
                 }
             }
-            let mut x0 = xs[0] - via_reach;
-            let mut x1 = xs[xs.len() - 1] + via_reach;
+            let (first, last) = if self.full_tracks { (strip_x[0], strip_x[strip_x.len() - 1]) } else { (xs[0], xs[xs.len() - 1]) };
+            let mut x0 = first - via_reach;
+            let mut x1 = last + via_reach;
             if x1 - x0 < min_track {
                 let extra = snap((min_track - (x1 - x0) + 2 * grid - 1) / 2 + grid - 1);
                 x0 -= extra;
