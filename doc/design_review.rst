@@ -27,9 +27,11 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - serious
      - Exactly three inverters in the delayed path, after section 7.2.1 of
        "Ultra-wideband impulse generator in CMOS technology".
-     - Not built yet. ``pg_glitch`` and its schematic test (one pulse on a
-       falling edge, none on a rising edge, width rising with the code) are
-       listed in ``signoff/pending``.
+     - ``pg_glitch`` has exactly three inverters from ``din`` to the NOR, and
+       a unit test follows the path in its netlist. On the extracted cells
+       the ``glitch`` bench gives one pulse on every falling edge, none on a
+       rising edge, and widths that rise with the code at every corner and
+       crossing (255.6 to 704.4 ps at ``tt``, ``doc/glitch.md``).
    * - R2
      - A series control PMOS in stage 1 stopped the ring inside the ``vctrl``
        sweep at every corner, and at FF the swing never crossed VDD/2.
@@ -119,8 +121,12 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - Named entries on ``width_dnl``, ``width_dnl_mc`` and
        ``width_monotonic_mc``. The monotonic entry is listed as a miss if the
        extracted layout passes it.
-     - Not built yet. The bank and the ``bank_unit_open`` fault are listed in
-       ``signoff/pending``.
+     - Four ``bank_unit_open`` entries in ``signoff/uwb_pg.toml``, on
+       ``width_dnl`` and ``width_monotonic`` at three corners and on both
+       mismatch rows. With bit 1 on, the open unit's switch still hangs its
+       drain on ``x``, so code 2 stays 14 to 18 ps wider than code 1: DNL
+       fails at every corner (0.83 to 0.86 LSB) and both monotonic entries
+       are listed misses.
    * - R10
      - An off bank unit floats, and on the width-setting edge its plate is
        pushed below ground and clamped by its switch, so the first pulse after
@@ -128,8 +134,12 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - serious
      - The bank sits on a node whose width-setting edge rises, or its
        switches are on the top-plate side.
-     - Not built yet. ``glitch`` will judge the steady-state pulse, the first
-       pulse after a long idle and a code change made while ``din`` is high.
+     - The switches sit on the top-plate side and ``x`` rises on the
+       width-setting edge. ``glitch`` judges the steady-state pulse, the first
+       pulse after 50 ns with ``din`` high and the first pulse after a code
+       change made while ``din`` is high, and the three stay within 2.5 ps of
+       each other at ``tt``, ``ss`` and ``ff`` and within 4.2 ps at every
+       crossing (``doc/glitch.md``, ``doc/crossings.md``).
    * - R11
      - The CI budget did not hold for benches at three corners, 40-sample
        rows and faults on a 180-transistor netlist.
@@ -140,7 +150,10 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - The README records the time of ``.ci/run`` under ``taskset -c 0,1``.
        The benches of the extracted ring print every 5 ps. In one
        comparison (``doc/ring_study.md``, after layout) a ``tune`` step took
-       13 s at 5 ps against 44 s at 1 ps, with f0 within 0.1 %.
+       13 s at 5 ps against 44 s at 1 ps, with f0 within 0.1 %. The
+       ``glitch`` bench chains every case into one 372 ns transient and forces
+       a time point every 50 ps only around the edges, so one run takes about
+       18 s against 53 s with a point every 10 ps throughout.
 
 After the first layout
 ----------------------
@@ -179,6 +192,16 @@ After the first layout
        ``start`` rises beside the settled f0.
      - Recorded at every corner in ``doc/ring_study.md``: up to 7 % faster
        at ``ss``. The ``pulse`` bench that must use it is not built yet.
+   * - R16
+     - Four ``bank_unit_open`` entries, two over 40 samples, with a
+       ``glitch`` bench of several hundred nanoseconds a sample, would take
+       CI past 60 minutes on two cores.
+     - One chained transient a sample with coarse steps in the idles, one
+       sample timed first. Entries on the mismatch rows only while CI stays
+       within 50 minutes.
+     - One ``glitch`` run takes about 18 s on one core, and all four entries
+       are in ``signoff/uwb_pg.toml``. The README records the time of
+       ``.ci/run`` with them.
 
 Cases from the second reading
 -----------------------------
@@ -202,7 +225,10 @@ kept here with the fix that its part must carry.
      - ``d0`` and ``d1`` pass through latches that are open only while
        ``din`` is high. ``glitch`` gets a case that raises each bit with
        ``din`` low and prints ``monotonic`` = 0 if ``start`` pulses.
-     - Not built yet, listed in ``signoff/pending``.
+     - Built. In ``glitch`` each cleared bit is raised and lowered again
+       while ``din`` is low at every code, and no pulse left at any corner
+       or crossing. The measure's test plants a pulse in that window and
+       reads ``monotonic`` = 0.
    * - S2
      - The crossing study ran each block's shortest bench, which for the ring
        is ``ring`` (a 40-sample spread, no limit to miss in one run) and for
@@ -210,8 +236,10 @@ kept here with the fix that its part must carry.
        and 85 °C would pass.
      - At every crossing, ``tune``, ``glitch`` and ``pulse`` run in full and
        their figures are compared with the binding limits.
-     - For the ring, ``tune`` runs at the crossings (``doc/crossings.md``).
-       ``glitch`` and ``pulse`` are not built yet and are listed.
+     - ``tune`` and ``glitch`` run at every crossing (``doc/crossings.md``).
+       ``tune`` misses ``f0_high`` at the two slow crossings at 1.14 V, which
+       are listed, and ``glitch`` meets its three rows at every crossing.
+       ``pulse`` is not built yet and is listed.
    * - S3
      - A divider slow enough for the static budget (at least 48 kΩ) can't
        return the buffer output to mid-rail within a period, so the burst's

@@ -9,6 +9,8 @@ use enamel_grid::primitives::res::{Joining, ResTiler};
 use enamel_grid::tech::{MosKind, Tech};
 use enamel_grid::{Cell, Error, Result};
 
+use crate::rows::order_ports;
+
 /// Ports of the ring in the order of its schematic.
 pub const PORTS: [&str; 5] = ["start", "vctrl", "mon", "vdd", "vss"];
 
@@ -610,19 +612,6 @@ fn finish(mut cell: Cell) -> Result<Cell> {
     cell.set_direction("vctrl", Direction::Input)?;
     cell.set_direction("mon", Direction::Output)?;
     Ok(cell)
-}
-
-fn order_ports(cell: &mut Cell, ports: &[&str]) -> Result<()> {
-    for port in ports {
-        if !cell.ports.iter().any(|p| p == port) {
-            return Err(Error::Invalid(format!("{} has no pin {port}", cell.name)));
-        }
-    }
-    if cell.ports.len() != ports.len() {
-        return Err(Error::Invalid(format!("{} has pins {:?}, not {:?}", cell.name, cell.ports, ports)));
-    }
-    cell.ports = ports.iter().map(|p| p.to_string()).collect();
-    Ok(())
 }
 
 #[cfg(test)]

@@ -350,12 +350,7 @@ pub fn drop_to(plan: &mut Floorplan, pin: &PartPin, to: &PartPin, part: &str) ->
             let x = if sign > 0 { pin.rect.x1 } else { pin.rect.x0 };
             let end = x + sign * step * STRAP;
             let jog = Rect::new(x.min(end), pin.rect.y0, x.max(end), pin.rect.y1).union(&pin.rect);
-            let drawn = plan.rect(&pin.net, pin.layer, jog).is_ok();
-            let clash = plan.clash_since(mark);
-            if std::env::var("ROWS_DEBUG").is_ok() {
-                eprintln!("jog {} {jog}: drawn {drawn} clash {clash:?}", pin.net);
-            }
-            if drawn && clash.is_none() {
+            if plan.rect(&pin.net, pin.layer, jog).is_ok() && plan.clash_since(mark).is_none() {
                 let landing = Rect::new(end.min(end - sign * (STRAP + 100)), jog.y0, end.max(end - sign * (STRAP + 100)), jog.y1);
                 let foot = plan.drawn_pin(&pin.net, pin.layer, landing);
                 if let Some(run) = drop_from(plan, &foot, to)? {

@@ -22,17 +22,19 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | Path | Contents |
 |---|---|
 | `crates/enamel-grid/` | geometry, the SG13G2 technology table, primitives, netlister and writers |
-| `crates/uwb-pg/` | the pulse generator's cells and the binary that writes every view into `build/` |
-| `benches/` | ngspice decks, their post-processing and the ring study |
+| `crates/uwb-pg/` | the pulse generator's cells, the two-row logic floorplan (`rows.rs`) and the binary that writes every view into `build/` |
+| `benches/` | ngspice decks, their post-processing and the ring study. `glitch.sp` is written by `glitch_stim.py` |
 | `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
 | `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run |
 | `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | ring study, design review table and crossing study |
+| `doc/` | ring study, glitch generator datasheet, design review table and crossing study |
 
 ## Sign-off time
 
-CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 12 min 53 s (`make test` 773 s) for the commit that recorded the rows layout of the ring, of which `signoff run` spent 7 min 12 s on the benches and 4 min 21 s on the `half_feedback_resistor` fault. Earlier commits with the stacked ring took 13 to 18 minutes. Time it again whenever a bench, a corner or a fault is added.
+CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 35 min 46 s (`make test` 2,146 s) for the commit that added the glitch generator, of which `signoff run` spent 13 min 38 s on the benches and 19 min 43 s on the faults. Another simulation shared one of the two cores for the first three minutes of that run. The commit that recorded the rows layout of the ring took 12 min 53 s. Time it again whenever a bench, a corner or a fault is added.
+
+One run of the `glitch` bench on the extracted cells takes about 18 s on one core at `tt`. It runs at three corners and over 40 mismatch samples, and the four `bank_unit_open` entries repeat it 86 times, which makes up most of the growth.
 
 ## Working on a cell
 
