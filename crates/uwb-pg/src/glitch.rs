@@ -144,10 +144,9 @@ pub fn pg_bank(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
     let (cell, ports) = tiler.build(tech)?;
     let caps = Piece::new("bank", cell, ports.all(), Layer::Metal(2));
 
-    // Give every unit its own switch, two fingers about the unit's plate
+    // Give every unit its own switch, its fingers in pairs about the unit's plate
     let (width, fingers) = design.switch;
-    let half = "A".repeat(fingers / 2);
-    let switch_order = format!("{0}{0}{1}{1}{2}{2}", half.replace('A', "B"), half, half.replace('A', "C"));
+    let switch_order: String = ["B", "A", "C"].iter().map(|device| device.repeat(fingers)).collect();
     let switches = array("sw", N, width, &[("s0", "t0", "b0", "x"), ("s1a", "t1a", "b1", "x"), ("s1b", "t1b", "b1", "x")], &switch_order)
         .inner_gate("b1")
         .piece(tech)?;
@@ -285,6 +284,13 @@ mod tests {
         let tech = by_name("ihp-sg13g2").unwrap();
         let design = GlitchDesign { units: [1, 3], ..GlitchDesign::default() };
         assert!(matches!(pg_bank(tech.as_ref(), &design), Err(Error::Invalid(ref text)) if text.contains("common-centroid")));
+    }
+
+    #[test]
+    fn switch_of_odd_fingers_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let design = GlitchDesign { switch: (1000, 3), ..GlitchDesign::default() };
+        assert!(matches!(pg_bank(tech.as_ref(), &design), Err(Error::Invalid(ref text)) if text.contains("share diffusion")));
     }
 
     #[test]

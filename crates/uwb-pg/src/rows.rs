@@ -57,12 +57,9 @@ impl Array {
         self
     }
 
-    /// Net of the array's tie ring.
-    pub fn tie(&self) -> &str {
-        match self.kind {
-            MosKind::N => "vss",
-            MosKind::P => "vdd",
-        }
+    /// Net of the array's tie ring, as the array draws it.
+    pub fn tie(&self) -> String {
+        MosArray::new(&self.name, self.kind).rail
     }
 
     pub fn inner_gate(mut self, net: &str) -> Self {
@@ -103,7 +100,7 @@ pub struct Column {
 
 /// Build a PMOS array over an NMOS array, both with their inner gates facing the channel.
 pub fn column(tech: &dyn Tech, upper: Option<&Array>, lower: Option<&Array>) -> Result<Column> {
-    let ties = upper.iter().chain(lower.iter()).map(|a| a.tie().to_string()).collect();
+    let ties = upper.iter().chain(lower.iter()).map(|a| a.tie()).collect();
     let upper = upper.map(|a| a.piece(tech).map(|p| p.turned(Orientation::MX))).transpose()?;
     let lower = lower.map(|a| a.piece(tech)).transpose()?;
     Ok(Column { upper, lower, ties })

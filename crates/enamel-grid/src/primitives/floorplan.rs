@@ -36,11 +36,16 @@ impl Piece {
         self
     }
 
-    /// Where a pin of `net` on `layer` would lie with the turned bounding box's lower left corner at `at`.
-    pub fn pin_at(&self, net: &str, layer: Layer, at: Point) -> Result<Rect> {
+    /// The transform that puts the turned bounding box's lower left corner at `at`.
+    fn placement(&self, at: Point) -> Result<Transform> {
         let bbox = self.cell.bbox().ok_or_else(|| Error::Invalid(format!("part {} is empty", self.name)))?;
         let turned = Transform::new(self.orientation, 0, 0).apply_rect(&bbox);
-        let transform = Transform::new(self.orientation, at.x - turned.x0, at.y - turned.y0);
+        Ok(Transform::new(self.orientation, at.x - turned.x0, at.y - turned.y0))
+    }
+
+    /// Where a pin of `net` on `layer` would lie with the turned bounding box's lower left corner at `at`.
+    pub fn pin_at(&self, net: &str, layer: Layer, at: Point) -> Result<Rect> {
+        let transform = self.placement(at)?;
         let labels = self.cell.pins.iter().map(|p| (&p.name, p.layer, p.rect));
         self.pins
             .iter()
@@ -53,9 +58,7 @@ impl Piece {
 
     /// Every given pin, where it would lie with the turned bounding box's lower left corner at `at`.
     pub fn pins_at(&self, at: Point) -> Result<Vec<PartPin>> {
-        let bbox = self.cell.bbox().ok_or_else(|| Error::Invalid(format!("part {} is empty", self.name)))?;
-        let turned = Transform::new(self.orientation, 0, 0).apply_rect(&bbox);
-        let transform = Transform::new(self.orientation, at.x - turned.x0, at.y - turned.y0);
+        let transform = self.placement(at)?;
         Ok(self.pins.iter().map(|(net, layer, rect)| PartPin { net: net.clone(), layer: *layer, rect: transform.apply_rect(rect) }).collect())
     }
 
@@ -132,8 +135,7 @@ impl<'t> Floorplan<'t> {
             return Err(Error::Invalid(format!("{}: two parts named {}", self.name, piece.name)));
         }
         let bbox = piece.cell.bbox().ok_or_else(|| Error::Invalid(format!("{}: part {} is empty", self.name, piece.name)))?;
-        let turned = Transform::new(piece.orientation, 0, 0).apply_rect(&bbox);
-        let transform = Transform::new(piece.orientation, at.x - turned.x0, at.y - turned.y0);
+        let transform = piece.placement(at)?;
         let placed = transform.apply_rect(&bbox);
 
         // Refuse a part whose box overlaps another's, unless one of them lies over the other
