@@ -9,7 +9,8 @@ it. A finding whose part is not built yet says so, and its part is listed in
 
 The figures in the failing cases are the plan's pre-layout runs (1.2 V,
 27 °C, kit models). Figures of this project's own runs are in
-``doc/ring_study.md`` and in the signoff report, each with its command.
+``doc/ring_study.md``, ``doc/glitch.md`` and ``doc/spectrum_study.md`` and in
+the signoff report, each with its command.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,8 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        a unit test follows the path in its netlist. On the extracted cells
        the ``glitch`` bench gives one pulse on every falling edge, none on a
        rising edge, and widths that rise with the code at every corner and
-       crossing (255.6 to 704.4 ps at ``tt``, ``doc/glitch.md``).
+       crossing (255.9 to 1003.4 ps at ``tt`` with 6.5 µm bank units,
+       ``doc/glitch.md``).
    * - R2
      - A series control PMOS in stage 1 stopped the ring inside the ``vctrl``
        sweep at every corner, and at FF the swing never crossed VDD/2.
@@ -55,10 +57,11 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - ``doc/ring_study.md`` and the extracted ``tune`` run in ``signoff
        run``. The stacked layout gave 4.51 GHz at ``ss`` after extraction.
        The ring resized for its rows layout gives 6.86 GHz at ``ss`` before
-       layout, and the rows layout (attempt 8) gives 5.538 GHz at ``ss``,
-       6.726 GHz at ``tt`` and 8.158 GHz at ``ff`` after extraction, so
-       ``f0_high`` is met, by 0.7 % at ``ss``. It misses at the two slow
-       crossings at 1.14 V (``doc/crossings.md``), which are listed.
+       layout. With the ``vv`` decoupling cut to three fingers for R14, the
+       rows layout gives 5.504 GHz at ``ss``, 6.679 GHz at ``tt`` and
+       8.094 GHz at ``ff`` after extraction, so ``f0_high`` is met, by
+       0.08 % at ``ss``. It misses at the two slow crossings at 1.14 V
+       (``doc/crossings.md``), which are listed.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
        in each 10 ns period, against a static budget of 0.3 pJ.
@@ -68,8 +71,11 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - ``tune`` prints ``stop_current_ua`` at every corner. The chosen ring
        blocks the feedback of stages 2 and 3 with a series MIM capacitor and
        keeps both ends of the stage-1 feedback high, so the stop current is
-       leakage (0.19 µA at ``ff`` after extraction). The whole energy row
-       waits for the ``pulse`` bench, which is not built yet.
+       leakage (0.19 µA at ``ff`` after extraction). On the schematic of
+       ``uwb_pg`` the ``pulse`` bench gives 4.48, 5.09 and 4.60 pJ a pulse
+       at ``tt``, ``ss`` and ``ff`` (code 3, the costliest), within the
+       10 pJ row. The row is judged on the layout, which is not drawn, so
+       it stays listed.
    * - R5
      - A burst whose mean level moves puts as much power near 1 GHz as at
        f0, and no amplitude met both ``psd_mask`` and ``psd_peak`` with a
@@ -79,8 +85,16 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
        codes. The burst leaves the buffer with no shift in mean level, and
        the filter's poles, widths and amplitude are chosen by a recorded
        search.
-     - Not built yet. ``pg_buffer``, ``pg_filter``, the ``pulse`` bench and
-       its PSD method test are listed in ``signoff/pending``.
+     - Built as schematics: ``pg_buffer`` (tristate last stage and a return
+       switch to ``mid``) and ``pg_filter`` (a twin-T notch ahead of a
+       fifth-order ladder), chosen by the study of
+       ``doc/spectrum_study.md``. On the schematic of ``uwb_pg`` the
+       ``pulse`` bench misses ``psd_mask`` at ``ss`` (−0.79 dB, line at
+       1.6 GHz) and ``ff`` (−0.30 dB, line at 1.0 GHz), and ``psd_peak`` at
+       every corner (−51.83, −50.99 and −54.59 dBm/MHz at ``tt``, ``ss``
+       and ``ff``). Both are listed with these figures. The PSD measure is
+       checked against the closed form of a fifth-derivative Gaussian train
+       and against ngspice's ``fourier`` (``tests/test_pulsemeas.py``).
    * - R6
      - Benches that raised ``cal`` at t = 0 left the ring at its equilibrium,
        and a failed measure voided the run.
@@ -124,9 +138,9 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - Four ``bank_unit_open`` entries in ``signoff/uwb_pg.toml``, on
        ``width_dnl`` and ``width_monotonic`` at three corners and on both
        mismatch rows. With bit 1 on, the open unit's switch still hangs its
-       drain on ``x``, so code 2 stays 14 to 18 ps wider than code 1: DNL
-       fails at every corner (0.83 to 0.86 LSB) and both monotonic entries
-       are listed misses.
+       drain on ``x``, so code 2 stays 14 to 21 ps wider than code 1: DNL
+       fails at every corner (0.89 to 0.91 LSB with 6.5 µm units) and both
+       monotonic entries are listed misses.
    * - R10
      - An off bank unit floats, and on the width-setting edge its plate is
        pushed below ground and clamped by its switch, so the first pulse after
@@ -137,9 +151,12 @@ The figures in the failing cases are the plan's pre-layout runs (1.2 V,
      - The switches sit on the top-plate side and ``x`` rises on the
        width-setting edge. ``glitch`` judges the steady-state pulse, the first
        pulse after 50 ns with ``din`` high and the first pulse after a code
-       change made while ``din`` is high, and the three stay within 2.5 ps of
-       each other at ``tt``, ``ss`` and ``ff`` and within 4.2 ps at every
-       crossing (``doc/glitch.md``, ``doc/crossings.md``).
+       change made while ``din`` is high. With 6.5 µm units the three stay
+       within 8.6 ps of each other at ``tt``, ``ss`` and ``ff``. Over the
+       crossings the pulse after a code change is up to 25.1 ps short at
+       code 3 (``ss_hot_low``), still wider than code 2, so every code stays
+       monotonic (``doc/glitch.md``, ``doc/crossings.md``). The 4.5 µm bank
+       kept all three within 4.2 ps at every crossing.
    * - R11
      - The CI budget did not hold for benches at three corners, 40-sample
        rows and faults on a 180-transistor netlist.
@@ -173,8 +190,8 @@ After the first layout
      - Blocks are drawn in rows with their fast nodes local, the ring within
        2,000 µm² (the project's ``ring_area`` row). The study's gates add
        6.0 GHz at SS with the measured wiring of each node.
-     - The rows layout covers 1,993 µm² and meets ``f0_high``. Its nodes
-       still carry 29, 26 and 25 fF, most of it inside the arrays, and the
+     - The rows layout covers 1,964.8 µm² with three fingers on ``vv`` and
+       meets ``f0_high``. Its nodes still carry 29, 26 and 25 fF, most of it inside the arrays, and the
        study's wired gate gives 5.965 GHz, 0.6 % short. Both are listed in
        ``signoff/pending``.
    * - R13
@@ -182,16 +199,34 @@ After the first layout
        the wire resistance stays.
      - Each attempt is judged by f0 with every wire resistor shorted and with
        every wire capacitor removed, each at most 1.15 times f0 as extracted.
-     - ``scripts/ring_cost.py`` prints both. Attempt 8 gives 1.12 with the
-       resistors shorted (met) and 1.22 with the capacitors removed (missed,
-       listed).
+     - ``scripts/ring_cost.py`` prints both. Attempt 8 with three fingers
+       on ``vv`` gives 1.13 with the resistors shorted (met) and 1.22 with
+       the capacitors removed (missed, listed).
    * - R14
      - A burst starts with ``vv`` at VDD, so its first periods run faster
        than the settled f0 that a ``cal``-mode trim measures.
      - The ``ring`` bench prints the frequency of the first two periods after
        ``start`` rises beside the settled f0.
-     - Recorded at every corner in ``doc/ring_study.md``: up to 7 % faster
-       at ``ss``. The ``pulse`` bench that must use it is not built yet.
+     - Mended in the ring: the ``vv`` decoupling was cut from five
+       fingers to three, and the first periods of the extracted ring are
+       within 1.4 % of the settled f0 at every corner
+       (``doc/ring_study.md``). On the schematic chain ``pulse`` prints the
+       ring's own frequency inside the code-3 burst, and the project's
+       ``burst_offset`` row is met at ``tt`` (0.35 %) and ``ss`` (1.11 %)
+       and misses at ``ff`` (2.92 %), so it is listed.
+   * - R15
+     - The ring stops with ``mon`` high, so the return switch dumps the
+       charge of ``bo`` and the ladder into ``mid`` each period, and a weak
+       mid-rail source drifts and brings back the mean-level shift of R5.
+     - The mid-rail source is sized from the measured return current, and
+       ``periodic_error`` is judged on ``mid`` as well as on ``out``.
+     - The return current reached −9.2 µA at ``ff`` code 3 with the longer
+       widths, and a 12.5 kΩ divider let ``mid`` fall to 0.41 V at ``ss``
+       without settling in eight periods (``doc/spectrum_study.md``). The
+       buffer uses a 6 kΩ divider (two 0.5 µm × 23 µm ``rppd``) with
+       1.9 pF, which draws about 50 µA, 0.6 pJ a period. The project's
+       ``pulse_settled`` row (1 %) is met on the schematic at every corner,
+       at most 0.46 % at ``ss``.
    * - R16
      - Four ``bank_unit_open`` entries, two over 40 samples, with a
        ``glitch`` bench of several hundred nanoseconds a sample, would take
@@ -202,6 +237,13 @@ After the first layout
      - One ``glitch`` run takes about 18 s on one core, and all four entries
        are in ``signoff/uwb_pg.toml``. The README records the time of
        ``.ci/run`` with them.
+   * - R17
+     - The plan's ring line of 1.2 pJ is short: about 280 fF switched a
+       cycle gives about 1.9 pJ for four cycles.
+     - The budget is rebuilt from simulated bursts at ``ff``, the costly
+       corner, and the search gets the rest of the 10 pJ.
+     - Rebuilt with one supply a sub-block in ``doc/spectrum_study.md``
+       ("Energy"). The limit stays at 10 pJ.
 
 Cases from the second reading
 -----------------------------
@@ -237,9 +279,11 @@ kept here with the fix that its part must carry.
      - At every crossing, ``tune``, ``glitch`` and ``pulse`` run in full and
        their figures are compared with the binding limits.
      - ``tune`` and ``glitch`` run at every crossing (``doc/crossings.md``).
-       ``tune`` misses ``f0_high`` at the two slow crossings at 1.14 V, which
-       are listed, and ``glitch`` meets its three rows at every crossing.
-       ``pulse`` is not built yet and is listed.
+       With three fingers on ``vv`` ``tune`` misses ``f0_high`` at the two
+       slow crossings at 1.14 V and at ``ss_fast_passives`` (5.492 GHz),
+       which are listed, and ``glitch`` meets its three rows at every crossing.
+       ``pulse`` runs only on the schematic at the three corners so far;
+       its run at every crossing is listed in ``signoff/pending``.
    * - S3
      - A divider slow enough for the static budget (at least 48 kΩ) can't
        return the buffer output to mid-rail within a period, so the burst's
@@ -247,4 +291,8 @@ kept here with the fix that its part must carry.
      - After each burst the output is connected through a low-ohmic switch to
        a decoupled mid-rail node, and the spectrum model takes the real
        cut-off voltage and return time before the filter search.
-     - Not built yet, listed in ``signoff/pending``.
+     - Built in the schematic of ``pg_buffer``: a transmission gate from
+       ``bo`` to ``mid``, on while ``start`` is low, and a mid-rail divider
+       decoupled by 1.9 pF. The line model of the study takes the lines of
+       ``bo`` from schematic chain runs, so the real cut-off voltage and
+       return are in it (``doc/spectrum_study.md``, "The line model").

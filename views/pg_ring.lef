@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO pg_ring
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 61.795 BY 32.245 ;
+    SIZE 60.935 BY 32.245 ;
     PIN start 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
@@ -33,7 +33,7 @@ MACRO pg_ring
         USE POWER ; 
         PORT 
             LAYER Metal4 ;
-                RECT 29.895 20.51 31.895 22.51 ; 
+                RECT 29.465 20.51 31.465 22.51 ; 
         END 
     END vdd 
     PIN vss 
@@ -41,7 +41,7 @@ MACRO pg_ring
         USE GROUND ; 
         PORT 
             LAYER Metal4 ;
-                RECT 29.895 8.975 31.895 11.475 ; 
+                RECT 29.465 8.975 31.465 11.475 ; 
         END 
     END vss 
     OBS 
@@ -406,9 +406,9 @@ MACRO pg_ring
             RECT 35 7.235 35.16 10.215 ; 
             RECT 35 14.765 35.16 17.745 ; 
             RECT 35.255 5.81 35.415 6.835 ; 
-            RECT 35.475 19.96 53.42 20.22 ; 
+            RECT 35.475 19.96 48.66 20.22 ; 
             RECT 35.475 20.22 35.735 29.915 ; 
-            RECT 35.475 29.915 53.42 30.175 ; 
+            RECT 35.475 29.915 48.66 30.175 ; 
             RECT 35.485 9.515 35.695 10.215 ; 
             RECT 35.485 14.745 35.695 15.445 ; 
             RECT 35.51 7.235 35.67 10.215 ; 
@@ -450,7 +450,7 @@ MACRO pg_ring
             RECT 38.545 14.745 38.755 15.445 ; 
             RECT 38.57 7.235 38.73 10.215 ; 
             RECT 38.57 14.745 38.73 17.725 ; 
-            RECT 38.705 29.47 50.185 29.68 ; 
+            RECT 38.705 29.47 45.425 29.68 ; 
             RECT 38.78 0.855 39.08 1.155 ; 
             RECT 38.78 0.855 39.98 1.155 ; 
             RECT 38.78 3.415 39.08 3.715 ; 
@@ -516,6 +516,7 @@ MACRO pg_ring
             RECT 46.45 14.745 46.66 15.445 ; 
             RECT 46.475 7.235 46.635 10.215 ; 
             RECT 46.475 14.745 46.635 17.725 ; 
+            RECT 46.745 20.06 46.905 20.685 ; 
             RECT 46.765 10.62 51.445 10.83 ; 
             RECT 46.96 7.215 47.17 7.915 ; 
             RECT 46.96 17.045 47.17 17.745 ; 
@@ -535,6 +536,7 @@ MACRO pg_ring
             RECT 48.005 7.215 48.165 10.195 ; 
             RECT 48.005 14.765 48.165 17.745 ; 
             RECT 48.18 2.125 49.005 2.445 ; 
+            RECT 48.4 20.22 48.66 29.915 ; 
             RECT 48.49 9.515 48.7 10.215 ; 
             RECT 48.49 14.745 48.7 15.445 ; 
             RECT 48.515 7.235 48.675 10.215 ; 
@@ -553,46 +555,57 @@ MACRO pg_ring
             RECT 49.745 0.855 50.045 1.155 ; 
             RECT 49.745 0.855 50.945 1.155 ; 
             RECT 49.745 3.415 50.045 3.715 ; 
+            RECT 49.97 19.77 53.295 20.03 ; 
+            RECT 49.97 20.03 50.23 23.975 ; 
+            RECT 49.97 23.975 53.295 24.235 ; 
             RECT 50.02 7.215 50.23 7.915 ; 
             RECT 50.02 17.045 50.23 17.745 ; 
             RECT 50.045 7.215 50.205 10.195 ; 
             RECT 50.045 14.765 50.205 17.745 ; 
-            RECT 50.29 24.875 50.5 25.255 ; 
-            RECT 50.315 21.085 50.475 29.045 ; 
+            RECT 50.505 20.875 50.715 21.255 ; 
             RECT 50.53 9.515 50.74 10.215 ; 
             RECT 50.53 14.745 50.74 15.445 ; 
+            RECT 50.53 20.875 50.69 23.105 ; 
             RECT 50.555 7.235 50.715 10.215 ; 
             RECT 50.555 14.745 50.715 17.725 ; 
             RECT 50.645 0.855 50.945 1.155 ; 
             RECT 50.645 3.415 50.945 3.715 ; 
+            RECT 50.785 19.87 50.945 20.495 ; 
+            RECT 51.015 20.875 51.225 21.255 ; 
             RECT 51.04 7.215 51.25 7.915 ; 
             RECT 51.04 17.045 51.25 17.745 ; 
+            RECT 51.04 20.875 51.2 23.105 ; 
             RECT 51.065 7.215 51.225 10.195 ; 
             RECT 51.065 14.765 51.225 17.745 ; 
-            RECT 51.505 20.06 51.665 20.685 ; 
+            RECT 51.33 23.53 51.93 23.74 ; 
+            RECT 51.525 22.745 51.735 23.125 ; 
             RECT 51.545 0.855 51.845 1.155 ; 
             RECT 51.545 0.855 51.845 3.715 ; 
             RECT 51.545 3.415 51.845 3.715 ; 
             RECT 51.55 9.515 51.76 10.215 ; 
             RECT 51.55 14.745 51.76 15.445 ; 
+            RECT 51.55 20.895 51.71 23.125 ; 
             RECT 51.575 7.235 51.735 10.215 ; 
             RECT 51.575 14.745 51.735 17.725 ; 
             RECT 51.685 2.125 52.51 2.445 ; 
             RECT 51.83 5.81 51.99 6.835 ; 
+            RECT 52.035 20.875 52.245 21.255 ; 
             RECT 52.06 9.515 52.27 10.215 ; 
             RECT 52.06 17.045 52.27 17.745 ; 
+            RECT 52.06 20.875 52.22 23.105 ; 
             RECT 52.085 7.235 52.245 10.215 ; 
             RECT 52.085 14.765 52.245 17.745 ; 
+            RECT 52.315 19.87 52.475 20.495 ; 
             RECT 52.51 0.31 52.77 4.26 ; 
+            RECT 52.545 20.875 52.755 21.255 ; 
             RECT 52.55 5.97 52.81 11.465 ; 
             RECT 52.57 14.745 52.78 15.445 ; 
+            RECT 52.57 20.875 52.73 23.105 ; 
             RECT 52.595 14.745 52.755 17.725 ; 
-            RECT 52.67 24.875 52.88 25.255 ; 
-            RECT 52.695 21.085 52.855 29.045 ; 
             RECT 52.85 18.125 53.01 19.15 ; 
+            RECT 53.035 20.03 53.295 23.975 ; 
             RECT 53.08 14.745 53.29 15.445 ; 
             RECT 53.105 14.745 53.265 17.725 ; 
-            RECT 53.16 20.22 53.42 29.915 ; 
             RECT 53.57 13.495 53.83 18.99 ; 
             RECT 55.35 13.235 58.675 13.495 ; 
             RECT 55.35 13.495 55.61 16.19 ; 
@@ -600,34 +613,17 @@ MACRO pg_ring
             RECT 55.885 14.965 56.095 15.345 ; 
             RECT 55.91 14.365 56.07 15.345 ; 
             RECT 56.165 15.725 56.325 16.35 ; 
-            RECT 56.21 19.77 59.535 20.03 ; 
-            RECT 56.21 20.03 56.47 23.975 ; 
-            RECT 56.21 23.975 59.535 24.235 ; 
             RECT 56.395 14.965 56.605 15.345 ; 
             RECT 56.42 14.365 56.58 15.345 ; 
             RECT 56.71 13.73 57.31 13.94 ; 
-            RECT 56.745 20.875 56.955 21.255 ; 
-            RECT 56.77 20.875 56.93 23.105 ; 
             RECT 56.905 14.345 57.115 14.725 ; 
             RECT 56.93 14.345 57.09 15.325 ; 
-            RECT 57.025 19.87 57.185 20.495 ; 
-            RECT 57.255 20.875 57.465 21.255 ; 
-            RECT 57.28 20.875 57.44 23.105 ; 
             RECT 57.415 14.965 57.625 15.345 ; 
             RECT 57.44 14.365 57.6 15.345 ; 
-            RECT 57.57 23.53 58.17 23.74 ; 
             RECT 57.695 15.725 57.855 16.35 ; 
-            RECT 57.765 22.745 57.975 23.125 ; 
-            RECT 57.79 20.895 57.95 23.125 ; 
             RECT 57.925 14.965 58.135 15.345 ; 
             RECT 57.95 14.365 58.11 15.345 ; 
-            RECT 58.275 20.875 58.485 21.255 ; 
-            RECT 58.3 20.875 58.46 23.105 ; 
             RECT 58.415 13.495 58.675 16.19 ; 
-            RECT 58.555 19.87 58.715 20.495 ; 
-            RECT 58.785 20.875 58.995 21.255 ; 
-            RECT 58.81 20.875 58.97 23.105 ; 
-            RECT 59.275 20.03 59.535 23.975 ; 
         LAYER Metal2 ;
             RECT 1.185 5.74 1.915 5.94 ; 
             RECT 1.245 20.875 33.71 21.255 ; 
@@ -703,7 +699,7 @@ MACRO pg_ring
             RECT 34.575 5.74 35.305 5.94 ; 
             RECT 34.73 17.045 41.55 17.745 ; 
             RECT 35.275 9.515 36.275 10.215 ; 
-            RECT 35.46 24.875 52.965 25.255 ; 
+            RECT 35.46 24.875 48.205 25.255 ; 
             RECT 35.61 19.99 36.34 20.19 ; 
             RECT 35.75 7.215 40.53 7.915 ; 
             RECT 36.76 14.745 37.76 15.445 ; 
@@ -715,40 +711,37 @@ MACRO pg_ring
             RECT 39.43 17.045 40.23 17.745 ; 
             RECT 39.685 3.42 39.975 5.06 ; 
             RECT 40.94 4.29 41.67 4.49 ; 
-            RECT 41.46 14.745 42.46 15.445 ; 
-            RECT 44.08 29.475 44.81 29.675 ; 
+            RECT 41.7 29.475 42.43 29.675 ; 
+            RECT 42.81 24.875 43.81 25.255 ; 
             RECT 44.37 14.745 53.535 15.445 ; 
             RECT 44.52 19.02 45.25 19.22 ; 
-            RECT 45.21 24.875 46.21 25.255 ; 
             RECT 45.22 14.745 46.22 15.445 ; 
             RECT 45.39 9.515 52.515 10.215 ; 
             RECT 45.54 5.74 46.27 5.94 ; 
             RECT 45.695 17.045 52.515 17.745 ; 
+            RECT 45.81 24.875 46.81 25.255 ; 
             RECT 46.24 9.515 47.24 10.215 ; 
             RECT 46.715 7.215 51.495 7.915 ; 
-            RECT 48.21 24.875 49.21 25.255 ; 
             RECT 48.22 14.745 49.22 15.445 ; 
             RECT 48.345 10.625 49.865 10.825 ; 
             RECT 48.345 14.135 49.865 14.335 ; 
             RECT 48.705 10.625 49.505 14.335 ; 
             RECT 48.705 11.975 49.505 12.775 ; 
             RECT 49.75 2.07 50.04 3.71 ; 
+            RECT 49.955 22.745 51.82 23.125 ; 
+            RECT 50.105 19.8 50.835 20 ; 
             RECT 50.395 17.045 51.195 17.745 ; 
+            RECT 50.42 20.875 52.84 21.255 ; 
             RECT 50.65 3.42 50.94 5.06 ; 
-            RECT 51.21 24.875 52.21 25.255 ; 
+            RECT 51.265 23.535 51.995 23.735 ; 
             RECT 51.905 4.29 52.635 4.49 ; 
-            RECT 52.22 14.745 53.22 15.445 ; 
+            RECT 52.37 20.875 52.77 21.255 ; 
             RECT 55.485 16.22 56.215 16.42 ; 
             RECT 55.8 14.965 58.22 15.345 ; 
             RECT 55.85 14.965 56.25 15.345 ; 
-            RECT 56.195 22.745 58.06 23.125 ; 
-            RECT 56.345 19.8 57.075 20 ; 
             RECT 56.645 13.735 57.375 13.935 ; 
-            RECT 56.66 20.875 59.08 21.255 ; 
             RECT 56.695 13.735 57.095 13.935 ; 
             RECT 56.82 14.345 57.2 14.725 ; 
-            RECT 57.505 23.535 58.235 23.735 ; 
-            RECT 58.61 20.875 59.01 21.255 ; 
         LAYER Metal3 ;
             RECT 1.05 5.74 2.05 11.475 ; 
             RECT 1.05 8.975 2.05 11.475 ; 
@@ -888,74 +881,65 @@ MACRO pg_ring
             RECT 40.805 4.29 41.805 11.475 ; 
             RECT 40.805 8.975 41.805 11.475 ; 
             RECT 40.94 4.29 41.67 4.49 ; 
-            RECT 41.46 14.745 42.46 15.445 ; 
-            RECT 41.46 14.745 42.46 25.31 ; 
-            RECT 41.46 23.31 42.46 25.31 ; 
-            RECT 43.945 23.31 44.945 25.31 ; 
-            RECT 43.945 23.31 44.945 29.675 ; 
-            RECT 44.08 29.475 44.81 29.675 ; 
+            RECT 41.565 23.31 42.565 25.31 ; 
+            RECT 41.565 23.31 42.565 29.675 ; 
+            RECT 41.7 29.475 42.43 29.675 ; 
+            RECT 42.81 24.875 43.81 25.255 ; 
+            RECT 42.81 24.875 43.81 28.97 ; 
+            RECT 42.81 27.47 43.81 28.97 ; 
             RECT 44.385 19.02 45.385 22.51 ; 
             RECT 44.385 20.51 45.385 22.51 ; 
             RECT 44.52 19.02 45.25 19.22 ; 
-            RECT 45.21 24.875 46.21 25.255 ; 
-            RECT 45.21 24.875 46.21 28.97 ; 
-            RECT 45.21 27.47 46.21 28.97 ; 
             RECT 45.22 14.745 46.22 15.445 ; 
             RECT 45.22 14.745 46.22 22.51 ; 
             RECT 45.22 20.51 46.22 22.51 ; 
             RECT 45.405 5.74 46.405 11.475 ; 
             RECT 45.405 8.975 46.405 11.475 ; 
             RECT 45.54 5.74 46.27 5.94 ; 
+            RECT 45.81 24.875 46.81 25.255 ; 
+            RECT 45.81 24.875 46.81 28.97 ; 
+            RECT 45.81 27.47 46.81 28.97 ; 
             RECT 46.24 8.975 47.24 11.475 ; 
             RECT 46.24 9.515 47.24 10.215 ; 
             RECT 46.715 7.215 51.495 7.915 ; 
-            RECT 48.21 24.875 49.21 25.255 ; 
-            RECT 48.21 24.875 49.21 28.97 ; 
-            RECT 48.21 27.47 49.21 28.97 ; 
             RECT 48.22 14.745 49.22 15.445 ; 
             RECT 48.22 14.745 49.22 22.51 ; 
             RECT 48.22 20.51 49.22 22.51 ; 
             RECT 48.705 11.975 49.505 12.775 ; 
             RECT 49.75 2.07 50.04 3.71 ; 
+            RECT 49.97 19.8 50.97 22.51 ; 
+            RECT 49.97 20.51 50.97 22.51 ; 
+            RECT 50.105 19.8 50.835 20 ; 
             RECT 50.395 7.215 51.195 17.745 ; 
             RECT 50.395 14.695 51.195 15.495 ; 
             RECT 50.395 17.045 51.195 17.745 ; 
             RECT 50.595 3.42 50.995 17.745 ; 
             RECT 50.65 3.42 50.94 5.06 ; 
-            RECT 51.21 24.875 52.21 25.255 ; 
-            RECT 51.21 24.875 52.21 28.97 ; 
-            RECT 51.21 27.47 52.21 28.97 ; 
+            RECT 51.13 23.535 52.13 28.97 ; 
+            RECT 51.13 27.47 52.13 28.97 ; 
+            RECT 51.265 23.535 51.995 23.735 ; 
             RECT 51.77 4.29 52.77 11.475 ; 
             RECT 51.77 8.975 52.77 11.475 ; 
             RECT 51.905 4.29 52.635 4.49 ; 
-            RECT 52.22 14.745 53.22 15.445 ; 
-            RECT 52.22 14.745 53.22 22.51 ; 
-            RECT 52.22 20.51 53.22 22.51 ; 
+            RECT 52.37 20.875 52.77 21.255 ; 
+            RECT 52.37 20.875 52.77 25.31 ; 
+            RECT 52.37 23.31 52.77 25.31 ; 
             RECT 55.35 16.22 56.35 22.51 ; 
             RECT 55.35 20.51 56.35 22.51 ; 
             RECT 55.485 16.22 56.215 16.42 ; 
             RECT 55.85 4.86 56.25 5.26 ; 
             RECT 55.85 4.86 56.25 15.345 ; 
             RECT 55.85 14.965 56.25 15.345 ; 
-            RECT 56.21 19.8 57.21 22.51 ; 
-            RECT 56.21 20.51 57.21 22.51 ; 
-            RECT 56.345 19.8 57.075 20 ; 
             RECT 56.645 13.685 57.145 13.985 ; 
             RECT 56.82 14.345 57.2 14.725 ; 
-            RECT 57.37 23.535 58.37 28.97 ; 
-            RECT 57.37 27.47 58.37 28.97 ; 
-            RECT 57.505 23.535 58.235 23.735 ; 
-            RECT 58.61 20.875 59.01 21.255 ; 
-            RECT 58.61 20.875 59.01 25.31 ; 
-            RECT 58.61 23.31 59.01 25.31 ; 
-            RECT 60.295 8.975 61.295 11.475 ; 
-            RECT 60.295 8.975 61.295 28.97 ; 
-            RECT 60.295 27.47 61.295 28.97 ; 
+            RECT 59.435 8.975 60.435 11.475 ; 
+            RECT 59.435 8.975 60.435 28.97 ; 
+            RECT 59.435 27.47 60.435 28.97 ; 
         LAYER Metal4 ;
-            RECT 0 8.975 61.795 11.475 ; 
-            RECT 0 20.51 61.795 22.51 ; 
-            RECT 0 23.31 61.795 25.31 ; 
-            RECT 0 27.47 61.795 28.97 ; 
+            RECT 0 8.975 60.935 11.475 ; 
+            RECT 0 20.51 60.935 22.51 ; 
+            RECT 0 23.31 60.935 25.31 ; 
+            RECT 0 27.47 60.935 28.97 ; 
             RECT 1.05 8.975 2.05 11.475 ; 
             RECT 1.2 1.36 1.6 1.76 ; 
             RECT 1.2 1.36 57.095 1.76 ; 
@@ -1019,34 +1003,31 @@ MACRO pg_ring
             RECT 38.785 2.07 39.075 3.71 ; 
             RECT 39.2 25.71 40.46 26.97 ; 
             RECT 40.805 8.975 41.805 11.475 ; 
-            RECT 41.46 23.31 42.46 25.31 ; 
-            RECT 43.945 23.31 44.945 25.31 ; 
+            RECT 41.565 23.31 42.565 25.31 ; 
+            RECT 42.81 27.47 43.81 28.97 ; 
             RECT 44.385 20.51 45.385 22.51 ; 
-            RECT 45.21 27.47 46.21 28.97 ; 
             RECT 45.22 20.51 46.22 22.51 ; 
             RECT 45.405 8.975 46.405 11.475 ; 
+            RECT 45.81 27.47 46.81 28.97 ; 
             RECT 46.24 8.975 47.24 11.475 ; 
-            RECT 48.21 27.47 49.21 28.97 ; 
             RECT 48.22 20.51 49.22 22.51 ; 
             RECT 49.695 4.16 50.095 4.56 ; 
             RECT 49.695 4.16 50.765 4.56 ; 
             RECT 49.75 2.07 50.04 3.71 ; 
+            RECT 49.97 20.51 50.97 22.51 ; 
             RECT 50.365 4.16 50.765 4.56 ; 
             RECT 50.395 14.695 51.195 15.495 ; 
             RECT 50.595 14.335 57.21 14.735 ; 
-            RECT 51.21 27.47 52.21 28.97 ; 
+            RECT 51.13 27.47 52.13 28.97 ; 
             RECT 51.77 8.975 52.77 11.475 ; 
-            RECT 52.22 20.51 53.22 22.51 ; 
+            RECT 52.37 23.31 52.77 25.31 ; 
             RECT 55.35 20.51 56.35 22.51 ; 
             RECT 55.85 4.86 56.25 5.26 ; 
-            RECT 56.21 20.51 57.21 22.51 ; 
             RECT 56.645 13.685 57.145 13.985 ; 
             RECT 56.695 1.36 57.095 1.76 ; 
             RECT 56.82 14.345 57.2 14.725 ; 
-            RECT 57.37 27.47 58.37 28.97 ; 
-            RECT 58.61 23.31 59.01 25.31 ; 
-            RECT 60.295 8.975 61.295 11.475 ; 
-            RECT 60.295 27.47 61.295 28.97 ; 
+            RECT 59.435 8.975 60.435 11.475 ; 
+            RECT 59.435 27.47 60.435 28.97 ; 
         LAYER Metal5 ;
             RECT 1.2 1.36 1.6 1.76 ; 
             RECT 1.2 1.36 1.6 31.585 ; 

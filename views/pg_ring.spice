@@ -37,7 +37,7 @@ xdum_mg1_mg1_right r1g vdd r1g vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60
 xdum_mheader_mheader_left vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xdum_mheader_mheader_right vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xmdecap_decap vss vv vss vss sg13_lv_nmos w=40u l=2u ng=5
+xmdecap_decap vss vv vss vss sg13_lv_nmos w=24u l=2u ng=3
 xdum_mdecap_mdecap_left vss vss vss vss sg13_lv_nmos w=8u l=2u ng=1
 xdum_mdecap_mdecap_right vss vss vss vss sg13_lv_nmos w=8u l=2u ng=1
 xmbleed_bleed vdd vss vv vdd sg13_lv_pmos w=4.5u l=0.13u ng=2

@@ -48,7 +48,7 @@ impl Default for GlitchDesign {
             third_length: 130,
             nor: (1000, 2000),
             latch: 500,
-            unit_side: 4500,
+            unit_side: 6500,
             switch: (1000, 2),
             units: [1, 2],
             start_nor: (1000, 2000),
@@ -251,9 +251,9 @@ mod tests {
             "xsw_s0 t0 b0 x vss sg13_lv_nmos w=2u l=0.13u ng=2",
             "xsw_s1a t1a b1 x vss sg13_lv_nmos w=2u l=0.13u ng=2",
             "xsw_s1b t1b b1 x vss sg13_lv_nmos w=2u l=0.13u ng=2",
-            "xbank_c_u0_0 t0 vss cap_cmim w=4.5u l=4.5u",
-            "xbank_c_u1a_0 t1a vss cap_cmim w=4.5u l=4.5u",
-            "xbank_c_u1b_0 t1b vss cap_cmim w=4.5u l=4.5u",
+            "xbank_c_u0_0 t0 vss cap_cmim w=6.5u l=6.5u",
+            "xbank_c_u1a_0 t1a vss cap_cmim w=6.5u l=6.5u",
+            "xbank_c_u1b_0 t1b vss cap_cmim w=6.5u l=6.5u",
         ] {
             assert!(text.contains(line), "missing: {line}");
         }

@@ -1,5 +1,6 @@
 //! IR-UWB pulse generator
 
 pub mod glitch;
+pub mod output;
 pub mod ring;
 pub mod rows;

@@ -9,6 +9,7 @@ use enamel_grid::tech::by_name;
 use enamel_grid::write::{gds, lef, spice};
 use enamel_grid::{Cell, Error, Result};
 use uwb_pg::glitch::{pg_bank, pg_glitch, pg_start, GlitchDesign};
+use uwb_pg::output::{pg_buffer, pg_filter, uwb_pg, BufferDesign, FilterDesign};
 use uwb_pg::ring::{pg_ring, RingDesign};
 
 const GENERATOR: &str = "uwb-pg (crates/uwb-pg)";
@@ -24,7 +25,7 @@ fn write_file(path: &Path, contents: &[u8]) -> Result<()> {
     std::fs::write(path, contents).map_err(|e| io_error("write", path, e))
 }
 
-fn write_views(cell: Cell, out: &Path) -> Result<()> {
+fn write_views(cell: Cell, out: &Path) -> Result<Rc<Cell>> {
     let tech = by_name("ihp-sg13g2")?;
     let cell = Rc::new(cell.moved_to_origin());
     for folder in ["gds", "spice", "lef"] {
@@ -44,16 +45,32 @@ fn write_views(cell: Cell, out: &Path) -> Result<()> {
     write_file(&out.join("gds").join(format!("{name}.gds")), &bytes)?;
     write_file(&out.join("spice").join(format!("{name}.spice")), netlist.as_bytes())?;
     write_file(&out.join("lef").join(format!("{name}.lef")), abstract_view.as_bytes())?;
-    Ok(())
+    Ok(cell)
+}
+
+/// Write the netlist of a cell that has no layout yet, so that no GDS or LEF stands for it.
+fn write_schematic(netlist: String, name: &str, out: &Path) -> Result<()> {
+    let path = out.join("spice");
+    std::fs::create_dir_all(&path).map_err(|e| io_error("create", &path, e))?;
+    println!("writing {name} (schematic only)");
+    write_file(&path.join(format!("{name}.spice")), netlist.as_bytes())
 }
 
 fn build(out: &Path) -> Result<()> {
     let tech = by_name("ihp-sg13g2")?;
-    write_views(pg_ring(tech.as_ref(), &RingDesign::default())?, out)?;
+    let ring = write_views(pg_ring(tech.as_ref(), &RingDesign::default())?, out)?;
     let glitch = GlitchDesign::default();
-    write_views(pg_glitch(tech.as_ref(), &glitch)?, out)?;
-    write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
-    write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
+    let generator = write_views(pg_glitch(tech.as_ref(), &glitch)?, out)?;
+    let bank = write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
+    let start = write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
+
+    // Write the output stage and the top cell as schematics until they are drawn
+    let buffer = Rc::new(pg_buffer(tech.as_ref(), &BufferDesign::default())?);
+    write_schematic(spice::flat(&buffer, tech.as_ref(), GENERATOR)?, &buffer.name, out)?;
+    let filter = Rc::new(pg_filter(tech.as_ref(), &FilterDesign::default())?);
+    write_schematic(spice::flat(&filter, tech.as_ref(), GENERATOR)?, &filter.name, out)?;
+    let top = Rc::new(uwb_pg(&[&generator, &bank, &start, &ring, &buffer, &filter])?);
+    write_schematic(spice::hierarchical(&top, tech.as_ref(), GENERATOR)?, &top.name, out)?;
     Ok(())
 }
 

@@ -39,7 +39,9 @@ pub struct RingDesign {
     pub switch: Fingers,
     pub header: Fingers,
     pub bleed: Fingers,
-    pub decap: Fingers,
+    /// NMOS gate capacitor on `vv`, or None. A burst starts with `vv` at VDD, and a large
+    /// capacitor holds it there for the first periods, so the burst outruns the cal-mode trim.
+    pub decap: Option<Fingers>,
     pub decap_length: i64,
     pub shunt: Fingers,
     pub shunt_length: i64,
@@ -62,7 +64,7 @@ impl Default for RingDesign {
             switch: fingers(1000, 2),
             header: fingers(10000, 60),
             bleed: fingers(2250, 2),
-            decap: fingers(8000, 5),
+            decap: Some(fingers(8000, 3)),
             decap_length: 2000,
             shunt: fingers(500, 1),
             shunt_length: 1000,
@@ -198,13 +200,18 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
         .map(|(cell, ports)| Piece::new("mheader", cell, ports.all(), M2))?;
     let bleed = mos(tech, "mbleed", P, design.bleed, None, &[("bleed", "vdd", "vss", "vv")], &all('A', design.bleed.count), None)?
         .turned(Orientation::R0);
-    let decap = MosArray::new("mdecap", N)
-        .finger_width(design.decap.width)
-        .length(design.decap_length)
-        .order(&all('A', design.decap.count))
-        .device("decap", "vss", "vv", "vss")
-        .build(tech)
-        .map(|(cell, ports)| Piece::new("mdecap", cell, ports.all(), M2))?;
+    let decap = match design.decap {
+        Some(size) => Some(
+            MosArray::new("mdecap", N)
+                .finger_width(size.width)
+                .length(design.decap_length)
+                .order(&all('A', size.count))
+                .device("decap", "vss", "vv", "vss")
+                .build(tech)
+                .map(|(cell, ports)| Piece::new("mdecap", cell, ports.all(), M2))?,
+        ),
+        None => None,
+    };
     let shunt = mos(tech, "mshunt", N, design.shunt, Some(design.shunt_length), &[("shunt", "vv", "vctrl", "sh")], &all('A', design.shunt.count), None)?;
     let shunt_start = mos(tech, "mshuntstart", N, design.shunt_start, None, &[("shuntstart", "vss", "start", "sh")], &all('A', design.shunt_start.count), None)?;
 
@@ -277,7 +284,8 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let p_top = ["mp1", "mp2", "mp3", "mg1", "mg2", "mreset"].iter().map(|p| plan.bbox(p).map(|b| b.y1)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap();
     let header_rect = plan.place(header, Point::new(left, p_top))?;
     let mut x = header_rect.x1 + stage_space;
-    for (piece, y) in [(decap, p_top + 400), (bleed, p_top)] {
+    let beside: Vec<(Piece, i64)> = decap.into_iter().map(|piece| (piece, p_top + 400)).chain([(bleed, p_top)]).collect();
+    for (piece, y) in beside {
         // Keep the bleed's well and its tie clear of the corner of the stage-3 well below it
         if piece.name == "mbleed" {
             let below = placed[2].1.x1;

@@ -95,6 +95,26 @@ pub fn flat(top: &Rc<Cell>, tech: &dyn Tech, generator: &str) -> Result<String> 
     Ok(out)
 }
 
+/// Write the top cell alone, its children as calls of their own subcircuits.
+pub fn hierarchical(top: &Rc<Cell>, tech: &dyn Tech, generator: &str) -> Result<String> {
+    check_devices(top, tech)?;
+
+    let mut out = String::new();
+    writeln!(out, "* {} schematic, written by {generator}", top.name).unwrap();
+    writeln!(out, ".subckt {} {}", top.name, top.ports.join(" ")).unwrap();
+    for device in &top.devices {
+        writeln!(out, "{}", device_line(device, "", &|net: &str| net.to_string())).unwrap();
+    }
+    for instance in &top.instances {
+        if instance.nets.len() != instance.cell.ports.len() {
+            return Err(Error::Invalid(format!("instance {} binds the wrong number of nets", instance.name)));
+        }
+        writeln!(out, "{} {} {}", instance.name, instance.nets.join(" "), instance.cell.name).unwrap();
+    }
+    writeln!(out, ".ends {}", top.name).unwrap();
+    Ok(out)
+}
+
 fn flatten(cell: &Cell, prefix: &str, binding: &BTreeMap<String, String>, out: &mut Vec<String>) -> Result<()> {
     // Ports take the parent's nets; inner nets take the instance path.
     let net = |name: &str| -> String {
@@ -178,5 +198,27 @@ mod device_tests {
         assert!(text.contains("\nxi1_a y g vss vss sg13_lv_nmos w=2u l=0.13u ng=2\n"), "{text}");
         assert_eq!(text.matches("\nxdum_i1_n1_").count(), 2, "{text}");
         assert!(!text.contains(" m="));
+    }
+
+    #[test]
+    fn hierarchical_netlist_calls_each_child() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let (inverter, _) = MosArray::new("inv", MosKind::N).device("n", "y", "a", "vss").order("AA").build(tech.as_ref()).unwrap();
+        let inverter = Rc::new(inverter);
+        let mut top = Cell::new("top");
+        for port in ["in", "out", "vss"] {
+            top.port(port);
+        }
+        let nets: Vec<&str> = inverter.ports.iter().map(|port| match port.as_str() {
+            "a" => "in",
+            "y" => "out",
+            other => other,
+        }).collect();
+        top.place("x1", &inverter, crate::geom::Transform::default(), &nets).unwrap();
+        let text = hierarchical(&Rc::new(top), tech.as_ref(), "test").unwrap();
+        println!("{text}");
+        assert!(text.contains(".subckt top in out vss\n"));
+        assert!(text.contains(&format!("x1 {} inv\n", nets.join(" "))));
+        assert!(!text.contains("sg13_lv_nmos"), "the child's devices stay in its own subcircuit");
     }
 }

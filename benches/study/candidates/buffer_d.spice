@@ -1,0 +1,26 @@
+* candidate buffer d
+.subckt pg_buffer mon start bo mid vdd vss
+* first stage
+xi1n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p b1 mon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* second stage
+xi2n b2 b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xi2p b2 b1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* enable
+xe1n enb start vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xe1p enb start vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xe2n en enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xe2p en enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* last stage, tristate
+xon bo b2 sn vss sg13_lv_nmos w=16u l=0.13u ng=8
+xosn sn en vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xop bo b2 sp vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xosp sp enb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+* return switch
+xrn bo enb mid vss sg13_lv_nmos w=16u l=0.13u ng=8
+xrp bo en mid vdd sg13_lv_pmos w=32u l=0.13u ng=8
+* mid-rail source
+xrd1 vdd mid vss rppd w=0.5u l=11u b=0
+xrd2 mid vss vss rppd w=0.5u l=11u b=0
+xdec mid vss cap_cmim w=26u l=26u
+.ends

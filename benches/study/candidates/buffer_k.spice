@@ -1,0 +1,28 @@
+* candidate buffer k
+.subckt pg_buffer mon start bo mid vdd vss
+* first stage
+xi1n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p b1 mon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* enable
+xap x start vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xan1 x b1 xs vss sg13_lv_nmos w=4u l=0.13u ng=2
+xan2 xs start vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xkp x en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xkn x en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xe1n en x vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xe1p en x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xe2n enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xe2p enb en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* last stage, tristate
+xon bo b1 sn vss sg13_lv_nmos w=8u l=0.13u ng=4
+xosn sn en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xop bo b1 sp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xosp sp enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* return switch
+xrn bo enb mid vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrp bo en mid vdd sg13_lv_pmos w=16u l=0.13u ng=4
+* mid-rail source
+xrd1 vdd mid vss rppd w=0.5u l=11u b=0
+xrd2 mid vss vss rppd w=0.5u l=11u b=0
+xdec mid vss cap_cmim w=26u l=26u
+.ends

@@ -1,0 +1,381 @@
+//! Output buffer, high-pass filter and the generator's top schematic
+
+use std::rc::Rc;
+
+use enamel_grid::geom::Transform;
+use enamel_grid::primitives::cap::CapTiler;
+use enamel_grid::primitives::mos::MosArray;
+use enamel_grid::primitives::res::{Joining, ResTiler};
+use enamel_grid::tech::MosKind::{self, N, P};
+use enamel_grid::tech::Tech;
+use enamel_grid::{Cell, Error, Result};
+
+pub const BUFFER_PORTS: [&str; 6] = ["mon", "start", "bo", "mid", "vdd", "vss"];
+pub const FILTER_PORTS: [&str; 3] = ["bo", "out", "vss"];
+pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
+
+/// Finger width and number of fingers of one device.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Fingers {
+    pub width: i64,
+    pub count: usize,
+}
+
+pub const fn fingers(width: i64, count: usize) -> Fingers {
+    Fingers { width, count }
+}
+
+/// Sizes of the output buffer and its mid-rail source, in nanometres.
+#[derive(Clone, Debug)]
+pub struct BufferDesign {
+    /// First stage on the ring monitor, NMOS then PMOS.
+    pub first: (Fingers, Fingers),
+    /// Each inverter of the enable chain.
+    pub enable: (Fingers, Fingers),
+    /// Every device of the last stage's NMOS and PMOS stacks.
+    pub last: (Fingers, Fingers),
+    /// The return switch's NMOS and PMOS.
+    pub switch: (Fingers, Fingers),
+    /// Body width, length and series units of each resistor of the mid-rail divider.
+    pub divider: (i64, i64, usize),
+    /// Side and count of the MIM units that decouple the mid-rail node.
+    pub decap: (i64, usize),
+}
+
+impl Default for BufferDesign {
+    fn default() -> Self {
+        Self {
+            first: (fingers(1000, 1), fingers(2000, 1)),
+            enable: (fingers(2000, 2), fingers(2000, 4)),
+            last: (fingers(2000, 4), fingers(4000, 4)),
+            switch: (fingers(2000, 4), fingers(4000, 4)),
+            divider: (500, 23_000, 1),
+            decap: (36_000, 1),
+        }
+    }
+}
+
+/// Values of the high-pass filter: a twin-T notch, then an RC ladder, source side first.
+#[derive(Clone, Debug)]
+pub struct FilterDesign {
+    /// Series capacitors in fF; the last one drives the load.
+    pub series_ff: Vec<f64>,
+    /// Shunt resistors in ohms, from the node after each series capacitor but the last to ground.
+    pub shunt_ohm: Vec<f64>,
+    /// Resistance in ohms and capacitance in fF of the twin-T notch ahead of the ladder.
+    pub notch: Option<(f64, f64)>,
+}
+
+impl Default for FilterDesign {
+    fn default() -> Self {
+        Self {
+            series_ff: vec![700.0, 1060.0, 1360.0, 919.0, 2000.0],
+            shunt_ohm: vec![513.0, 1990.0, 2050.0, 1370.0],
+            notch: Some((859.0, 157.0)),
+        }
+    }
+}
+
+/// Width of every filter resistor, and the kit's sheet and end resistance of rppd at that width.
+const FILTER_RES_WIDTH: i64 = 1000;
+const RPPD_SHEET_OHM: f64 = 260.0;
+const RPPD_ENDS_OHM: f64 = 70.0;
+/// MIM capacitance per square micrometre, without the edge.
+const MIM_FF_PER_UM2: f64 = 1.5;
+
+fn snapped(tech: &dyn Tech, nm: f64) -> i64 {
+    let grid = tech.grid() as f64;
+    ((nm / grid).round() * grid) as i64
+}
+
+/// Side of one square MIM unit of the capacitance.
+pub fn mim_side(tech: &dyn Tech, ff: f64) -> Result<i64> {
+    if !(ff.is_finite() && ff > 0.0) {
+        return Err(Error::Invalid(format!("pg_filter: capacitance {ff} fF must be positive")));
+    }
+    Ok(snapped(tech, (ff / MIM_FF_PER_UM2).sqrt() * 1000.0))
+}
+
+/// Body length of one rppd unit of FILTER_RES_WIDTH with the resistance.
+pub fn rppd_length(tech: &dyn Tech, ohm: f64) -> Result<i64> {
+    let squares = (ohm - RPPD_ENDS_OHM) / RPPD_SHEET_OHM;
+    if !(squares.is_finite() && squares > 0.0) {
+        return Err(Error::Invalid(format!("pg_filter: {ohm} ohm is below rppd's end resistance")));
+    }
+    Ok(snapped(tech, squares * FILTER_RES_WIDTH as f64))
+}
+
+/// Place each primitive at the origin with its ports on the nets of the same names.
+/// The result is a schematic only: its parts overlap, so it must never be written as GDS.
+fn sheet(name: &str, ports: &[&str], parts: Vec<Cell>) -> Result<Cell> {
+    let mut cell = Cell::new(name);
+    for port in ports {
+        cell.port(port);
+    }
+    for part in parts {
+        let part = Rc::new(part);
+        let nets: Vec<String> = part.ports.clone();
+        let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+        cell.place(&part.name.clone(), &part, Transform::default(), &nets)?;
+    }
+    Ok(cell)
+}
+
+fn mos(tech: &dyn Tech, name: &str, kind: MosKind, size: Fingers, devices: &[(&str, &str, &str, &str)]) -> Result<Cell> {
+    let mut array = MosArray::new(name, kind).finger_width(size.width);
+    let mut order = String::new();
+    for (index, (device, drain, gate, source)) in devices.iter().enumerate() {
+        array = array.device(device, drain, gate, source);
+        let letter = char::from(b'A' + index as u8);
+        order.extend(std::iter::repeat(letter).take(size.count));
+    }
+    Ok(array.order(&order).build(tech)?.0)
+}
+
+pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
+    let mut parts = Vec::new();
+
+    // Invert the ring monitor with a stage much smaller than a ring stage
+    let (n, p) = design.first;
+    parts.push(mos(tech, "i1n", N, n, &[("n", "b1", "mon", "vss")])?);
+    parts.push(mos(tech, "i1p", P, p, &[("p", "b1", "mon", "vdd")])?);
+
+    // Derive both enable phases from start
+    let (n, p) = design.enable;
+    parts.push(mos(tech, "enn", N, n, &[("a", "enb", "start", "vss"), ("b", "en", "enb", "vss")])?);
+    parts.push(mos(tech, "enp", P, p, &[("a", "enb", "start", "vdd"), ("b", "en", "enb", "vdd")])?);
+
+    // Drive bo only while the burst runs, input devices next to the output
+    let (n, p) = design.last;
+    parts.push(mos(tech, "outn", N, n, &[("in", "bo", "b1", "sn"), ("en", "sn", "en", "vss")])?);
+    parts.push(mos(tech, "outp", P, p, &[("in", "bo", "b1", "sp"), ("en", "sp", "enb", "vdd")])?);
+
+    // Return bo to mid-rail between bursts
+    let (n, p) = design.switch;
+    parts.push(mos(tech, "retn", N, n, &[("n", "bo", "enb", "mid")])?);
+    parts.push(mos(tech, "retp", P, p, &[("p", "bo", "en", "mid")])?);
+
+    // Hold mid-rail with a divider and a MIM decoupling bank
+    let (width, length, units) = design.divider;
+    for (name, a, b) in [("rdu", "vdd", "mid"), ("rdl", "mid", "vss")] {
+        parts.push(ResTiler::new(name, a, b).unit(width, length).units(units, Joining::Series).build(tech)?.0);
+    }
+    let (side, count) = design.decap;
+    if count == 0 {
+        return Err(Error::Invalid("pg_buffer: the mid-rail node needs at least one decoupling unit".into()));
+    }
+    let decap = CapTiler::new("dec").side(side).bank("d", "mid", "vss").grid(count, 1).order(&"A".repeat(count));
+    parts.push(decap.build(tech)?.0);
+
+    sheet("pg_buffer", &BUFFER_PORTS, parts)
+}
+
+pub fn pg_filter(tech: &dyn Tech, design: &FilterDesign) -> Result<Cell> {
+    let stages = design.series_ff.len();
+    if stages < 2 || design.shunt_ohm.len() + 1 != stages {
+        return Err(Error::Invalid(format!(
+            "pg_filter: {} capacitors need {} shunt resistors, found {}",
+            stages,
+            stages.saturating_sub(1),
+            design.shunt_ohm.len()
+        )));
+    }
+    let mut parts = Vec::new();
+    let capacitor = |name: &str, top: &str, bottom: &str, ff: f64| -> Result<Cell> {
+        let tiler = CapTiler::new(name).side(mim_side(tech, ff)?).bank("c", top, bottom).grid(1, 1).order("A");
+        Ok(tiler.build(tech)?.0)
+    };
+    let resistor = |name: &str, a: &str, b: &str, ohm: f64| -> Result<Cell> {
+        let tiler = ResTiler::new(name, a, b).unit(FILTER_RES_WIDTH, rppd_length(tech, ohm)?).units(1, Joining::Series);
+        Ok(tiler.build(tech)?.0)
+    };
+
+    // Notch the low band ahead of the ladder: R, 2C, R in parallel with C, R/2, C
+    let mut node = "bo".to_string();
+    if let Some((ohm, ff)) = design.notch {
+        parts.push(resistor("nr1", "bo", "na", ohm)?);
+        parts.push(resistor("nr2", "na", "nt", ohm)?);
+        parts.push(capacitor("nc3", "na", "vss", 2.0 * ff)?);
+        parts.push(capacitor("nc1", "bo", "nb", ff)?);
+        parts.push(capacitor("nc2", "nb", "nt", ff)?);
+        parts.push(resistor("nr3", "nb", "vss", ohm / 2.0)?);
+        node = "nt".to_string();
+    }
+
+    // Chain the series capacitors and shunt every inner node to ground
+    for (index, &ff) in design.series_ff.iter().enumerate() {
+        let following = if index + 1 == stages { "out".to_string() } else { format!("f{}", index + 1) };
+        parts.push(capacitor(&format!("c{}", index + 1), &node, &following, ff)?);
+        if let Some(&ohm) = design.shunt_ohm.get(index) {
+            parts.push(resistor(&format!("r{}", index + 1), &following, "vss", ohm)?);
+        }
+        node = following;
+    }
+
+    sheet("pg_filter", &FILTER_PORTS, parts)
+}
+
+/// The whole generator as instances of its blocks, for a hierarchical netlist.
+pub fn uwb_pg(blocks: &[&Rc<Cell>]) -> Result<Cell> {
+    let find = |name: &str| -> Result<&Rc<Cell>> {
+        blocks.iter().copied().find(|cell| cell.name == name).ok_or_else(|| Error::Invalid(format!("uwb_pg: no block {name}")))
+    };
+    let mut top = Cell::new("uwb_pg");
+    for port in TOP_PORTS {
+        top.port(port);
+    }
+    let instances: [(&str, &str, &[&str]); 6] = [
+        ("xglitch", "pg_glitch", &["din", "d0", "d1", "x", "b0", "b1", "pulse", "vdd", "vss"]),
+        ("xbank", "pg_bank", &["x", "b0", "b1", "vss"]),
+        ("xstart", "pg_start", &["pulse", "cal", "start", "vdd", "vss"]),
+        ("xring", "pg_ring", &["start", "vctrl", "mon", "vdd", "vss"]),
+        ("xbuffer", "pg_buffer", &["mon", "start", "bo", "mid", "vdd", "vss"]),
+        ("xfilter", "pg_filter", &["bo", "out", "vss"]),
+    ];
+    for (name, block, nets) in instances {
+        top.place(name, find(block)?, Transform::default(), nets)?;
+    }
+    Ok(top)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use enamel_grid::tech::by_name;
+    use enamel_grid::write::spice;
+
+    fn netlist(cell: Cell) -> String {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let text = spice::flat(&Rc::new(cell), tech.as_ref(), "test").unwrap();
+        println!("{text}");
+        text
+    }
+
+    fn lines_with<'a>(text: &'a str, model: &str) -> Vec<&'a str> {
+        text.lines().filter(|line| line.starts_with('x') && !line.starts_with("xdum") && line.contains(model)).collect()
+    }
+
+    #[test]
+    fn buffer_drives_bo_only_while_enabled_and_returns_it_to_mid() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let text = netlist(pg_buffer(tech.as_ref(), &BufferDesign::default()).unwrap());
+        assert!(text.contains(".subckt pg_buffer mon start bo mid vdd vss\n"));
+
+        // The stacks: input device on bo, enable device on the rail
+        for line in ["xoutn_in bo b1 sn vss ", "xoutn_en sn en vss vss ", "xoutp_in bo b1 sp vdd ", "xoutp_en sp enb vdd vdd "] {
+            assert!(text.contains(line), "missing {line}");
+        }
+
+        // The switch conducts while the stage is off: NMOS on enb, PMOS on en
+        assert!(text.contains("xretn_n bo enb mid vss "));
+        assert!(text.contains("xretp_p bo en mid vdd "));
+
+        // enb inverts start and en inverts enb
+        assert!(text.contains("xenn_a enb start vss vss "));
+        assert!(text.contains("xenn_b en enb vss vss "));
+
+        // The divider and decoupling hang on mid
+        assert_eq!(lines_with(&text, "rppd").len(), 2);
+        assert!(lines_with(&text, "cap_cmim").iter().all(|line| line.contains(" mid vss ")));
+    }
+
+    #[test]
+    fn buffer_without_decoupling_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let design = BufferDesign { decap: (26_000, 0), ..BufferDesign::default() };
+        assert!(pg_buffer(tech.as_ref(), &design).is_err());
+    }
+
+    #[test]
+    fn filter_chains_capacitors_and_shunts_every_inner_node() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let design = FilterDesign { series_ff: vec![150.0, 600.0, 1350.0], shunt_ohm: vec![330.0, 590.0], notch: None };
+        let text = netlist(pg_filter(tech.as_ref(), &design).unwrap());
+
+        // 150 fF is a 10 um square, 600 fF 20 um and 1350 fF 30 um
+        let caps = lines_with(&text, "cap_cmim");
+        assert_eq!(caps.len(), 3);
+        assert!(caps.iter().any(|line| line.contains(" bo f1 cap_cmim w=10u l=10u")));
+        assert!(caps.iter().any(|line| line.contains(" f1 f2 cap_cmim w=20u l=20u")));
+        assert!(caps.iter().any(|line| line.contains(" f2 out cap_cmim w=30u l=30u")));
+
+        // 330 ohm is one square of 1 um rppd past its ends, 590 ohm two
+        let resistors = lines_with(&text, "rppd");
+        assert_eq!(resistors.len(), 2);
+        assert!(resistors.iter().any(|line| line.contains(" f1 vss vss rppd w=1u l=1u ")));
+        assert!(resistors.iter().any(|line| line.contains(" f2 vss vss rppd w=1u l=2u ")));
+        assert!(!resistors.iter().any(|line| line.contains(" out ")), "the load is the last shunt");
+    }
+
+    #[test]
+    fn notch_sits_between_bo_and_the_ladder() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let design = FilterDesign { series_ff: vec![150.0, 150.0], shunt_ohm: vec![330.0], notch: Some((590.0, 150.0)) };
+        let text = netlist(pg_filter(tech.as_ref(), &design).unwrap());
+        for line in [
+            " bo na vss rppd w=1u l=2u ",
+            " na nt vss rppd w=1u l=2u ",
+            " nb vss vss rppd w=1u l=0.865u ",
+            " na vss cap_cmim w=14.14u l=14.14u",
+            " bo nb cap_cmim w=10u l=10u",
+            " nb nt cap_cmim w=10u l=10u",
+            " nt f1 cap_cmim w=10u l=10u",
+        ] {
+            assert!(text.contains(line), "missing {line}");
+        }
+    }
+
+    #[test]
+    fn filter_with_mismatched_or_bad_values_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let cases = [
+            (vec![150.0, 150.0, 150.0], vec![330.0], None),
+            (vec![150.0, 150.0], vec![330.0, 330.0], None),
+            (vec![150.0], vec![], None),
+            (vec![150.0, 0.0], vec![330.0], None),
+            (vec![150.0, 150.0], vec![60.0], None),
+            (vec![150.0, f64::NAN], vec![330.0], None),
+            (vec![150.0, 150.0], vec![330.0], Some((330.0, -1.0))),
+        ];
+        for (series, shunts, notch) in cases {
+            let design = FilterDesign { series_ff: series.clone(), shunt_ohm: shunts.clone(), notch };
+            assert!(pg_filter(tech.as_ref(), &design).is_err(), "{series:?} with {shunts:?} and {notch:?}");
+        }
+    }
+
+    #[test]
+    fn top_calls_every_block_on_shared_nets() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let block = |name: &str, ports: &[&str]| {
+            let mut cell = Cell::new(name);
+            for port in ports {
+                cell.port(port);
+            }
+            Rc::new(cell)
+        };
+        let blocks = [
+            block("pg_glitch", &["din", "d0", "d1", "x", "b0", "b1", "pulse", "vdd", "vss"]),
+            block("pg_bank", &["x", "b0", "b1", "vss"]),
+            block("pg_start", &["pulse", "cal", "start", "vdd", "vss"]),
+            block("pg_ring", &["start", "vctrl", "mon", "vdd", "vss"]),
+            block("pg_buffer", &BUFFER_PORTS),
+            block("pg_filter", &FILTER_PORTS),
+        ];
+        let references: Vec<&Rc<Cell>> = blocks.iter().collect();
+        let top = Rc::new(uwb_pg(&references).unwrap());
+        let text = spice::hierarchical(&top, tech.as_ref(), "test").unwrap();
+        println!("{text}");
+        assert!(text.contains(".subckt uwb_pg din d0 d1 vctrl cal out vdd vss\n"));
+        assert!(text.contains("xring start vctrl mon vdd vss pg_ring\n"));
+        assert!(text.contains("xbuffer mon start bo mid vdd vss pg_buffer\n"));
+        assert!(text.contains("xfilter bo out vss pg_filter\n"));
+        assert!(text.contains("xstart pulse cal start vdd vss pg_start\n"));
+
+        // A block with other ports than the top expects is refused
+        let mut wrong = references.clone();
+        let odd = block("pg_filter", &["bo", "out"]);
+        wrong[5] = &odd;
+        assert!(uwb_pg(&wrong).is_err());
+        assert!(uwb_pg(&references[..5]).is_err(), "a missing block is refused");
+    }
+}

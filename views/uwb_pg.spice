@@ -1,0 +1,9 @@
+* uwb_pg schematic, written by uwb-pg (crates/uwb-pg)
+.subckt uwb_pg din d0 d1 vctrl cal out vdd vss
+xglitch din d0 d1 x b0 b1 pulse vdd vss pg_glitch
+xbank x b0 b1 vss pg_bank
+xstart pulse cal start vdd vss pg_start
+xring start vctrl mon vdd vss pg_ring
+xbuffer mon start bo mid vdd vss pg_buffer
+xfilter bo out vss pg_filter
+.ends uwb_pg

@@ -22,13 +22,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | Path | Contents |
 |---|---|
 | `crates/enamel-grid/` | geometry, the SG13G2 technology table, primitives, netlister and writers |
-| `crates/uwb-pg/` | the pulse generator's cells, the two-row logic floorplan (`rows.rs`) and the binary that writes every view into `build/` |
-| `benches/` | ngspice decks, their post-processing and the ring study. `glitch.sp` is written by `glitch_stim.py` |
+| `crates/uwb-pg/` | the pulse generator's cells, the two-row logic floorplan (`rows.rs`), the output buffer, filter and top schematic (`output.rs`) and the binary that writes every view into `build/` |
+| `benches/` | ngspice decks and their post-processing, and in `benches/study/` the ring study and the output spectrum study. `glitch.sp` is written by `glitch_stim.py` |
 | `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
-| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run |
+| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run. `pg_buffer`, `pg_filter` and `uwb_pg` have schematics only |
 | `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | ring study, glitch generator datasheet, design review table and crossing study |
+| `doc/` | ring study, glitch generator datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
 
 ## Sign-off time
 
@@ -41,6 +41,10 @@ One run of the `glitch` bench on the extracted cells takes about 18 s on one cor
 Build the views with `make`, then run one bench on the schematic while you design:
 
     signoff sim signoff/uwb_pg.toml tune --corner ss --schematic
+
+The `pulse` bench runs on the schematic of `uwb_pg` whether or not `--schematic` is given, because the top cell has no layout yet. One corner takes about 3 minutes:
+
+    signoff sim signoff/uwb_pg.toml pulse --corner ff --samples 0
 
 and the whole sign-off with `make signoff` (a few minutes). Each run leaves its report in `build/signoff/uwb_pg/report.json`.
 

@@ -31,44 +31,44 @@ A falling `din` edge raises `pulse`, the NOR of `din` and a delayed, inverted co
 | Start NOR | 2 µm each (2 fingers) | 4 µm each, in series | 0.13 µm |
 | Start driver | 4 µm (4 fingers) | 8 µm (4 fingers) | 0.13 µm |
 
-The bank holds three 4.5 µm × 4.5 µm `cap_cmim` units in the order bit 1, bit 0, bit 1, inside a ring of twelve dummy units. The sizes are in `GlitchDesign` (`crates/uwb-pg/src/glitch.rs`).
+The bank holds three 6.5 µm × 6.5 µm `cap_cmim` units in the order bit 1, bit 0, bit 1, inside a ring of twelve dummy units. The sizes are in `GlitchDesign` (`crates/uwb-pg/src/glitch.rs`). The units grew from 4.5 µm to 6.5 µm in the output spectrum study, which found that longer bursts widen the spectral window (`doc/spectrum_study.md`, "Longer bursts").
 
 ## Widths
 
 The `glitch` testbench drives the extracted cells with the ring's start input as load (147 fF, the charge that the extracted `pg_ring` draws on `start` over a full edge at `ff`, the largest of the three corners). It chains every stimulus case into one transient at each code: a pulse after a code change made while `din` is high, three pulses at 100 MHz of which the last is the steady state, the first pulse after 50 ns with `din` high, and each cleared code bit raised and lowered again while `din` is low. Width is measured at VDD/2 on `start`. ngspice takes steps of up to 200 ps through the idle stretches and is forced to a time point every 50 ps around each edge. At `tt` every width of that run lies within 0.84 ps of a run at a 1 ps maximum step, which took 741 s against 18 s on one core.
 
-Steady-state widths in ps, printed by `signoff sim signoff/crossings.toml glitch --samples 0` on the layout of the commit that added the glitch generator:
+Steady-state widths in ps, printed by `make test` (`signoff run`) on the extracted layout with 6.5 µm units, in a project copy of the commit that recorded the output spectrum study:
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Span | DNL (LSB) | Monotonic |
 |---|---|---|---|---|---|---|---|
-| `tt` | 255.6 | 427.4 | 575.0 | 704.4 | 448.8 | 0.151 | 1 |
-| `ss` | 327.8 | 537.6 | 721.4 | 885.0 | 557.1 | 0.141 | 1 |
-| `ff` | 199.0 | 332.6 | 446.8 | 544.9 | 345.9 | 0.166 | 1 |
+| `tt` | 255.9 | 518.1 | 770.8 | 1003.4 | 747.5 | 0.077 | 1 |
+| `ss` | 328.3 | 656.3 | 974.2 | 1270.3 | 942.0 | 0.078 | 1 |
+| `ff` | 199.3 | 400.2 | 590.8 | 764.3 | 565.0 | 0.086 | 1 |
 
-The first pulse after 50 ns with `din` high and the first pulse after a code change differ from the steady-state width by at most 2.5 ps at these corners, and by at most 4.2 ps over the crossings (`doc/crossings.md`). No rising edge of `din` and no code bit raised while `din` is low sent a pulse at any corner or crossing.
+The first pulse after 50 ns with `din` high differs from the steady-state width by at most 0.8 ps at these corners. The first pulse after a code change differs by at most 3.6 ps at `tt` and `ff` and by 8.6 ps at `ss` code 3 (1261.7 against 1270.3 ps). No rising edge of `din` and no code bit raised while `din` is low sent a pulse at any corner. Over the crossings of `doc/crossings.md` the first pulse after 50 ns stays within 3.8 ps, and the first pulse after a code change is up to 25.1 ps short at code 3 at `ss_hot_low` while every code stays monotonic.
 
 Over the whole `tt` run (a copy of the bench that also records the plate) the top plate of bit 0's unit stays between −56 mV and 0.77 V, so an off unit is never clamped by its switch. An on unit charges only to about VDD less the switch's threshold, which is past the point where the second inverter switches.
 
-The step error is systematic: each step is shorter than the one below it (171.8, 147.6 and 129.4 ps at `tt`), because the delay grows less than in proportion to the load on `x`. The unequal wiring of the units' top plates in the tiler (20.6 fF on bit 0's unit, 28.1 fF and 20.5 fF on bit 1's) works the other way and is smaller.
+The step error is systematic: each step is shorter than the one below it (262.2, 252.8 and 232.5 ps at `tt`), because the delay grows less than in proportion to the load on `x`. The unequal wiring of the units' top plates in the tiler (24.7 fF on bit 0's unit, 34.1 fF and 24.0 fF on bit 1's) works the other way and is smaller.
 
-The sizes were chosen on the extracted cells. Before extraction the same cells give 98.5, 253.5, 367.3 and 471.9 ps at `tt` with a step error of 0.264 LSB (`signoff sim signoff/uwb_pg.toml glitch --corner tt --samples 0 --schematic`), because the wiring of `x`, `y` and `z` and the junctions that extraction adds slow every inverter of the delay path.
+The first sizes (4.5 µm units) were chosen on the extracted cells. Before extraction those cells gave 98.5, 253.5, 367.3 and 471.9 ps at `tt` with a step error of 0.264 LSB (`signoff sim signoff/uwb_pg.toml glitch --corner tt --samples 0 --schematic`), because the wiring of `x`, `y` and `z` and the junctions that extraction adds slow every inverter of the delay path.
 
 ## Mismatch
 
-`width_monotonic_mc` and `width_dnl_mc` run the bench at `tt` over 40 fixed-seed mismatch samples. In `.ci/run` of the commit that added the glitch generator every sample was monotonic, and the step error ranged from 0.135 to 0.181 LSB. The widths spread as follows (standard deviation over the 40 samples):
+`width_monotonic_mc` and `width_dnl_mc` run the bench at `tt` over 40 fixed-seed mismatch samples. In the same run as the widths every sample was monotonic, and the step error ranged from 0.061 to 0.100 LSB. The widths spread as follows (standard deviation over the 40 samples):
 
 | Code | Mean | σ | Least | Greatest |
 |---|---|---|---|---|
-| 0 | 256.1 ps | 8.3 ps | 240.6 ps | 275.1 ps |
-| 1 | 427.2 ps | 9.5 ps | 405.9 ps | 453.6 ps |
-| 2 | 575.9 ps | 12.6 ps | 541.1 ps | 611.7 ps |
-| 3 | 705.6 ps | 15.7 ps | 663.5 ps | 750.5 ps |
+| 0 | 256.5 ps | 8.4 ps | 241.1 ps | 275.5 ps |
+| 1 | 518.5 ps | 11.8 ps | 488.9 ps | 555.2 ps |
+| 2 | 772.1 ps | 17.1 ps | 727.6 ps | 819.9 ps |
+| 3 | 1005.4 ps | 22.8 ps | 943.8 ps | 1073.1 ps |
 
-Most of the spread moves every code together, so the span spreads by only 10.3 ps (422.8 to 475.4 ps).
+Most of the spread moves every code together, so the span spreads over 702.7 to 797.6 ps.
 
 ## Fault
 
-`bank_unit_open` leaves the second unit of bit 1 off its switch (`tests/faults/bank_unit_open.patch`). Bit 1 then adds one unit, so codes 1 and 2 differ only by the load of the open unit's switch. `width_dnl` catches it at every corner (0.828 to 0.862 LSB) and `width_dnl_mc` in every sample (0.806 to 0.892 LSB). Code 2 stays 14 to 18 ps wider than code 1, so `width_monotonic` and `width_monotonic_mc` still hold and both entries are listed misses in `signoff/pending`.
+`bank_unit_open` leaves the second unit of bit 1 off its switch (`tests/faults/bank_unit_open.patch`). Bit 1 then adds one unit, so codes 1 and 2 differ only by the load of the open unit's switch. In the same run `width_dnl` caught it at every corner (0.889 to 0.905 LSB) and `width_dnl_mc` in every sample (0.839 to 0.965 LSB). Code 2 stays 14 to 21 ps wider than code 1 at the corners and 6 to 27 ps in the samples, so `width_monotonic` and `width_monotonic_mc` still hold and both entries are listed misses in `signoff/pending`.
 
 
 ## Energy
@@ -77,20 +77,20 @@ Energy per pulse counts the charge drawn from `vdd` over two steady 10 ns period
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
-| `tt` | 0.476 pJ | 0.541 pJ | 0.583 pJ | 0.620 pJ |
-| `ss` | 0.478 pJ | 0.538 pJ | 0.579 pJ | 0.614 pJ |
-| `ff` | 0.476 pJ | 0.545 pJ | 0.589 pJ | 0.628 pJ |
+| `tt` | 0.476 pJ | 0.574 pJ | 0.648 pJ | 0.715 pJ |
+| `ss` | 0.479 pJ | 0.571 pJ | 0.643 pJ | 0.708 pJ |
+| `ff` | 0.476 pJ | 0.579 pJ | 0.655 pJ | 0.724 pJ |
 
-This is about twice the plan's 0.3 pJ budget for the glitch generator and start logic. A copy of the `tt` run with each cell on its own supply splits it: at code 0 `pg_start` draws 0.28 pJ a pulse, of which charging the ring's 147 fF start input to 1.2 V costs 0.21 pJ, and `pg_glitch` with the bank 0.18 pJ, which grows to 0.31 pJ at code 3. The `din` source delivers 0.02 pJ a pulse. The whole-chain budget is rebuilt from simulated bursts in the spectrum study.
+This is about twice the plan's 0.3 pJ budget for the glitch generator and start logic. A copy of the `tt` run on the 4.5 µm bank with each cell on its own supply split it: at code 0 `pg_start` draws 0.28 pJ a pulse, of which charging the ring's 147 fF start input to 1.2 V costs 0.21 pJ, and `pg_glitch` with the bank 0.18 pJ, which grows to 0.31 pJ at code 3. The `din` source delivers 0.02 pJ a pulse. The whole-chain budget is rebuilt from simulated bursts in the spectrum study.
 
 ## Layout
 
-Each cell is drawn in two rows, PMOS arrays above NMOS arrays with their inner gates facing a channel of Metal4 tracks, one track a net, reached from each pin by a Metal3 strap (`crates/uwb-pg/src/rows.rs`). Every array has dummy fingers at both ends and its own tie ring. Areas and total wiring are as `signoff run` reported them in `.ci/run` of the commit that added the glitch generator:
+Each cell is drawn in two rows, PMOS arrays above NMOS arrays with their inner gates facing a channel of Metal4 tracks, one track a net, reached from each pin by a Metal3 strap (`crates/uwb-pg/src/rows.rs`). Every array has dummy fingers at both ends and its own tie ring. Areas and total wiring of `pg_glitch` and `pg_start` are as `signoff run` reported them in `.ci/run` of the commit that added the glitch generator, and those of `pg_bank` with 6.5 µm units as the same run as the widths reported them:
 
 | Cell | Area | Wiring | Fast nodes |
 |---|---|---|---|
 | `pg_glitch` | 949.0 µm² (55.0 µm × 17.3 µm) | 117.8 fF | `x` 9.8 fF, `y` 8.6 fF, `z` 7.9 fF, `pulse` 5.8 fF |
-| `pg_bank` | 1,532.3 µm² (36.1 µm × 42.4 µm) | 64.5 fF | `x` 7.1 fF, unit top plates 20.6, 28.1 and 20.5 fF |
+| `pg_bank` | 2,233.2 µm² (46.1 µm × 48.4 µm) | 76.2 fF | `x` 7.1 fF, unit top plates 24.7, 34.1 and 24.0 fF |
 | `pg_start` | 203.7 µm² (13.9 µm × 14.7 µm) | 20.4 fF | `sn` 9.9 fF, `start` 5.5 fF |
 
 The node figures are the sums of the extracted capacitors on each net (`signoff extract signoff/uwb_pg.toml pg_glitch pg_bank pg_start`). Most of the bank's area is the tiler's ring of dummy units and the space between its rows, where the plate buses run.

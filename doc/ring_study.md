@@ -4,7 +4,7 @@
 
 `pg_ring` is the ring of `benches/study/candidates/header_shunt.spice`, resized for its layout in rows (see "Resizing for the rows layout"). It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
 
-Drawn in rows and extracted with RC, the ring meets `f0_high` at `tt`, `ss` and `ff` (5.538 GHz at `ss`, 0.7 % above the limit), `f0_low`, `f0_continuous`, `f0_sigma` and the start-up row, and covers 1,993 µm² (see "Layout in rows"). The stacked layout of the first ring issue gave 4.51 GHz at `ss`.
+Drawn in rows and extracted with RC, the ring meets `f0_high` at `tt`, `ss` and `ff` (5.504 GHz at `ss`, 0.08 % above the limit), `f0_low`, `f0_continuous`, `f0_sigma` and the start-up row, and covers 1,965 µm² (see "Layout in rows", and "First periods of a burst" for the smaller decoupling on `vv` that took `f0_high` down from 5.538 GHz). The stacked layout of the first ring issue gave 4.51 GHz at `ss`.
 
 Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
 
@@ -310,4 +310,12 @@ A burst lasts two or three periods and starts from the stop state with `vv` at V
 | ss | 2.801 | 3.002 | 1.072 |
 | ff | 7.217 | 7.191 | 0.996 |
 
-At the trim point the burst runs up to 7 % faster than the settled ring at `ss`, so the spectrum study must take the burst's own periods, as the plan asks.
+At the trim point the burst ran up to 7 % faster than the settled ring at `ss`, and on the schematic of the whole generator the code-3 burst ran 5.6 % (`tt`) and 14 % (`ff`) above the 5 GHz of the `cal`-mode trim. The decoupling on `vv` holds it at VDD through the first periods, so the decoupling was cut from five fingers of 8 µm × 2 µm to three. With none at all the ring stopped from `vctrl` = 0.8 V at `ss` (`tune` on the extracted ring), and with one finger the burst ran 3.9 % slow at `ff`. With three fingers the extracted ring gives the figures below (`signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0`, and `tune` at each corner).
+
+| Corner | Settled f0 | First two periods | Ratio |
+|---|---|---|---|
+| tt | 5.000 | 5.008 | 1.002 |
+| ss | 2.794 | 2.832 | 1.014 |
+| ff | 7.178 | 7.123 | 0.992 |
+
+`tune` then gives `f0_high` 5.504 GHz at `ss` (5.538 GHz with five fingers), 6.679 GHz at `tt` and 8.094 GHz at `ff`, `f0_low` 3.117 GHz at `ff`, and is monotonic at every corner. The cut costs 34 MHz of `f0_high` at `ss`, which leaves 4 MHz of margin, and makes the ring 1,964.8 µm². On the schematic of `uwb_pg` the `pulse` bench reads the code-3 burst 0.35 %, 1.11 % and 2.92 % above the `cal`-mode trim at `tt`, `ss` and `ff`, so the project's 2 % row still misses at `ff` (`doc/spectrum_study.md`, "The burst's own frequency").
