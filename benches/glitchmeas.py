@@ -5,7 +5,7 @@ import sys
 
 import glitch_stim as stim
 from ringmeas import (MeasureError, falling_crossings, mean_over, print_figure, read_table,
-                      rising_crossings)
+                      rising_crossings, run_report)
 
 COLUMNS = ("start", "din", "d0", "d1", "vdd", "supply", "din_current")
 PULSE_DELAY_S = 2e-9
@@ -194,19 +194,7 @@ FOLDER defaults to $SIGNOFF_DIR."""
 
 
 def main(arguments):
-    if not arguments or arguments[0] != "glitch" or len(arguments) > 2:
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    try:
-        folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        report_glitch(folder)
-    except (MeasureError, ValueError) as error:
-        print(f"glitchmeas: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_report("glitchmeas", "glitch", report_glitch, USAGE, arguments)
 
 
 if __name__ == "__main__":

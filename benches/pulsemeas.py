@@ -7,7 +7,8 @@ import os
 import sys
 from operator import mul
 
-from ringmeas import MeasureError, falling_crossings, mean_over, print_figure, read_table, rising_crossings
+from ringmeas import (MeasureError, falling_crossings, mean_over, print_figure, read_table, rising_crossings,
+                      run_report)
 
 PERIODS = 8
 CODES = (0, 1, 2, 3)
@@ -331,19 +332,7 @@ FOLDER defaults to $SIGNOFF_DIR. SIGNOFF_PRF, SIGNOFF_RLOAD, SIGNOFF_VDD and SIG
 
 
 def main(arguments):
-    if not arguments or arguments[0] != "pulse" or len(arguments) > 2:
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    try:
-        folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        report_pulse(folder)
-    except (MeasureError, ValueError) as error:
-        print(f"pulsemeas: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_report("pulsemeas", "pulse", report_pulse, USAGE, arguments)
 
 
 if __name__ == "__main__":

@@ -7,9 +7,9 @@ vdd vdd 0 {vdd}
 vst start 0 pwl 0 0 0.2n 0 0.21n {vdd}
 vc vctrl 0 {vctrl_ring}
 
-* first buffer stage as load, on its own supply
-xbn1 buf1 mon 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xbp1 buf1 mon vbuf vbuf sg13_lv_pmos w=2u l=0.13u ng=1
+* first buffer stage as load, on its own supply: two fingers each, as in pg_buffer
+xbn1 buf1 mon 0 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xbp1 buf1 mon vbuf vbuf sg13_lv_pmos w=2u l=0.13u ng=2
 xbn2 buf2 buf1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xbp2 buf2 buf1 vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=1
 vbuf vbuf 0 {vdd}

@@ -216,6 +216,26 @@ def tune_step(path):
     return step_figures(*read_step(path))
 
 
+def run_report(tool, command, report, usage, arguments):
+    """Run report(FOLDER) for the arguments `COMMAND [FOLDER]`, FOLDER defaulting to $SIGNOFF_DIR.
+
+    Returns 2 on wrong usage and 1 when a measure fails, after printing why.
+    """
+    if not arguments or arguments[0] != command or len(arguments) > 2:
+        print(usage, file=sys.stderr)
+        return 2
+
+    try:
+        folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+        report(folder)
+    except (MeasureError, ValueError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
 

@@ -58,9 +58,9 @@ the signoff report, each with its command.
        run``. The stacked layout gave 4.51 GHz at ``ss`` after extraction.
        The ring resized for its rows layout gives 6.86 GHz at ``ss`` before
        layout. With the ``vv`` decoupling cut to three fingers for R14, the
-       rows layout gives 5.504 GHz at ``ss``, 6.679 GHz at ``tt`` and
-       8.094 GHz at ``ff`` after extraction, so ``f0_high`` is met, by
-       0.08 % at ``ss``. It misses at the two slow crossings at 1.14 V
+       rows layout gives 5.509 GHz at ``ss``, 6.686 GHz at ``tt`` and
+       8.101 GHz at ``ff`` after extraction with the buffer's two-finger
+       first stage as load, so ``f0_high`` is met, by 0.16 % at ``ss``. It misses at the two slow crossings at 1.14 V
        (``doc/crossings.md``), which are listed.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
@@ -72,7 +72,7 @@ the signoff report, each with its command.
        blocks the feedback of stages 2 and 3 with a series MIM capacitor and
        keeps both ends of the stage-1 feedback high, so the stop current is
        leakage (0.19 µA at ``ff`` after extraction). On the schematic of
-       ``uwb_pg`` the ``pulse`` bench gives 4.48, 5.09 and 4.60 pJ a pulse
+       ``uwb_pg`` the ``pulse`` bench gives 4.47, 5.09 and 4.59 pJ a pulse
        at ``tt``, ``ss`` and ``ff`` (code 3, the costliest), within the
        10 pJ row. The row is judged on the layout, which is not drawn, so
        it stays listed.
@@ -89,9 +89,9 @@ the signoff report, each with its command.
        switch to ``mid``) and ``pg_filter`` (a twin-T notch ahead of a
        fifth-order ladder), chosen by the study of
        ``doc/spectrum_study.md``. On the schematic of ``uwb_pg`` the
-       ``pulse`` bench misses ``psd_mask`` at ``ss`` (−0.79 dB, line at
-       1.6 GHz) and ``ff`` (−0.30 dB, line at 1.0 GHz), and ``psd_peak`` at
-       every corner (−51.83, −50.99 and −54.59 dBm/MHz at ``tt``, ``ss``
+       ``pulse`` bench misses ``psd_mask`` at ``ss`` (−0.46 dB, line at
+       1.6 GHz) and ``ff`` (−0.55 dB, line at 1.0 GHz), and ``psd_peak`` at
+       every corner (−51.90, −51.34 and −54.44 dBm/MHz at ``tt``, ``ss``
        and ``ff``). Both are listed with these figures. The PSD measure is
        checked against the closed form of a fifth-derivative Gaussian train
        and against ngspice's ``fourier`` (``tests/test_pulsemeas.py``).
@@ -212,8 +212,8 @@ After the first layout
        within 1.4 % of the settled f0 at every corner
        (``doc/ring_study.md``). On the schematic chain ``pulse`` prints the
        ring's own frequency inside the code-3 burst, and the project's
-       ``burst_offset`` row is met at ``tt`` (0.35 %) and ``ss`` (1.11 %)
-       and misses at ``ff`` (2.92 %), so it is listed.
+       ``burst_offset`` row is met at ``tt`` (0.39 %) and ``ss`` (1.07 %)
+       and misses at ``ff`` (2.98 %), so it is listed.
    * - R15
      - The ring stops with ``mon`` high, so the return switch dumps the
        charge of ``bo`` and the ladder into ``mid`` each period, and a weak
@@ -226,7 +226,7 @@ After the first layout
        buffer uses a 6 kΩ divider (two 0.5 µm × 23 µm ``rppd``) with
        1.9 pF, which draws about 50 µA, 0.6 pJ a period. The project's
        ``pulse_settled`` row (1 %) is met on the schematic at every corner,
-       at most 0.46 % at ``ss``.
+       at most 0.72 % at ``ss``.
    * - R16
      - Four ``bank_unit_open`` entries, two over 40 samples, with a
        ``glitch`` bench of several hundred nanoseconds a sample, would take
@@ -282,8 +282,9 @@ kept here with the fix that its part must carry.
        With three fingers on ``vv`` ``tune`` misses ``f0_high`` at the two
        slow crossings at 1.14 V and at ``ss_fast_passives`` (5.492 GHz),
        which are listed, and ``glitch`` meets its three rows at every crossing.
-       ``pulse`` runs only on the schematic at the three corners so far;
-       its run at every crossing is listed in ``signoff/pending``.
+       ``pulse`` has run at every crossing on the schematic of ``uwb_pg``:
+       ``psd_mask`` misses at six of eleven and ``psd_peak`` at ten, both
+       listed in ``signoff/pending``.
    * - S3
      - A divider slow enough for the static budget (at least 48 kΩ) can't
        return the buffer output to mid-rail within a period, so the burst's

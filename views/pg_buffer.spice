@@ -1,11 +1,11 @@
 * pg_buffer schematic, written by uwb-pg (crates/uwb-pg)
 .subckt pg_buffer mon start bo mid vdd vss
-xi1n_n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xdum_i1n_i1n_right b1 vss b1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1p_p b1 mon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdum_i1p_i1p_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdum_i1p_i1p_right b1 vdd b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi1n_n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi1p_p b1 mon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xdum_i1p_i1p_left vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdum_i1p_i1p_right vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xenn_a enb start vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xenn_b en enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdum_enn_enn_left vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1

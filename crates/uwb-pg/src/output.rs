@@ -45,7 +45,7 @@ pub struct BufferDesign {
 impl Default for BufferDesign {
     fn default() -> Self {
         Self {
-            first: (fingers(1000, 1), fingers(2000, 1)),
+            first: (fingers(500, 2), fingers(1000, 2)),
             enable: (fingers(2000, 2), fingers(2000, 4)),
             last: (fingers(2000, 4), fingers(4000, 4)),
             switch: (fingers(2000, 4), fingers(4000, 4)),
@@ -135,7 +135,8 @@ fn mos(tech: &dyn Tech, name: &str, kind: MosKind, size: Fingers, devices: &[(&s
 pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
     let mut parts = Vec::new();
 
-    // Invert the ring monitor with a stage much smaller than a ring stage
+    // Invert the ring monitor with a stage much smaller than a ring stage. Give it an even
+    // number of fingers, so that b1 is an inner drain and the dummies sit on the rails
     let (n, p) = design.first;
     parts.push(mos(tech, "i1n", N, n, &[("n", "b1", "mon", "vss")])?);
     parts.push(mos(tech, "i1p", P, p, &[("p", "b1", "mon", "vdd")])?);
@@ -265,6 +266,10 @@ mod tests {
         for line in ["xoutn_in bo b1 sn vss ", "xoutn_en sn en vss vss ", "xoutp_in bo b1 sp vdd ", "xoutp_en sp enb vdd vdd "] {
             assert!(text.contains(line), "missing {line}");
         }
+
+        // No dummy finger loads b1, the last stage's input
+        assert!(text.contains("xi1n_n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=2"));
+        assert!(!text.lines().any(|line| line.starts_with("xdum") && line.contains(" b1 ")));
 
         // The switch conducts while the stage is off: NMOS on enb, PMOS on en
         assert!(text.contains("xretn_n bo enb mid vss "));

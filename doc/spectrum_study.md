@@ -4,26 +4,26 @@
 
 The output chain is `pg_ring` → `pg_buffer` → `pg_filter` → `out`, into 50 Ω with 150 fF of pad. The study began on the signed-off ring, glitch generator, bank and start logic of `views/`. It changed two of them on the way: the bank's MIM units grew from 4.5 µm to 6.5 µm for longer bursts, and the ring's `vv` decoupling was cut from five fingers to three so that a burst runs at the trimmed frequency (R14).
 
-The chosen point is the buffer `buffer_q` and the filter of `e_N1` with its first ladder capacitor cut to 0.70 pF, built in Rust as `pg_buffer` and `pg_filter` (`crates/uwb-pg/src/output.rs`) inside the schematic of `uwb_pg`. No point of the study meets every row. The chosen one misses `psd_peak` at every corner and `psd_mask` at `ss` and `ff`. Its figures were printed by `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0` on the schematic of `uwb_pg`, with `vctrl` trimmed in `cal` mode at each corner (0.7406 V, 0.6422 V and 0.8426 V for 5.007, 5.014 and 5.008 GHz):
+The chosen point is the buffer `buffer_q` with a first stage of two fingers, and the filter of `e_N1` with its first ladder capacitor cut to 0.70 pF, built in Rust as `pg_buffer` and `pg_filter` (`crates/uwb-pg/src/output.rs`) inside the schematic of `uwb_pg`. No point of the study meets every row. The chosen one misses `psd_peak` at every corner and `psd_mask` at `ss` and `ff`. Its figures were printed by `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0` on the schematic of `uwb_pg`, with `vctrl` trimmed in `cal` mode at each corner (0.7406 V, 0.6422 V and 0.8426 V for 5.009, 5.016 and 5.010 GHz):
 
 | Row | Limit | `tt` | `ss` | `ff` |
 |---|---|---|---|---|
-| `psd_mask` | at least 0 dB | 0.87 dB (code 2, 1.6 GHz) | −0.79 dB (code 2, 1.6 GHz) | −0.30 dB (code 3, 1.0 GHz) |
-| `psd_peak` | at least −50 dBm/MHz | −51.83 | −50.99 | −54.59 |
-| `bw10` | at least 500 MHz | 2,071 MHz | 1,460 MHz | 3,535 MHz |
-| `energy` | at most 10 pJ | 4.48 pJ | 5.09 pJ | 4.60 pJ |
-| `pulse_settled` (project) | at most 1 % | 0.23 % | 0.46 % | 0.26 % |
-| `burst_offset` (project) | at most 2 % | 0.35 % (5.017 GHz) | 1.11 % (4.944 GHz) | 2.92 % (5.146 GHz) |
+| `psd_mask` | at least 0 dB | 1.90 dB (code 2, 1.6 GHz) | −0.46 dB (code 2, 1.6 GHz) | −0.55 dB (code 3, 1.0 GHz) |
+| `psd_peak` | at least −50 dBm/MHz | −51.90 | −51.34 | −54.44 |
+| `bw10` | at least 500 MHz | 2,228 MHz | 1,496 MHz | 3,593 MHz |
+| `energy` | at most 10 pJ | 4.47 pJ | 5.09 pJ | 4.59 pJ |
+| `pulse_settled` (project) | at most 1 % | 0.25 % | 0.72 % | 0.23 % |
+| `burst_offset` (project) | at most 2 % | 0.39 % (5.020 GHz) | 1.07 % (4.946 GHz) | 2.98 % (5.149 GHz) |
 
-The peak is set by code 3 at every corner, and the mean of `mid` over the last period of code 3 is 0.525 V, 0.503 V and 0.553 V.
+The peak is set by code 3 at every corner, and the mean of `mid` over the last period of code 3 is 0.504 V, 0.472 V and 0.539 V.
 
 ### Buffer `buffer_q`
 
-All transistors are `sg13_lv` devices with l = 0.13 µm. The generated `pg_buffer` adds a dummy finger at each end of every array.
+All transistors are `sg13_lv` devices with l = 0.13 µm. The generated `pg_buffer` adds a dummy finger at each end of every array, and its first stage has two fingers (the candidate file has one).
 
 | Part | Devices | Function |
 |---|---|---|
-| First stage | inverter `mon` → `b1`, NMOS 1 µm, PMOS 2 µm | kept small, because the ring's `f0_high` at `ss` has 0.08 % margin with this load |
+| First stage | inverter `mon` → `b1`, NMOS 1 µm and PMOS 2 µm, two fingers each with `b1` the inner drain | kept small, because the ring's `f0_high` at `ss` has 0.16 % margin with this load |
 | Enable | inverters `start` → `enb` → `en`, each NMOS 4 µm (2 fingers), PMOS 8 µm (4 fingers) | fast enable and disable |
 | Last stage | tristate inverter `b1` → `bo`, NMOS 8 µm and PMOS 16 µm (4 fingers each) with stacked enable devices of the same size | drives the filter while `start` is high |
 | Return switch | transmission gate `bo` – `mid`, NMOS 8 µm (gate `enb`), PMOS 16 µm (gate `en`) | holds `bo` at `mid` outside the burst |
@@ -152,8 +152,9 @@ The stiffer 2.9 kΩ divider of `buffer_e` on the same cells (`w65_e_N1_split8`) 
 The point that the study keeps follows from `w65_m_N1_split8` and `w65_e_N1_split8` in three steps, each run on the schematic of `uwb_pg` with `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0`, one corner a run.
 
 1. The bank was built with 6.5 µm units (`GlitchDesign::unit_side`), and its extracted widths are in `doc/glitch.md`.
-2. The mid-rail divider was set between the two that were tried: two 0.5 µm × 23 µm `rppd`, about 6 kΩ Thevenin, 50 µA (0.6 pJ a period) by hand. the mean of `mid` over the last period of code 3 is 0.50 V to 0.55 V over the corners, and `periodic_error` is at most 0.46 % over `out` and `mid`, where 12.5 kΩ gave 2.39 %.
+2. The mid-rail divider was set between the two that were tried: two 0.5 µm × 23 µm `rppd`, about 6 kΩ Thevenin, 50 µA (0.6 pJ a period) by hand. the mean of `mid` over the last period of code 3 is 0.47 V to 0.54 V over the corners, and `periodic_error` is at most 0.72 % over `out` and `mid`, where 12.5 kΩ gave 2.39 %.
 3. Two changes to the filter were tried on the pulse bench, one at a time, against the ladder of `e_N1`. At that time the bench stepped at most 20 ps (see below).
+4. The first stage was given two fingers, so that its dummies sit on the rails and not on `b1` (see "The chain and the pulse bench").
 
 | Filter | `tt` margin, peak | `ss` margin, peak | `ff` margin, peak |
 |---|---|---|---|
@@ -161,6 +162,7 @@ The point that the study keeps follows from `w65_m_N1_split8` and `w65_e_N1_spli
 | trial A: notch capacitors 180 fF, centre 1.03 GHz at `tt` | −2.37 dB, −50.93 | −3.05 dB, −50.25 | 0.02 dB, −53.82 |
 | trial B: first capacitor 0.70 pF, kept | 1.03 dB, −51.79 | −0.57 dB, −51.03 | −0.87 dB, −54.79 |
 | trial B with the 5 ps step of the committed bench | 0.87 dB, −51.83 | −0.79 dB, −50.99 | −0.30 dB, −54.59 |
+| trial B, 5 ps, first stage of two fingers, kept | 1.90 dB, −51.90 | −0.46 dB, −51.34 | −0.55 dB, −54.44 |
 
 Trial A lowers the notch to cover 1.0 GHz at `ff`, as "Longer bursts" proposed, and gains 1.2 dB of margin there, but opens 1.6 GHz at `tt` and `ss` and costs more than 2 dB at both. Trial B lowers the first corner of the ladder a little and gains 0.2 dB to 0.3 dB of margin at every corner for 0.1 dB of peak. No change to the filter alone moved the least peak, which is set at `ff` by a code-3 burst whose `bo` swings only 0.7 V.
 
@@ -170,11 +172,13 @@ At first `pulse` stepped at most 20 ps through the eight periods. At `ff` a copy
 
 ### The chain and the pulse bench
 
-The chain of `benches/study/chain.py` and the pulse bench were compared on the chosen point at `ff`, both at 8 periods. With `buffer_q` the chain (2 ps step) gave 0.30 dB and −53.91 dBm/MHz (`q_N2_split8`), 0.6 dB and 0.7 dB above the pulse bench. With the generated `views/pg_buffer.spice` in its place it gave −0.29 dB and −54.61 dBm/MHz (`python3 benches/study/chain.py gen_N2 views/pg_buffer.spice 'LADDER' 8 --corners ff`), within 0.02 dB of the pulse bench. The difference is therefore the dummy fingers that the generated buffer carries: those of the 1-finger first stage share their drain with `b1`, and those of the last stage sit on the stack nodes `sn` and `sp`. A first stage of two fingers with the drain in the middle keeps its dummies on the rails, which the layout should take up. The energy figures agree to 0.3 % (4.59 pJ and 4.60 pJ at code 3).
+The chain of `benches/study/chain.py` and the pulse bench were compared at `ff` on trial B with the 5 ps bench, before the first stage had two fingers, both at 8 periods. With `buffer_q` the chain (2 ps step) gave 0.30 dB and −53.91 dBm/MHz (`q_N2_split8`), 0.6 dB and 0.7 dB above the pulse bench. With the generated `views/pg_buffer.spice` of trial B in its place it gave −0.29 dB and −54.61 dBm/MHz (`python3 benches/study/chain.py gen_N2 views/pg_buffer.spice 'LADDER' 8 --corners ff`), within 0.02 dB of the pulse bench. The difference is therefore the dummy fingers that the generated buffer carries: those of the 1-finger first stage shared their drain with `b1`, those of the last stage sit on the stack nodes `sn` and `sp`, and those of the return switch on `mid`. The energy figures agree to 0.3 % (4.59 pJ and 4.60 pJ at code 3).
+
+A first stage of two fingers with `b1` as the inner drain keeps its dummies on the rails. On the pulse bench it raised the least margin from −0.79 dB to −0.55 dB and the window by 0.4 dB, but it moved the corners unevenly: +1.0 dB of margin at `tt`, +0.33 dB at `ss` and −0.25 dB at `ff`, with the peak 0.35 dB lower at `ss` and 0.15 dB higher at `ff`. The rest of the 0.6 dB lies with the dummies of the stacks, which sit on `sn` and `sp` because each stack's two devices share their inner diffusion; it was not isolated by a run. The chosen point keeps the two-finger first stage.
 
 ### The burst's own frequency
 
-R14 allowed two mends: in the ring, or a trim on the burst. The ring was mended. Its `vv` decoupling was cut from five fingers of 8 µm × 2 µm to three, after which the extracted ring's first two periods are within 1.4 % of its settled f0 at every corner (`doc/ring_study.md`, "First periods of a burst"). On the schematic of `uwb_pg` the code-3 burst then runs at 5.017, 4.944 and 5.146 GHz at `tt`, `ss` and `ff` against the `cal`-mode trim of 5 GHz. With five fingers it ran 5.6 % (`tt`) and 14 % (`ff`) fast. The project's `burst_offset` row (at most 2 %) is met at `tt` and `ss` and missed at `ff` by 0.9 points, and is listed in `signoff/pending`. A trim on the burst was not built: a trim on silicon counts the ring in `cal` mode, and the burst is too short to count.
+R14 allowed two mends: in the ring, or a trim on the burst. The ring was mended. Its `vv` decoupling was cut from five fingers of 8 µm × 2 µm to three, after which the extracted ring's first two periods are within 1.4 % of its settled f0 at every corner (`doc/ring_study.md`, "First periods of a burst"). On the schematic of `uwb_pg` the code-3 burst then runs at 5.020, 4.946 and 5.149 GHz at `tt`, `ss` and `ff` against the `cal`-mode trim of 5 GHz. With five fingers it ran 5.6 % (`tt`) and 14 % (`ff`) fast. The project's `burst_offset` row (at most 2 %) is met at `tt` and `ss` and missed at `ff` by 1.0 point, and is listed in `signoff/pending`. A trim on the burst was not built: a trim on silicon counts the ring in `cal` mode, and the burst is too short to count.
 
 ## The line model
 
@@ -209,7 +213,7 @@ The extracted glitch generator gives longer bursts (256, 427, 575 and 704 ps at 
 
 ## Energy
 
-The plan's budget is rebuilt from the chosen point at `ff`, the costly corner, split by supply: `python3 benches/study/chain.py q_N2_split8 benches/study/candidates/buffer_q.spice 'LADDER' 8 --split --corners ff`, with the ladder of the chosen point and the signed-off cells in `views/`. Each figure is the charge over the last 10 ns period times VDD, and the `din` source's own energy (0.005 pJ) is in the glitch line. The total at code 3 agrees with the `pulse` bench's `energy3_pj` at `ff` (4.60 pJ) to 0.3 %.
+The plan's budget is rebuilt from the chosen point at `ff`, the costly corner, split by supply: `python3 benches/study/chain.py q_N2_split8 benches/study/candidates/buffer_q.spice 'LADDER' 8 --split --corners ff`, with the ladder of the chosen point and the signed-off cells in `views/`. Each figure is the charge over the last 10 ns period times VDD, and the `din` source's own energy (0.005 pJ) is in the glitch line. The chain's buffer is `buffer_q` with a one-finger first stage and no dummies. The total at code 3 agrees with the `pulse` bench's `energy3_pj` at `ff` on the chosen point (4.59 pJ) to 0.1 %.
 
 | Sub-block | Code 0 | Code 1 | Code 2 | Code 3 | Plan |
 |---|---|---|---|---|---|
@@ -252,8 +256,8 @@ In three periods, code 0 at `ss` shows up to 17.9 % of periodic error on `out`. 
 
 ## Next steps
 
-No point meets `psd_mask` and `psd_peak` together. The chosen point misses `psd_mask` by 0.79 dB at `ss` (1.6 GHz) and 0.30 dB at `ff` (1.0 GHz), and `psd_peak` by 0.99 dB at `ss` and 4.59 dB at `ff`. Its window at `ff`, margin plus peak excess, is −4.9 dB. The parts of that window are the ones above: bursts of two to four periods, the unbalanced half-period at each end, and a last stage that drives the filter as a current. The next attempts are
+No point meets `psd_mask` and `psd_peak` together. The chosen point misses `psd_mask` by 0.46 dB at `ss` (1.6 GHz) and 0.55 dB at `ff` (1.0 GHz), and `psd_peak` by 1.34 dB at `ss` and 4.44 dB at `ff`. Its window at `ff`, margin plus peak excess, is −5.0 dB. The parts of that window are the ones above: bursts of two to four periods, the unbalanced half-period at each end, and a last stage that drives the filter as a current. The next attempts are
 
-1. the first stage's dummies off `b1`, worth about 0.6 dB of margin and 0.7 dB of peak at `ff` by the comparison above;
+1. the stacks' dummies off `sn` and `sp`, for what remains of the 0.6 dB of margin and 0.7 dB of peak at `ff` that the comparison above puts on the dummies;
 2. a retuned ladder from the line model on the lines of the chosen point, lowering the lowest ladder corner so that 1.0 GHz at `ff` is covered without opening 1.6 GHz at `ss`;
 3. the extracted widths, which are longer than the schematic's and move the peak up and the margin down (see "Widths"). The pulse rows are judged on them once `uwb_pg` is drawn.
