@@ -94,7 +94,9 @@ the signoff report, each with its command.
        every corner (−51.90, −51.34 and −54.44 dBm/MHz at ``tt``, ``ss``
        and ``ff``). Both are listed with these figures. The PSD measure is
        checked against the closed form of a fifth-derivative Gaussian train
-       and against ngspice's ``fourier`` (``tests/test_pulsemeas.py``).
+       and against ngspice's ``fourier`` (``tests/test_pulsemeas.py``), and
+       the study's own chain deck read the same point within 0.02 dB at
+       ``ff`` (``doc/spectrum_study.md``, "The chain and the pulse bench").
    * - R6
      - Benches that raised ``cal`` at t = 0 left the ring at its equilibrium,
        and a failed measure voided the run.

@@ -145,14 +145,14 @@ Per corner, `w65_m_N1_split8` gives the following (least margin over the codes, 
 
 The longer bursts draw more return current out of `mid` (−9.2 µA at `ff` code 3), so with the 12.5 kΩ divider `mid` falls to 0.41 V at `ss` code 3 and is still moving after 8 periods. The periodic error then misses the 1 % row on codes 2 and 3 at `tt` and `ss`. Energy stays far below 10 pJ (4.78 pJ at `ss` code 3, 4.23 pJ at `ff`).
 
-The stiffer 2.9 kΩ divider of `buffer_e` on the same cells (`w65_e_N1_split8`) holds `mid` between 0.537 V and 0.604 V and settles every code and corner within 0.09 %, at 5.69 pJ (5.32 pJ at `ff`). Its margin falls to −0.21 dB at `ff` code 3 (1.0 GHz) and its window is −3.8 dB. No point with longer bursts meets every row. The next step is to retune the notch and ladder with the line model from `w65_e_N1_split8`, lowering the notch centre so that it covers 1.0 GHz at `ff`, and to look for a divider between 2.9 kΩ and 12.5 kΩ that settles within 1 % in 8 periods.
+The stiffer 2.9 kΩ divider of `buffer_e` on the same cells (`w65_e_N1_split8`) holds `mid` between 0.537 V and 0.604 V and settles every code and corner within 0.09 %, at 5.69 pJ (5.32 pJ at `ff`). Its margin falls to −0.21 dB at `ff` code 3 (1.0 GHz) and its window is −3.8 dB. No point with longer bursts meets every row. The next step at that stage was to retune the notch and ladder with the line model from `w65_e_N1_split8`, lowering the notch centre so that it covers 1.0 GHz at `ff`, and to look for a divider between 2.9 kΩ and 12.5 kΩ that settles within 1 % in 8 periods.
 
 ## The chosen point
 
-The point that the study keeps follows from `w65_m_N1_split8` and `w65_e_N1_split8` in three steps, each run on the schematic of `uwb_pg` with `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0`, one corner a run.
+The point that the study keeps follows from `w65_m_N1_split8` and `w65_e_N1_split8` in four steps, each run on the schematic of `uwb_pg` with `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0`, one corner a run.
 
 1. The bank was built with 6.5 µm units (`GlitchDesign::unit_side`), and its extracted widths are in `doc/glitch.md`.
-2. The mid-rail divider was set between the two that were tried: two 0.5 µm × 23 µm `rppd`, about 6 kΩ Thevenin, 50 µA (0.6 pJ a period) by hand. the mean of `mid` over the last period of code 3 is 0.47 V to 0.54 V over the corners, and `periodic_error` is at most 0.72 % over `out` and `mid`, where 12.5 kΩ gave 2.39 %.
+2. The mid-rail divider was set between the two that were tried: two 0.5 µm × 23 µm `rppd`, about 6 kΩ Thevenin, 50 µA and 0.6 pJ a period from the nominal sheet resistance. The mean of `mid` over the last period of code 3 is 0.47 V to 0.54 V over the corners, and `periodic_error` is at most 0.72 % over `out` and `mid`, where 12.5 kΩ gave 2.39 %.
 3. Two changes to the filter were tried on the pulse bench, one at a time, against the ladder of `e_N1`. At that time the bench stepped at most 20 ps (see below).
 4. The first stage was given two fingers, so that its dummies sit on the rails and not on `b1` (see "The chain and the pulse bench").
 
@@ -172,7 +172,7 @@ At first `pulse` stepped at most 20 ps through the eight periods. At `ff` a copy
 
 ### The chain and the pulse bench
 
-The chain of `benches/study/chain.py` and the pulse bench were compared at `ff` on trial B with the 5 ps bench, before the first stage had two fingers, both at 8 periods. With `buffer_q` the chain (2 ps step) gave 0.30 dB and −53.91 dBm/MHz (`q_N2_split8`), 0.6 dB and 0.7 dB above the pulse bench. With the generated `views/pg_buffer.spice` of trial B in its place it gave −0.29 dB and −54.61 dBm/MHz (`python3 benches/study/chain.py gen_N2 views/pg_buffer.spice 'LADDER' 8 --corners ff`), within 0.02 dB of the pulse bench. The difference is therefore the dummy fingers that the generated buffer carries: those of the 1-finger first stage shared their drain with `b1`, those of the last stage sit on the stack nodes `sn` and `sp`, and those of the return switch on `mid`. The energy figures agree to 0.3 % (4.59 pJ and 4.60 pJ at code 3).
+The chain of `benches/study/chain.py` and the pulse bench were compared at `ff` on trial B with the 5 ps bench, before the first stage had two fingers, both at 8 periods. With `buffer_q` the chain (2 ps step) gave 0.30 dB and −53.91 dBm/MHz (`q_N2_split8`), 0.6 dB and 0.7 dB above the pulse bench. With the generated `views/pg_buffer.spice` of trial B in its place it gave −0.29 dB and −54.61 dBm/MHz (`python3 benches/study/chain.py gen_N2 views/pg_buffer.spice 'LADDER' 8 --corners ff`), within 0.02 dB of the pulse bench. The difference is therefore the dummy fingers that the generated buffer carries: those of the 1-finger first stage shared their drain with `b1`, those of the last stage sit on the stack nodes `sn` and `sp`, and those of the return switch on `mid`. The energy figures agree to 0.2 % (4.59 pJ and 4.60 pJ at code 3).
 
 A first stage of two fingers with `b1` as the inner drain keeps its dummies on the rails. On the pulse bench it raised the least margin from −0.79 dB to −0.55 dB and the window by 0.4 dB, but it moved the corners unevenly: +1.0 dB of margin at `tt`, +0.33 dB at `ss` and −0.25 dB at `ff`, with the peak 0.35 dB lower at `ss` and 0.15 dB higher at `ff`. The rest of the 0.6 dB lies with the dummies of the stacks, which sit on `sn` and `sp` because each stack's two devices share their inner diffusion; it was not isolated by a run. The chosen point keeps the two-finger first stage.
 
@@ -224,7 +224,7 @@ The plan's budget is rebuilt from the chosen point at `ff`, the costly corner, s
 | Mid-rail source | 0.67 | 0.70 | 0.71 | 0.74 pJ | 0.3 pJ (static) |
 | Total | 1.90 | 3.03 | 3.82 | 4.59 pJ | 5.6 pJ |
 
-The ring costs more than twice its line at code 3, whose burst now lasts about 0.76 ns at `ff` on the extracted bank, and about 1.5 times the 1.9 pJ that R17 predicted for four cycles. The buffer and filter cost a tenth of their line, because the last stage of 8/16 µm draws about 0.19 pJ and the filter's energy comes back through the return switch. The mid-rail divider costs twice the static line: two 0.5 µm × 23 µm `rppd` of about 11 kΩ each at `bcs` draw 1.2 V / 22 kΩ, 55 µA, which is 0.65 pJ in a 10 ns period by hand against 0.67 pJ to 0.74 pJ simulated (the rest is the return current). The whole chain leaves 5.4 pJ of the 10 pJ row unused at `ff`. No chain point of the study drew more than 6.3 pJ, so energy never bound the search.
+The ring costs more than twice its line at code 3, whose burst is longer with the 6.5 µm bank units, and about 1.5 times the 1.9 pJ that R17 predicted for four cycles. The buffer and filter cost a tenth of their line, because the last stage of 8/16 µm draws about 0.19 pJ and the filter's energy comes back through the return switch. The mid-rail divider costs twice the static line: two 0.5 µm × 23 µm `rppd` of about 11 kΩ each at `bcs` draw 1.2 V / 22 kΩ, 55 µA, which is 0.65 pJ in a 10 ns period from Ohm's law, against 0.67 pJ to 0.74 pJ simulated (the rest is the return current). The whole chain leaves 5.4 pJ of the 10 pJ row unused at `ff`. No chain point of the study drew more than 6.3 pJ, so energy never bound the search.
 
 The earlier point `m_N1_split8` (4.5 µm bank units, five fingers on `vv`, 12.5 kΩ divider) split as 0.50, 2.23, 0.23, 0.16 and 0.33 pJ at code 3, 3.46 pJ in all.
 
