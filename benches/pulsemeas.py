@@ -8,7 +8,7 @@ import sys
 from operator import mul
 
 from ringmeas import (MeasureError, falling_crossings, mean_over, print_figure, read_table, rising_crossings,
-                      run_report)
+                      run_report, value_at)
 
 PERIODS = 8
 CODES = (0, 1, 2, 3)
@@ -63,15 +63,10 @@ def window(times, values, first, last):
     """Samples from first to last, with the ends interpolated."""
     if not times[0] <= first < last <= times[-1]:
         raise MeasureError(f"window {first:.4g} s to {last:.4g} s is outside the waveform")
-
-    def at(when):
-        index = min(max(bisect.bisect_left(times, when), 1), len(times) - 1)
-        t0, t1 = times[index - 1], times[index]
-        return values[index - 1] + (values[index] - values[index - 1]) * (when - t0) / (t1 - t0)
-
     low, high = bisect.bisect_right(times, first), bisect.bisect_left(times, last)
     inner_times, inner_values = times[low:high], values[low:high]
-    return [first] + inner_times + [last], [at(first)] + inner_values + [at(last)]
+    ends = value_at(times, values, first), value_at(times, values, last)
+    return [first] + inner_times + [last], [ends[0]] + inner_values + [ends[1]]
 
 
 def resample(times, values, queries):

@@ -98,7 +98,7 @@ class LadderTest(unittest.TestCase):
         omega = 2 * math.pi * frequency
         capacitor = 1 / (1j * omega * 1e-12)
         load = 1 / (1 / 50 + 1j * omega * 150e-15)
-        print(f"one capacitor at 5 GHz: |H| {abs(transfer[0]):.6f}, by hand {abs(load / (load + capacitor)):.6f}")
+        print(f"one capacitor at 5 GHz: |H| {abs(transfer[0]):.6f}, closed form {abs(load / (load + capacitor)):.6f}")
         self.assertAlmostEqual(complex(transfer[0]), load / (load + capacitor), places=12)
         self.assertAlmostEqual(complex(admittance[0]), 1 / (load + capacitor), places=12)
 
@@ -112,7 +112,7 @@ class LadderTest(unittest.TestCase):
         node = 1 / (1 / 200 + 1 / branch)
         first = 1 / (1j * omega * 0.5e-12)
         expected = node / (node + first) * load / branch
-        print(f"one RC section at 2 GHz: |H| {abs(transfer[0]):.6f}, by hand {abs(expected):.6f}")
+        print(f"one RC section at 2 GHz: |H| {abs(transfer[0]):.6f}, closed form {abs(expected):.6f}")
         self.assertAlmostEqual(complex(transfer[0]), expected, places=12)
         self.assertAlmostEqual(complex(admittance[0]), 1 / (first + node), places=12)
 

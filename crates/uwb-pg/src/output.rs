@@ -10,6 +10,9 @@ use enamel_grid::tech::MosKind::{self, N, P};
 use enamel_grid::tech::Tech;
 use enamel_grid::{Cell, Error, Result};
 
+use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
+use crate::ring::PORTS as RING_PORTS;
+
 pub const BUFFER_PORTS: [&str; 6] = ["mon", "start", "bo", "mid", "vdd", "vss"];
 pub const FILTER_PORTS: [&str; 3] = ["bo", "out", "vss"];
 pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
@@ -225,16 +228,21 @@ pub fn uwb_pg(blocks: &[&Rc<Cell>]) -> Result<Cell> {
     for port in TOP_PORTS {
         top.port(port);
     }
+    // Every block's ports land on top-level nets of the same names
     let instances: [(&str, &str, &[&str]); 6] = [
-        ("xglitch", "pg_glitch", &["din", "d0", "d1", "x", "b0", "b1", "pulse", "vdd", "vss"]),
-        ("xbank", "pg_bank", &["x", "b0", "b1", "vss"]),
-        ("xstart", "pg_start", &["pulse", "cal", "start", "vdd", "vss"]),
-        ("xring", "pg_ring", &["start", "vctrl", "mon", "vdd", "vss"]),
-        ("xbuffer", "pg_buffer", &["mon", "start", "bo", "mid", "vdd", "vss"]),
-        ("xfilter", "pg_filter", &["bo", "out", "vss"]),
+        ("xglitch", "pg_glitch", &GLITCH_PORTS),
+        ("xbank", "pg_bank", &BANK_PORTS),
+        ("xstart", "pg_start", &START_PORTS),
+        ("xring", "pg_ring", &RING_PORTS),
+        ("xbuffer", "pg_buffer", &BUFFER_PORTS),
+        ("xfilter", "pg_filter", &FILTER_PORTS),
     ];
-    for (name, block, nets) in instances {
-        top.place(name, find(block)?, Transform::default(), nets)?;
+    for (name, block, ports) in instances {
+        let cell = find(block)?;
+        if !cell.ports.iter().map(String::as_str).eq(ports.iter().copied()) {
+            return Err(Error::Invalid(format!("uwb_pg: {block} has ports {}, not {}", cell.ports.join(" "), ports.join(" "))));
+        }
+        top.place(name, cell, Transform::default(), ports)?;
     }
     Ok(top)
 }
@@ -359,10 +367,10 @@ mod tests {
             Rc::new(cell)
         };
         let blocks = [
-            block("pg_glitch", &["din", "d0", "d1", "x", "b0", "b1", "pulse", "vdd", "vss"]),
-            block("pg_bank", &["x", "b0", "b1", "vss"]),
-            block("pg_start", &["pulse", "cal", "start", "vdd", "vss"]),
-            block("pg_ring", &["start", "vctrl", "mon", "vdd", "vss"]),
+            block("pg_glitch", &GLITCH_PORTS),
+            block("pg_bank", &BANK_PORTS),
+            block("pg_start", &START_PORTS),
+            block("pg_ring", &RING_PORTS),
             block("pg_buffer", &BUFFER_PORTS),
             block("pg_filter", &FILTER_PORTS),
         ];
@@ -381,6 +389,9 @@ mod tests {
         let odd = block("pg_filter", &["bo", "out"]);
         wrong[5] = &odd;
         assert!(uwb_pg(&wrong).is_err());
+        let swapped = block("pg_filter", &["out", "bo", "vss"]);
+        wrong[5] = &swapped;
+        assert!(uwb_pg(&wrong).is_err(), "ports in another order are refused");
         assert!(uwb_pg(&references[..5]).is_err(), "a missing block is refused");
     }
 }

@@ -127,9 +127,9 @@ Each attempt below is a different circuit or filter structure. Every one falls s
 
 ## Longer bursts
 
-The ring's `vv` decoupling is now 3 fingers, so a burst runs at the 5 GHz trim, and the bank's MIM units set the pulse widths. Points with a `w` name were run with `--cells` pointing at a folder with the signed-off ring, glitch generator and start logic and a bank whose `cap_cmim` units have the side given in the table (4.5 µm was the signed-off bank then). For example
+The ring's `vv` decoupling is now 3 fingers, so a burst runs at the 5 GHz trim, and the bank's MIM units set the pulse widths. Points with a `w` name were run with `--cells` pointing at a folder with the signed-off ring, glitch generator and start logic and a bank whose `cap_cmim` units have the side given in the table (4.5 µm was the signed-off bank then). Such a folder holds `pg_ring.spice`, `pg_glitch.spice`, `pg_bank.spice` and `pg_start.spice` as `make views` writes them into `build/spice/` with `GlitchDesign::unit_side` set to that side. The 6.5 µm folder of these runs is identical to today's `views/`, so for example
 
-    python3 benches/study/chain.py w65_m_N1_split8 benches/study/candidates/buffer_m.spice 'LADDER' 8 --split --cells /work/scratch/cells65
+    python3 benches/study/chain.py w65_m_N1_split8 benches/study/candidates/buffer_m.spice 'LADDER' 8 --split --cells views
 
 with the ladder of `e_N1`. The `d3` inverter of the glitch generator keeps l = 0.13 µm in every point.
 
