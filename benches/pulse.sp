@@ -71,10 +71,16 @@ let vctrl_trim = $best_vctrl
 let f0_cal_ghz = $best_ghz
 print vctrl_trim f0_cal_ghz
 
+* Run the ring in cal mode at the trimmed vctrl, din held high so that no pulse
+* starts, for the lines that a trim puts on out
+alterparam vctrl_v = $best_vctrl
+reset
+tran 1p 12n 0 5p
+wrdata calmode.txt v(out) v(xdut.mon)
+
 * Run eight periods of din at each code with cal low. Steps of at most 5 ps:
 * at ff a 20 ps bound read the least mask margin 0.58 dB low against a 2 ps
 * bound, and 5 ps read it within 0.02 dB of the 2 ps run
-alterparam vctrl_v = $best_vctrl
 alterparam cal_v = 0
 alterparam din_low = 0
 
@@ -84,7 +90,7 @@ reset
 tran 1p 80n 0 5p
 let supply = -i(vdd)
 let din_current = -i(vdin)
-wrdata pulse0.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current
+wrdata pulse0.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current v(xdut.bo)
 
 alterparam d0_v = $vsup
 alterparam d1_v = 0
@@ -92,7 +98,7 @@ reset
 tran 1p 80n 0 5p
 let supply = -i(vdd)
 let din_current = -i(vdin)
-wrdata pulse1.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current
+wrdata pulse1.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current v(xdut.bo)
 
 alterparam d0_v = 0
 alterparam d1_v = $vsup
@@ -100,7 +106,7 @@ reset
 tran 1p 80n 0 5p
 let supply = -i(vdd)
 let din_current = -i(vdin)
-wrdata pulse2.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current
+wrdata pulse2.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current v(xdut.bo)
 
 alterparam d0_v = $vsup
 alterparam d1_v = $vsup
@@ -108,6 +114,6 @@ reset
 tran 1p 80n 0 5p
 let supply = -i(vdd)
 let din_current = -i(vdin)
-wrdata pulse3.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current
+wrdata pulse3.txt v(out) v(xdut.mid) v(xdut.mon) v(xdut.start) v(vdd) supply v(din) din_current v(xdut.bo)
 .endc
 .end

@@ -12,7 +12,12 @@ from ringmeas import (MeasureError, falling_crossings, mean_over, print_figure, 
 
 PERIODS = 8
 CODES = (0, 1, 2, 3)
-COLUMNS = ("out", "mid", "mon", "start", "vdd", "supply", "din", "din_current")
+COLUMNS = ("out", "mid", "mon", "start", "vdd", "supply", "din", "din_current", "bo")
+CAL_FILE = "calmode.txt"
+CAL_COLUMNS = ("out", "mon")
+CAL_FROM_S = 4e-9
+CAL_END_S = 12e-9
+CAL_CROSSINGS = 3
 END_TOLERANCE_S = 1e-12
 DIN_FALL_S = 2e-9
 DIN_RISE_S = 7e-9
@@ -233,6 +238,51 @@ def periodic_error(times, values, prf, name="the signal"):
     return max(abs(a - b) for a, b in zip(now, before)) / peak
 
 
+def balance(times, bo, mid, first, last):
+    """Area of bo - mid from first to last, in V s."""
+    moments, high = window(times, bo, first, last)
+    _, low = window(times, mid, first, last)
+    area = 0.0
+    for index in range(1, len(moments)):
+        span = moments[index] - moments[index - 1]
+        area += span * (high[index - 1] - low[index - 1] + high[index] - low[index]) / 2
+    return area
+
+
+def cal_margin(path, rload, vdd):
+    """Least mask margin in dB of out in cal mode, the frequency of that line, its cycles and window.
+
+    The window runs from the first rising vdd/2 crossing of mon after CAL_FROM_S
+    to the last one before the end, so that it holds a whole number of ring
+    cycles, and is taken as one period of out.
+    """
+    times, columns = read_table(path)
+    if len(columns) != len(CAL_COLUMNS):
+        raise MeasureError(f"{path}: expected {len(CAL_COLUMNS)} signals, found {len(columns)}")
+    if times[-1] < CAL_END_S - END_TOLERANCE_S:
+        raise MeasureError(f"{path}: the run ends at {times[-1] * 1e9:.4f} ns, "
+                           f"before the {CAL_END_S * 1e9:g} ns planned")
+    signals = dict(zip(CAL_COLUMNS, columns))
+    edges = [t for t in rising_crossings(times, signals["mon"], vdd / 2) if CAL_FROM_S < t < times[-1]]
+    if len(edges) < CAL_CROSSINGS:
+        raise MeasureError(f"{path}: {len(edges)} rising edges of mon after {CAL_FROM_S * 1e9:g} ns, "
+                           f"{CAL_CROSSINGS} needed: the ring must run in cal mode")
+    first, last = edges[0], edges[-1]
+    moments, volts = window(times, signals["out"], first, last)
+
+    # Remove the straight line through out at the window's ends, because a slow settling
+    # drift is no emission and, left in, would leak into the low lines as a false line
+    slope = (volts[-1] - volts[0]) / (last - first)
+    volts = [v - volts[0] - slope * (t - first) for t, v in zip(moments, volts)]
+
+    period = last - first
+    count = line_count(1 / period)
+    coefficients = fourier_lines(moments, volts, count)
+    lines = [(k / period, line_dbm(c, rload)) for k, c in zip(range(1, count + 1), coefficients)]
+    margin, worst = mask_margin(lines)
+    return margin, worst, len(edges) - 1, period
+
+
 def burst_frequency(times, mon, start, vdd, prf):
     """Frequency in Hz of mon while start is high in the last period, or 0.
 
@@ -277,6 +327,7 @@ def code_figures(path, prf, rload, vdd):
             "error_mid": periodic_error(times, signals["mid"], prf, "mid"),
             "burst": burst_frequency(times, signals["mon"], signals["start"], vdd, prf),
             "mid": mean_over(times, signals["mid"], first, last),
+            "balance": balance(times, signals["bo"], signals["mid"], first, last),
         }
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from error
@@ -286,14 +337,18 @@ def report_pulse(folder):
     prf, rload, vdd = parameter("PRF"), parameter("RLOAD"), parameter("VDD")
     target = parameter("F_TRIM")
     results = [code_figures(os.path.join(folder, f"pulse{code}.txt"), prf, rload, vdd) for code in CODES]
+    cal, cal_line, cycles, span = cal_margin(os.path.join(folder, CAL_FILE), rload, vdd)
 
     # Report progress on stderr
     for code, found in zip(CODES, results):
         print(f"pulsemeas: code {code} energy {found['energy'] * 1e12:.4f} pJ, "
               f"margin {found['margin']:.3f} dB at {found['worst'] / 1e9:.2f} GHz, "
               f"peak {found['peak']:.3f} dBm, bw10 {found['bandwidth'] / 1e6:.1f} MHz, "
-              f"periodic error {found['error_out']:.2e} (out) {found['error_mid']:.2e} (mid)",
+              f"periodic error {found['error_out']:.2e} (out) {found['error_mid']:.2e} (mid), "
+              f"balance {found['balance'] * 1e12:+.3f} ps V",
               file=sys.stderr)
+    print(f"pulsemeas: cal mode margin {cal:.3f} dB at {cal_line / 1e9:.3f} GHz, "
+          f"over {cycles} ring cycles in {span * 1e9:.4f} ns", file=sys.stderr)
 
     worst = min(results, key=lambda found: found["margin"])
     error_out = max(found["error_out"] for found in results)
@@ -320,10 +375,16 @@ def report_pulse(folder):
     print_figure("burst_offset", burst_offset(widest["burst"], target), 6)
     print_figure("peak_line_ghz", widest["top_line"] / 1e9)
     print_figure("mid_v", widest["mid"])
+    print_figure("balance_psv", max(abs(found["balance"]) for found in results) * 1e12, 3)
+    for code, found in zip(CODES, results):
+        print_figure(f"balance{code}_psv", found["balance"] * 1e12, 3)
+    print_figure("cal_margin_db", cal, 3)
+    print_figure("cal_line_ghz", cal_line / 1e9)
 
 
 USAGE = """usage: pulsemeas.py pulse [FOLDER]
-FOLDER defaults to $SIGNOFF_DIR. SIGNOFF_PRF, SIGNOFF_RLOAD, SIGNOFF_VDD and SIGNOFF_F_TRIM must be set."""
+FOLDER holds pulse0.txt .. pulse3.txt and calmode.txt, and defaults to $SIGNOFF_DIR.
+SIGNOFF_PRF, SIGNOFF_RLOAD, SIGNOFF_VDD and SIGNOFF_F_TRIM must be set."""
 
 
 def main(arguments):

@@ -6,11 +6,14 @@ vdd vdd 0 {vdd}
 vst start 0 pwl 0 0 0.2n 0 0.21n {vdd}
 vc vctrl 0 0
 
-* first buffer stage as load, on its own supply: two fingers each, as in pg_buffer
-xbn1 buf1 mon 0 0 sg13_lv_nmos w=1u l=0.13u ng=2
-xbp1 buf1 mon vbuf vbuf sg13_lv_pmos w=2u l=0.13u ng=2
-xbn2 buf2 buf1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xbp2 buf2 buf1 vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=1
+* first and second buffer stages as load, on their own supply, as in pg_buffer in cal mode:
+* the first stage's pull-up cut and its output held low
+xbn1 buf1 mon 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
+xbp1 buf1 mon bufs vbuf sg13_lv_pmos w=1.8u l=0.13u ng=2
+xbh1 bufs vbuf vbuf vbuf sg13_lv_pmos w=20u l=0.13u ng=4
+xbc1 buf1 vbuf 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=2
+xbn2 buf2 buf1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xbp2 buf2 buf1 vbuf vbuf sg13_lv_pmos w=4u l=0.13u ng=2
 vbuf vbuf 0 {vdd}
 
 .control

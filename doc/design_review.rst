@@ -247,6 +247,127 @@ After the first layout
      - Rebuilt with one supply a sub-block in ``doc/spectrum_study.md``
        ("Energy"). The limit stays at 10 pJ.
 
+After the output spectrum study
+-------------------------------
+
+Once the spectrum study was recorded, the output stage, the layout of the
+buffer and filter and the top cell were read again against the
+specification. The figures in these failing cases come from that reading,
+unless a row cites a document of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, and state
+   * - R18
+     - ``start`` is the OR of ``pulse`` and ``cal``, and it enables the last
+       stage. With ``cal`` held high for a trim the ring runs continuously
+       and the last stage drives it onto ``out``, a 5 GHz line of −27.5,
+       −29.3 and −26.9 dBm at ``tt``, ``ss`` and ``ff``. That is 12 dB to
+       14 dB over the mask, and more once ``psd_peak`` is met. The trim has
+       to be repeated in the field, because the trim point moves with
+       temperature (0.529 V at ``ss_cold_low`` and 0.606 V at
+       ``ss_hot_low`` on the schematic, ``doc/crossings.md``).
+     - serious
+     - The last stage is enabled by the NAND of ``start`` and the inverted
+       ``cal``, and ``bo`` is held at ``mid`` in ``cal`` mode. The gate
+       alone left ``b2``'s edges coupling through the off last stage onto
+       ``bo`` (−4.36 dB at ``ff``, near 15 GHz), so ``cal`` also cuts the
+       first stage's pull-up and holds ``b1`` low.
+     - The ``pulse`` bench prints ``cal_margin_db``, the least line margin
+       of ``out`` under the mask with ``cal`` held high after the trim, and
+       the project's ``cal_mask`` row requires at least 0 dB. On the
+       schematic of ``uwb_pg`` it reads 32.29, 30.11 and 35.04 dB at
+       ``tt``, ``ss`` and ``ff``, and at least 28.9 dB at every crossing
+       (``doc/crossings.md``). The chain on the drawn upstream cells reads
+       31.76, 29.59 and 34.30 dB (``doc/spectrum_study.md``, "Cal mode").
+       The row waits in ``signoff/pending`` for the layout of ``uwb_pg``.
+   * - R19
+     - With the buffer's first stage on an ideal wire, the extracted ring
+       gives ``f0_high`` of 5.509 GHz at ``ss``, about 0.3 ps of period
+       inside the limit (``doc/ring_study.md``, "First periods of a burst",
+       ``signoff sim signoff/uwb_pg.toml tune --corner ss,tt,ff --samples 0``
+       in a project copy). Wiring on ``mon`` costs 0.4 ps to 0.6 ps a
+       femtofarad, so about 0.6 fF more loses the row, and the input of a
+       first stage drawn as a row cell extracts at 3.9 fF to 4.9 fF.
+     - serious
+     - The first buffer inverter is drawn inside ``pg_ring`` on ``mon``'s own
+       strap, and the benches load the ring with the extracted stage. Before
+       the top cell is drawn, the ring must be at least 1 % above the limit
+       at ``ss`` after extraction (``f0_high`` of at least 5.555 GHz).
+     - Not done. ``benches/tune.sp`` loads ``mon`` on an ideal wire with the
+       balanced first stage (1.2/1.8 µm) in its ``cal``-mode state and the
+       second stage behind it, which gives 5.5136 GHz at ``ss``
+       (``signoff sim signoff/uwb_pg.toml tune ring startup --corner
+       ss,tt,ff --samples 0``). The work item "Ring with its first
+       buffer stage" moves the stage into ``pg_ring`` and is judged by
+       ``tune`` at ``ss`` on the extracted ring with its stage, and again on
+       the extracted top cell.
+   * - R20
+     - The schematic of ``uwb_pg`` uses the schematic glitch generator and
+       bank, whose ``start`` widths at ``tt`` are 113, 350, 554 and 753 ps.
+       The drawn cells give 255.9, 518.1, 770.8 and 1003.4 ps
+       (``doc/glitch.md``, "Widths"). The study puts about 0.9 dB of mask
+       margin on the longer widths (``doc/spectrum_study.md``, "Widths"),
+       more than the spare of the candidates (0.07 dB and −0.28 dB), and
+       they add about 1 pJ at ``ss`` at code 3, which brings a segmented
+       last stage near 8.8 pJ.
+     - serious
+     - The output stage is chosen on the chain with the extracted ring,
+       glitch generator, bank and start logic, and the energy budget is
+       rebuilt at ``ss``.
+     - The study's chain ran as ``benches/study/chain.py --cells
+       build/extracted --trim`` on the netlists of ``pg_ring``,
+       ``pg_glitch``, ``pg_bank`` and ``pg_start`` written by ``signoff
+       extract``, with ``vctrl`` trimmed in ``cal`` mode on those cells, and
+       chose the output stage on them: 1.24 dB of mask margin and a peak of
+       −48.19 dBm/MHz at the weakest corners, 7.66 pJ at ``ss``. The energy
+       budget at ``ss`` comes from a ``--split`` run (``doc/spectrum_study.md``,
+       "Energy at ``ss``"). The chain's ``start`` widths are 1.2 ps to
+       33.7 ps longer than the datasheet's, because the ``glitch`` bench
+       loads ``start`` with a fixed 147 fF and not with the buffer's enable
+       input. That miss is listed in ``signoff/pending``.
+   * - R21
+     - The tiler draws one unit size an array, so a filter in one array with
+       a shared dummy border needs a unit that divides its smallest
+       capacitor. The balanced small filter then takes 20 units in 42
+       sites, about 4,600 µm², and a 3 pF filter about 11,500 µm², which
+       puts the generator near 22,800 µm², over the 20,000 µm² of the
+       ``area`` row.
+     - serious
+     - Each filter and decoupling capacitor is one plain ``cap_cmim`` plate
+       of its own size with no dummy units (about 1,060 µm² for 0.94 pF).
+       Only the bank keeps dummies, because its units must match.
+     - Not done. ``pg_filter`` is a schematic only. The work item "Output
+       buffer and high-pass filter through layout and sign-off" draws the
+       capacitors as single plates. The area of ``pg_filter`` and the
+       ``area`` row cover the finding once the cells are drawn.
+   * - R22
+     - ``.ci/run`` on a clean clone took 41 min 58 s on two cores (README,
+       "Sign-off time"), and 37 min 44 s in the review's own run. Both came
+       before the ``pulse`` bench runs on the extracted top cell, whose ring
+       alone costs several times the schematic top cell a time point. A
+       fault build that starts from an empty cargo target folder costs up
+       to 90 s.
+     - minor
+     - One cargo target folder a patch, seeded from a copy of the clean
+       build, and trim transients that end as soon as their cycles are
+       counted.
+     - In place today: the README records the time of ``.ci/run`` on a
+       clean clone under ``taskset -c 0,1``, and ``.ci/run`` prints the
+       time of ``make test`` as a whole. Every ``[[fault]]`` entry in
+       ``signoff/uwb_pg.toml`` rebuilds with ``make views``, and neither
+       that file, the ``Makefile`` nor ``.ci/run`` gives a fault build a
+       cargo target folder of its own or prints its time. The trim in
+       ``pulse`` still runs a fixed 7 ns transient at each step. The rest
+       is left to the work item "Top cell uwb_pg through layout and
+       sign-off", which times CI on two cores.
+
 Cases from the second reading
 -----------------------------
 

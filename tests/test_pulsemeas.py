@@ -36,6 +36,8 @@ FIGURES = (
     + ["bw10_mhz"] + [f"bw{code}_mhz" for code in pulsemeas.CODES]
     + ["periodic_error", "periodic_error_out", "periodic_error_mid"]
     + ["burst_ghz", "burst_offset", "peak_line_ghz", "mid_v"]
+    + ["balance_psv"] + [f"balance{code}_psv" for code in pulsemeas.CODES]
+    + ["cal_margin_db", "cal_line_ghz"]
 )
 
 # Fifth derivative of a Gaussian, one pulse in the middle of every period
@@ -121,7 +123,38 @@ DEFAULTS = {
     "din": corners([(0, VDD), (2 * NS, VDD), (2.02 * NS, 0), (7 * NS, 0), (7.02 * NS, VDD),
                     (PERIOD, VDD)]),
     "din_current": constant(0.0),
+    "bo": constant(VDD / 2),
 }
+
+# The cal-mode run: mon at 5 GHz with its rising crossings midway between 5 ps samples,
+# so that the window runs from 4.0525 ns to 11.8525 ns, 39 ring cycles
+CAL_END = pulsemeas.CAL_END_S
+CAL_RING = 5e9
+CAL_SHIFT = 52.5 * PS
+CAL_WINDOW = 39 / CAL_RING
+
+
+def cal_line(k):
+    """Frequency of line k of the cal-mode window."""
+    return k / CAL_WINDOW
+
+
+def ring(frequency=CAL_RING, stop=None):
+    """mon at frequency, held from stop on if given."""
+    def signal(t):
+        held = t if stop is None else min(t, stop)
+        return VDD / 2 + 0.55 * math.sin(2 * math.pi * frequency * (held - CAL_SHIFT))
+    return signal
+
+
+def cal_tones(lines, step=STEP):
+    """out as a sum of cosines, one for each (line number, dBm) of the cal-mode window."""
+    parts = [(line_amplitude(dbm, cal_line(k), step), 2 * math.pi * cal_line(k), 0.3 + index)
+             for index, (k, dbm) in enumerate(sorted(lines.items()))]
+    return lambda t: sum(a * math.cos(w * t + p) for a, w, p in parts)
+
+
+CAL_DEFAULTS = {"out": cal_tones({39: -60.0}), "mon": ring()}
 
 
 def sample_times(end=END, step=STEP, dense=None):
@@ -149,11 +182,21 @@ def write_run(path, signals=None, end=END, dense=None, names=pulsemeas.COLUMNS):
             handle.write("".join(f" {t:.12e}  {signals[name](t):.12e} " for name in names) + "\n")
 
 
-def write_folder(folder, codes=None, **options):
-    """pulse0.txt .. pulse3.txt with each code's signals over DEFAULTS."""
+def write_cal(path, signals=None, end=CAL_END, step=STEP, names=pulsemeas.CAL_COLUMNS):
+    """calmode.txt with its signals over CAL_DEFAULTS, sampled every step up to end."""
+    signals = dict(CAL_DEFAULTS, **(signals or {}))
+    ticks = list(range(0, round(end / FS), round(step / FS))) + [round(end / FS)]
+    with open(path, "w") as handle:
+        for t in (tick / 1e15 for tick in ticks):
+            handle.write("".join(f" {t:.12e}  {signals[name](t):.12e} " for name in names) + "\n")
+
+
+def write_folder(folder, codes=None, cal=None, **options):
+    """pulse0.txt .. pulse3.txt with each code's signals over DEFAULTS, and calmode.txt."""
     codes = codes or [{}] * len(pulsemeas.CODES)
     for code, signals in zip(pulsemeas.CODES, codes):
         write_run(os.path.join(folder, f"pulse{code}.txt"), signals, **options)
+    write_cal(os.path.join(folder, pulsemeas.CAL_FILE), cal)
 
 
 def run_script(*arguments, folder=None, environment=ENVIRONMENT):
@@ -180,7 +223,7 @@ def measure_figures(test, codes=None, **options):
     test.assertEqual(result.returncode, 0, result.stderr)
     values = figures(result.stdout)
     test.assertEqual(sorted(values), sorted(FIGURES))
-    test.assertEqual(len(result.stderr.strip().splitlines()), len(pulsemeas.CODES), result.stderr)
+    test.assertEqual(len(result.stderr.strip().splitlines()), len(pulsemeas.CODES) + 1, result.stderr)
     return values
 
 
@@ -503,11 +546,12 @@ class TestEnergy(unittest.TestCase):
         for code in pulsemeas.CODES:
             lines += [f"let supply{code} = -i(vvdd{code})",
                       f"wrdata pulse{code}.txt v(top{code}) v(mid) v(mon) v(start) v(vdd{code}) "
-                      f"supply{code} v(din) din_current"]
+                      f"supply{code} v(din) din_current v(mid)"]
         lines += [".endc", ".end"]
 
         with tempfile.TemporaryDirectory() as folder:
             run_ngspice(folder, "energy.sp", "\n".join(lines) + "\n")
+            write_cal(os.path.join(folder, pulsemeas.CAL_FILE))
             result = run_script("pulse", folder=folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         values = figures(result.stdout)
@@ -521,6 +565,7 @@ class TestEnergy(unittest.TestCase):
         self.assertAlmostEqual(values["energy_pj"] * 1e-12 / (4e-12 * VDD ** 2), 1.0, delta=0.01)
         self.assertAlmostEqual(values["mid_v"], VDD / 2, delta=1e-6)
         self.assertEqual(values["burst_ghz"], 0)
+        self.assertEqual(values["balance_psv"], 0)
 
 
 def bump(height, centre):
@@ -647,6 +692,177 @@ class TestBurst(unittest.TestCase):
         self.assertAlmostEqual(values["mid_v"], 0.62, delta=1e-4)
 
 
+def square(duty, cycles=4, first=3 * NS, cycle=200 * PS, edge=20 * PS, swing=0.3, mid=VDD / 2):
+    """bo as a square wave of cycles about mid from first into every period, high for duty of each cycle.
+
+    Every edge takes edge and is centred on its crossing of mid. The wave leaves mid
+    on its first rising crossing and comes back to it on its last, by half edges.
+    """
+    half = edge / 2
+    points = [(0, mid), (first, mid), (first + half, mid + swing)]
+    for index in range(cycles):
+        fall, again = first + (index + duty) * cycle, first + (index + 1) * cycle
+        points += [(fall - half, mid + swing), (fall + half, mid - swing), (again - half, mid - swing)]
+        points.append((again + half, mid + swing) if index < cycles - 1 else (again, mid))
+    points.append((PERIOD, mid))
+    return corners(points)
+
+
+# Sample the bursts of bo every 1 ps, so that every corner of the square wave is a sample
+SQUARE_SAMPLES = (2.9 * NS, 3.9 * NS, PS)
+
+
+class TestBalance(unittest.TestCase):
+    def test_square_wave_against_its_closed_form(self):
+        # 0.3 V x 800 ps x (2 x 0.56 - 1) = 28.8 ps V above mid, and as much below it at 44 %
+        for duty, area in ((0.56, 28.8), (0.44, -28.8)):
+            with self.subTest(duty=duty):
+                values = measure_figures(self, [{"bo": square(duty)}] * 4, dense=SQUARE_SAMPLES)
+                for code in pulsemeas.CODES:
+                    self.assertAlmostEqual(values[f"balance{code}_psv"], area, delta=1e-3)
+                self.assertAlmostEqual(values["balance_psv"], 28.8, delta=1e-3)
+
+    def test_function_in_volt_seconds(self):
+        times = [LAST + index * PS for index in range(10001)]
+        times[-1] = END
+        bo = square(0.56)
+        area = pulsemeas.balance(times, [bo(t) for t in times], [VDD / 2] * len(times), LAST, END)
+        self.assertAlmostEqual(area / 28.8e-12, 1.0, delta=1e-6)
+
+    def test_bo_on_a_moving_mid_is_balanced(self):
+        def mid(t):
+            return VDD / 2 + 0.05 * math.sin(2 * math.pi * PRF * t)
+
+        values = measure_figures(self, [{"mid": mid, "bo": mid}] * 4)
+        self.assertAlmostEqual(values["balance_psv"], 0.0, delta=1e-3)
+
+    def test_largest_magnitude_in_both_orders(self):
+        # 53 % gives 0.3 V x 800 ps x 0.06 = 14.4 ps V
+        for larger in (0.56, 0.44):
+            for one, other in ((1, 3), (3, 1)):
+                with self.subTest(larger=larger, larger_code=one):
+                    codes = swapped({}, {"bo": square(larger)}, {"bo": square(0.53)}, one, other)
+                    values = measure_figures(self, codes, dense=SQUARE_SAMPLES)
+                    signed = 28.8 if larger > 0.5 else -28.8
+                    self.assertAlmostEqual(values["balance_psv"], 28.8, delta=1e-3)
+                    self.assertAlmostEqual(values[f"balance{one}_psv"], signed, delta=1e-3)
+                    self.assertAlmostEqual(values[f"balance{other}_psv"], 14.4, delta=1e-3)
+                    self.assertAlmostEqual(values["balance0_psv"], 0.0, delta=1e-3)
+
+
+def cal_run(cal, step=STEP, end=CAL_END):
+    """Margin, line, ring cycles and window of a calmode.txt with cal's signals over CAL_DEFAULTS."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, pulsemeas.CAL_FILE)
+        write_cal(path, cal, end=end, step=step)
+        return pulsemeas.cal_margin(path, RLOAD, VDD)
+
+
+def cal_figures(test, cal, step=STEP):
+    """Margin and line of a cal-mode run over the default ring, whose window is 39 cycles."""
+    margin, line, cycles, span = cal_run(cal, step)
+    test.assertEqual(cycles, 39)
+    test.assertAlmostEqual(span / CAL_WINDOW, 1.0, delta=1e-9)
+    return margin, line
+
+
+def cosine(amplitude, frequency, phase=0.3):
+    return lambda t: amplitude * math.cos(2 * math.pi * frequency * t + phase)
+
+
+class TestCalMargin(unittest.TestCase):
+    def test_tone_of_known_amplitude(self):
+        # A 50 mV cosine into 50 ohm carries A^2/(2R) = 25 uW, -16.02 dBm, so the margin is -25.28 dB;
+        # 1 ps samples keep the sinc^2 of the piecewise-linear curve below 0.002 dB
+        amplitude = 0.05
+        dbm = 10 * math.log10(amplitude ** 2 / (2 * RLOAD) / 1e-3)
+        margin, line = cal_figures(self, {"out": cosine(amplitude, CAL_RING)}, step=PS)
+        self.assertAlmostEqual(margin, -41.3 - dbm, delta=0.05)
+        self.assertAlmostEqual(line, CAL_RING, delta=1e3)
+
+    def test_report_prints_the_tone(self):
+        values = measure_figures(self, cal={"out": cal_tones({39: -50.0})})
+        self.assertAlmostEqual(values["cal_margin_db"], 8.7, delta=1e-3)
+        self.assertAlmostEqual(values["cal_line_ghz"], 5.0, delta=1e-6)
+
+    def test_tone_in_the_gps_band(self):
+        # Line 10 of the 7.8 ns window, 1.282 GHz, lies under the -75.3 dBm limit of 0.96 to 1.61 GHz
+        self.assertEqual(pulsemeas.fcc_mask_dbm(cal_line(10)), -75.3)
+        values = measure_figures(self, cal={"out": cal_tones({10: -80.0, 39: -60.0})})
+        self.assertAlmostEqual(values["cal_margin_db"], 4.7, delta=1e-3)
+        self.assertAlmostEqual(values["cal_line_ghz"], cal_line(10) / GHZ, delta=1e-4)
+
+    def test_least_of_two_tones_in_both_orders(self):
+        # Line 117 is 15 GHz, under -51.3 dBm; line 39 is 5 GHz, under -41.3 dBm
+        for lines, least, k in (({39: -45.0, 117: -52.3}, 1.0, 117), ({39: -42.3, 117: -55.0}, 1.0, 39),
+                                ({39: -44.3, 117: -52.8}, 1.5, 117), ({39: -42.8, 117: -54.3}, 1.5, 39)):
+            with self.subTest(lines=lines):
+                margin, line = cal_figures(self, {"out": cal_tones(lines)})
+                self.assertAlmostEqual(margin, least, delta=1e-3)
+                self.assertAlmostEqual(line, cal_line(k), delta=1e3)
+
+    def test_ramp_is_not_an_emission(self):
+        # Left in, a 0.2 V drift over the run would read -17.7 dBm on the first line
+        tone = cal_tones({39: -45.0, 10: -80.0})
+        alone = cal_figures(self, {"out": tone})
+        for slope in (0.2 / CAL_END, -0.2 / CAL_END):
+            with self.subTest(slope=slope):
+                margin, line = cal_figures(self, {"out": lambda t: tone(t) + 0.1 + slope * t})
+                self.assertAlmostEqual(margin, alone[0], delta=0.1)
+                self.assertAlmostEqual(line, alone[1], delta=1e3)
+
+    def test_just_past_and_within_the_limit(self):
+        for margin in (-0.05, 0.05):
+            with self.subTest(margin=margin):
+                values = measure_figures(self, cal={"out": cal_tones({39: -41.3 - margin})})
+                self.assertAlmostEqual(values["cal_margin_db"], margin, delta=2e-3)
+                self.assertAlmostEqual(values["cal_line_ghz"], 5.0, delta=1e-6)
+
+    def test_ring_that_stops_fails(self):
+        # mon's rising crossings after 4 ns fall at 4.0525, 4.2525 and 4.4525 ns
+        for stop in (3.9 * NS, 4.1 * NS, 4.35 * NS):
+            with self.subTest(stop=stop), self.assertRaises(pulsemeas.MeasureError) as caught:
+                cal_run({"mon": ring(stop=stop)})
+            self.assertIn("ring must run in cal mode", str(caught.exception))
+        with self.assertRaises(pulsemeas.MeasureError):
+            cal_run({"mon": constant(0.0)})
+
+    def test_three_crossings_just_suffice(self):
+        margin, line, cycles, span = cal_run({"mon": ring(stop=4.5 * NS), "out": cal_tones({39: -50.0})})
+        self.assertEqual(cycles, 2)
+        self.assertAlmostEqual(span, 0.4 * NS, delta=1e-16)
+        self.assertAlmostEqual(margin, 8.7, delta=1e-3)
+        self.assertAlmostEqual(line, 5e9, delta=1e3)
+
+    def test_crossings_before_four_ns_do_not_count(self):
+        # A faster ring before 4 ns adds crossings there but does not move the window
+        def mon(t):
+            return ring(7e9)(t) if t < 3.9 * NS else ring()(t)
+
+        margin, line = cal_figures(self, {"mon": mon, "out": cal_tones({10: -80.0})})
+        self.assertAlmostEqual(margin, 4.7, delta=1e-3)
+
+    def test_agrees_with_a_tone_and_a_ramp_in_ngspice(self):
+        amplitude = 0.05
+        deck = "\n".join([
+            "a 5 GHz tone on a 0.2 V drift, and a 5 GHz monitor",
+            "vtone out drift sin(0 {amplitude} 5e9)".format(amplitude=amplitude),
+            "vdrift drift 0 pwl(0 0 12n 0.2)",
+            f"vmon mon 0 sin({VDD / 2} 0.55 5e9 {CAL_SHIFT:.6g})",
+            f"rload out 0 {RLOAD}", "rmon mon 0 1k",
+            ".control", "set num_threads=1", "tran 1p 12n 0 1p",
+            f"wrdata {pulsemeas.CAL_FILE} v(out) v(mon)", ".endc", ".end",
+        ]) + "\n"
+        with tempfile.TemporaryDirectory() as folder:
+            run_ngspice(folder, "calmode.sp", deck)
+            margin, line, cycles, _ = pulsemeas.cal_margin(os.path.join(folder, pulsemeas.CAL_FILE), RLOAD, VDD)
+        dbm = 10 * math.log10(amplitude ** 2 / (2 * RLOAD) / 1e-3)
+        print(f"ngspice tone: margin {margin:.4f} dB, A^2/(2R) gives {-41.3 - dbm:.4f} dB", file=sys.stderr)
+        self.assertEqual(cycles, 39)
+        self.assertAlmostEqual(margin, -41.3 - dbm, delta=0.05)
+        self.assertAlmostEqual(line, 5e9, delta=1e3)
+
+
 class TestBadInput(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -705,9 +921,10 @@ class TestBadInput(unittest.TestCase):
                     self.assertIn("the run ends at", self.assert_fails(result))
 
     def test_missing_or_extra_column(self):
+        expected = f"expected {len(pulsemeas.COLUMNS)} signals"
         for names in (pulsemeas.COLUMNS[:-1], pulsemeas.COLUMNS + ("din",)):
             with self.subTest(count=len(names)):
-                self.assertIn("expected 8 signals", self.assert_fails(measure(names=names)))
+                self.assertIn(expected, self.assert_fails(measure(names=names)))
 
     def test_missing_parameter(self):
         self.assertEqual(run_script("pulse", folder=self.good.name).returncode, 0)
@@ -732,6 +949,44 @@ class TestBadInput(unittest.TestCase):
 
     def test_dead_output(self):
         self.assertIn("out is 0", self.assert_fails(measure([{}, {}, {"out": constant(0.0)}, {}])))
+
+    def test_file_without_bo(self):
+        old = ("out", "mid", "mon", "start", "vdd", "supply", "din", "din_current")
+        self.assertIn(f"expected {len(pulsemeas.COLUMNS)} signals", self.assert_fails(measure(names=old)))
+
+    def test_missing_cal_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copytree(self.good.name, folder, dirs_exist_ok=True)
+            os.remove(os.path.join(folder, pulsemeas.CAL_FILE))
+            self.assertIn(pulsemeas.CAL_FILE, self.assert_fails(run_script("pulse", folder=folder)))
+
+    def test_garbled_cal_file(self):
+        def spoil(rows, text):
+            fields = rows[100].split()
+            fields[3] = text
+            return rows[:100] + [" ".join(fields)] + rows[101:]
+
+        edits = {
+            "short row": lambda rows: rows[:100] + [rows[100][:40]] + rows[101:],
+            "not a number": lambda rows: spoil(rows, "0.6x"),
+            "nan": lambda rows: spoil(rows, "nan"),
+            "empty": lambda rows: [],
+            "extra column": lambda rows: [row + " " + " ".join(row.split()[:2]) for row in rows],
+            "ends early": lambda rows: rows[:len(rows) // 2],
+        }
+        for case, edit in edits.items():
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as folder:
+                shutil.copytree(self.good.name, folder, dirs_exist_ok=True)
+                path = os.path.join(folder, pulsemeas.CAL_FILE)
+                with open(path) as handle:
+                    rows = handle.read().splitlines()
+                with open(path, "w") as handle:
+                    handle.write("\n".join(edit(rows)) + "\n")
+                self.assertIn(pulsemeas.CAL_FILE, self.assert_fails(run_script("pulse", folder=folder)))
+
+    def test_cal_ring_that_stops(self):
+        result = measure(cal={"mon": ring(stop=4.35 * NS)})
+        self.assertIn("ring must run in cal mode", self.assert_fails(result))
 
     def test_no_folder_or_command(self):
         self.assert_fails(run_script("pulse"))

@@ -275,8 +275,8 @@ class DeckTest(unittest.TestCase):
     def test_bench_parts_kept(self):
         text = ring_cost.deck_text(self.bench, "ring.spice", "as_extracted", "ss", 0.0, "/kits")
         for line in ("xdut start vctrl mon vdd 0 pg_ring", "vst start 0 pwl 0 0 0.2n 0 0.21n {vdd}",
-                     "xbn1 buf1 mon 0 0 sg13_lv_nmos w=1u l=0.13u ng=2",
-                     "xbp2 buf2 buf1 vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=1", "vbuf vbuf 0 {vdd}"):
+                     "xbn1 buf1 mon 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2",
+                     "xbh1 bufs vbuf vbuf vbuf sg13_lv_pmos w=20u l=0.13u ng=4", "vbuf vbuf 0 {vdd}"):
             with self.subTest(line=line):
                 self.assertIn(line, self.bench_circuit_lines())
                 self.assertIn(line, text.splitlines())

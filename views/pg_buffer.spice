@@ -1,24 +1,50 @@
 * pg_buffer schematic, written by uwb-pg (crates/uwb-pg)
-.subckt pg_buffer mon start bo mid vdd vss
-xi1n_n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi1p_p b1 mon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xdum_i1p_i1p_left vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdum_i1p_i1p_right vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xenn_a enb start vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xenn_b en enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+.subckt pg_buffer mon start cal bo mid vdd vss
+xi1n_n b1 mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xi1p_p b1 mon s1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
+xdum_i1p_i1p_left s1 vdd s1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+xdum_i1p_i1p_right s1 vdd s1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+xi1h_h s1 cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xdum_i1h_i1h_left vdd vdd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xdum_i1h_i1h_right vdd vdd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xi1c_c b1 cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+xdum_i1c_i1c_left vss vss vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xdum_i1c_i1c_right vss vss vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+xi2n_n b2 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xdum_i2n_i2n_left vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdum_i2n_i2n_right vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi2p_p b2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xdum_i2p_i2p_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdum_i2p_i2p_right vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcaln_n calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdum_caln_caln_left vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdum_caln_caln_right calb vss calb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcalp_p calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdum_calp_calp_left vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdum_calp_calp_right calb vdd calb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnandn_s enb start ens vss sg13_lv_nmos w=8u l=0.13u ng=4
+xnandn_c ens calb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xdum_nandn_nandn_left ens vss ens vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdum_nandn_nandn_right ens vss ens vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnandp_s enb start vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xdum_nandp_nandp_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdum_nandp_nandp_right vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnandc_c enb calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xdum_nandc_nandc_left vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdum_nandc_nandc_right vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xenn_n en enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdum_enn_enn_left vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdum_enn_enn_right vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xenp_a enb start vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xenp_b en enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xenp_p en enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdum_enp_enp_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdum_enp_enp_right vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xoutn_in bo b1 sn vss sg13_lv_nmos w=8u l=0.13u ng=4
+xoutn_in bo b2 sn vss sg13_lv_nmos w=8u l=0.13u ng=4
 xoutn_en sn en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xdum_outn_outn_left sn vss sn vss sg13_lv_nmos w=2u l=0.13u ng=1
 xdum_outn_outn_right sn vss sn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xoutp_in bo b1 sp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xoutp_in bo b2 sp vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xoutp_en sp enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xdum_outp_outp_left sp vdd sp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xdum_outp_outp_right sp vdd sp vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import chain
+import filter_search
 import spectrum
 
 PERIOD = spectrum.PERIOD_S
@@ -240,6 +241,25 @@ class SearchTest(unittest.TestCase):
         return {(corner, code): {"ladder": ladder, "bo": bo.astype(complex)}
                 for corner in ("tt", "ss", "ff") for code in range(4)}
 
+    def test_filter_mim_counts_the_notch(self):
+        ladder = {"series": [0.5e-12, 1e-12], "shunt": [200.0], "notch": {"r": 1000.0, "c": 0.1e-12}}
+        self.assertAlmostEqual(filter_search.filter_mim_f(ladder), 1.9e-12, delta=1e-18)
+
+    def test_climb_holds_the_mim_bound(self):
+        start = {"series": [0.5e-12, 1e-12], "shunt": [200.0]}
+        objective = filter_search.aim(1.0, -49.0)
+        best = filter_search.climb(self.references(), start, 300.0, 30, 5, 1.6e-12, objective)
+        print(f"climb under 1.6 pF: {best['mim_f'] * 1e12:.3f} pF")
+        self.assertLessEqual(best["mim_f"], 1.6e-12)
+        self.assertGreaterEqual(objective(best), objective({**spectrum.ladder_figures(self.references(), start, 300.0)}))
+        with self.assertRaises(spectrum.ModelError):
+            filter_search.climb(self.references(), start, 300.0, 30, 5, 1.4e-12, objective)
+
+    def test_aim_takes_the_further_of_the_two(self):
+        objective = filter_search.aim(1.0, -49.0)
+        self.assertEqual(objective({"margin_db": 3.0, "peak_dbm": -50.0}), -1.0)
+        self.assertEqual(objective({"margin_db": 0.5, "peak_dbm": -47.0}), -0.5)
+
     def test_fixed_seed_repeats(self):
         first = spectrum.search(self.references(), 300.0, 300.0, 20, 7)
         second = spectrum.search(self.references(), 300.0, 300.0, 20, 7)
@@ -297,9 +317,55 @@ class ChainPiecesTest(unittest.TestCase):
         columns = np.zeros((len(times), len(chain.COLUMNS)))
         columns[:, 0] = out
         columns[:, 1] = 0.6
+        columns[:, 3] = 1.2 * ((phase > 0.02) & (phase < 0.08))
         columns[:, 4] = 0.6 + out
         columns[:, 5] = 1e-3
         return times, columns
+
+    def test_start_width_and_balance(self):
+        times, columns = self.columns(3)
+        columns[:, 4] += 0.1 * ((times % PERIOD) / PERIOD < 0.05)
+        figures = chain.measure(times, columns, 3)
+        print(f"start 600 ps planned: {figures['start_ps']:.2f} ps, balance {figures['balance_psv']:.2f} ps V")
+        self.assertAlmostEqual(figures["start_ps"], 600.0, delta=5.0)
+        self.assertAlmostEqual(figures["balance_psv"], 0.1 * 0.05 * PERIOD * 1e12, delta=1.0)
+
+    def buffer_file(self):
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "buffer.spice"
+        path.write_text(BUFFER)
+        return str(path)
+
+    def test_buffer_ports_map_by_name(self):
+        text = BUFFER.replace("mon start bo mid vdd vss", "mon start cal run bo mid vdd vss")
+        ports = chain.buffer_ports(text)
+        self.assertEqual(chain.buffer_call(ports, False), "xbuf mon start cal run bo mid vdd 0 pg_buffer")
+        self.assertEqual(chain.buffer_call(ports + chain.SPLIT_SUPPLIES[2:], True),
+                         "xbuf mon start cal run bo mid vdd 0 vfirst vlast vmid pg_buffer")
+        deck = chain.deck("tt", 0, self.buffer_file(), {"series": [1e-12], "shunt": []}, 3, split=True)
+        self.assertIn("xbuf mon start bo mid vdd 0 vfirst vlast vmid pg_buffer", deck.splitlines())
+        with self.assertRaises(chain.ChainError):
+            chain.buffer_call(ports + ["mystery"], False)
+        with self.assertRaises(chain.ChainError):
+            chain.buffer_ports(".subckt other a b\n.ends")
+
+    def test_cal_frequency_of_a_running_and_a_dead_ring(self):
+        times = np.arange(0, chain.TRIM_RUN_S, 1e-12)
+        running = 0.6 + 0.6 * np.sin(2 * math.pi * 5e9 * times)
+        with tempfile.TemporaryDirectory() as folder:
+            np.savetxt(Path(folder) / "trim.txt", np.column_stack([times, running]))
+            f0 = chain.cal_f0(Path(folder))
+            np.savetxt(Path(folder) / "trim.txt", np.column_stack([times, 0.6 + 0.3 * (running - 0.6)]))
+            dead = chain.cal_f0(Path(folder))
+        print(f"5 GHz sine: {f0 / 1e9:.4f} GHz, half swing: {dead}")
+        self.assertAlmostEqual(f0 / 1e9, 5.0, places=3)
+        self.assertEqual(dead, 0.0)
+
+    def test_run_without_a_start_pulse_raises(self):
+        times, columns = self.columns(3)
+        columns[:, 3] = 0.0
+        with self.assertRaises(chain.ChainError):
+            chain.measure(times, columns, 3)
 
     def test_measure_energy_and_error(self):
         times, columns = self.columns(3)

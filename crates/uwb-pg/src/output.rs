@@ -13,7 +13,7 @@ use enamel_grid::{Cell, Error, Result};
 use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
 use crate::ring::PORTS as RING_PORTS;
 
-pub const BUFFER_PORTS: [&str; 6] = ["mon", "start", "bo", "mid", "vdd", "vss"];
+pub const BUFFER_PORTS: [&str; 7] = ["mon", "start", "cal", "bo", "mid", "vdd", "vss"];
 pub const FILTER_PORTS: [&str; 3] = ["bo", "out", "vss"];
 pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
 
@@ -33,7 +33,15 @@ pub const fn fingers(width: i64, count: usize) -> Fingers {
 pub struct BufferDesign {
     /// First stage on the ring monitor, NMOS then PMOS.
     pub first: (Fingers, Fingers),
-    /// Each inverter of the enable chain.
+    /// The first stage's PMOS header and the NMOS that holds b1 low, both on cal.
+    pub first_off: (Fingers, Fingers),
+    /// Second stage, from b1 to the last stage's input b2.
+    pub second: (Fingers, Fingers),
+    /// Each NMOS of the enable NAND's stack, and its PMOS on start.
+    pub nand: (Fingers, Fingers),
+    /// The enable NAND's PMOS on the inverted cal, and the inverter that makes it.
+    pub cal: (Fingers, (Fingers, Fingers)),
+    /// The inverter from enb to en.
     pub enable: (Fingers, Fingers),
     /// Every device of the last stage's NMOS and PMOS stacks.
     pub last: (Fingers, Fingers),
@@ -48,7 +56,11 @@ pub struct BufferDesign {
 impl Default for BufferDesign {
     fn default() -> Self {
         Self {
-            first: (fingers(500, 2), fingers(1000, 2)),
+            first: (fingers(600, 2), fingers(900, 2)),
+            first_off: (fingers(5000, 4), fingers(250, 2)),
+            second: (fingers(1000, 2), fingers(2000, 2)),
+            nand: (fingers(2000, 4), fingers(2000, 4)),
+            cal: (fingers(1000, 2), (fingers(500, 1), fingers(1000, 1))),
             enable: (fingers(2000, 2), fingers(2000, 4)),
             last: (fingers(2000, 4), fingers(4000, 4)),
             switch: (fingers(2000, 4), fingers(4000, 4)),
@@ -72,9 +84,9 @@ pub struct FilterDesign {
 impl Default for FilterDesign {
     fn default() -> Self {
         Self {
-            series_ff: vec![700.0, 1060.0, 1360.0, 919.0, 2000.0],
-            shunt_ohm: vec![513.0, 1990.0, 2050.0, 1370.0],
-            notch: Some((859.0, 157.0)),
+            series_ff: vec![340.0, 468.6],
+            shunt_ohm: vec![244.6],
+            notch: Some((660.7, 165.2)),
         }
     }
 }
@@ -139,20 +151,38 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
     let mut parts = Vec::new();
 
     // Invert the ring monitor with a stage much smaller than a ring stage. Give it an even
-    // number of fingers, so that b1 is an inner drain and the dummies sit on the rails
+    // number of fingers, so that b1 is an inner drain and the dummies sit off b1
     let (n, p) = design.first;
     parts.push(mos(tech, "i1n", N, n, &[("n", "b1", "mon", "vss")])?);
-    parts.push(mos(tech, "i1p", P, p, &[("p", "b1", "mon", "vdd")])?);
+    parts.push(mos(tech, "i1p", P, p, &[("p", "b1", "mon", "s1")])?);
 
-    // Derive both enable phases from start
+    // Stop b1 in cal mode. A toggling b2 couples through the off last stage onto bo and puts a
+    // 15 GHz line over the mask, so the first stage's pull-up is cut and b1 held low instead
+    let (header, hold) = design.first_off;
+    parts.push(mos(tech, "i1h", P, header, &[("h", "s1", "cal", "vdd")])?);
+    parts.push(mos(tech, "i1c", N, hold, &[("c", "b1", "cal", "vss")])?);
+
+    // Sharpen the edges into the last stage, so that its duty follows the ring's
+    let (n, p) = design.second;
+    parts.push(mos(tech, "i2n", N, n, &[("n", "b2", "b1", "vss")])?);
+    parts.push(mos(tech, "i2p", P, p, &[("p", "b2", "b1", "vdd")])?);
+
+    // Enable the last stage from start and not cal, so that a trim in cal mode leaves bo at mid
+    let (pull_up, (n, p)) = design.cal;
+    parts.push(mos(tech, "caln", N, n, &[("n", "calb", "cal", "vss")])?);
+    parts.push(mos(tech, "calp", P, p, &[("p", "calb", "cal", "vdd")])?);
+    let (n, p) = design.nand;
+    parts.push(mos(tech, "nandn", N, n, &[("s", "enb", "start", "ens"), ("c", "ens", "calb", "vss")])?);
+    parts.push(mos(tech, "nandp", P, p, &[("s", "enb", "start", "vdd")])?);
+    parts.push(mos(tech, "nandc", P, pull_up, &[("c", "enb", "calb", "vdd")])?);
     let (n, p) = design.enable;
-    parts.push(mos(tech, "enn", N, n, &[("a", "enb", "start", "vss"), ("b", "en", "enb", "vss")])?);
-    parts.push(mos(tech, "enp", P, p, &[("a", "enb", "start", "vdd"), ("b", "en", "enb", "vdd")])?);
+    parts.push(mos(tech, "enn", N, n, &[("n", "en", "enb", "vss")])?);
+    parts.push(mos(tech, "enp", P, p, &[("p", "en", "enb", "vdd")])?);
 
     // Drive bo only while the burst runs, input devices next to the output
     let (n, p) = design.last;
-    parts.push(mos(tech, "outn", N, n, &[("in", "bo", "b1", "sn"), ("en", "sn", "en", "vss")])?);
-    parts.push(mos(tech, "outp", P, p, &[("in", "bo", "b1", "sp"), ("en", "sp", "enb", "vdd")])?);
+    parts.push(mos(tech, "outn", N, n, &[("in", "bo", "b2", "sn"), ("en", "sn", "en", "vss")])?);
+    parts.push(mos(tech, "outp", P, p, &[("in", "bo", "b2", "sp"), ("en", "sp", "enb", "vdd")])?);
 
     // Return bo to mid-rail between bursts
     let (n, p) = design.switch;
@@ -268,24 +298,37 @@ mod tests {
     fn buffer_drives_bo_only_while_enabled_and_returns_it_to_mid() {
         let tech = by_name("ihp-sg13g2").unwrap();
         let text = netlist(pg_buffer(tech.as_ref(), &BufferDesign::default()).unwrap());
-        assert!(text.contains(".subckt pg_buffer mon start bo mid vdd vss\n"));
+        assert!(text.contains(".subckt pg_buffer mon start cal bo mid vdd vss\n"));
 
         // The stacks: input device on bo, enable device on the rail
-        for line in ["xoutn_in bo b1 sn vss ", "xoutn_en sn en vss vss ", "xoutp_in bo b1 sp vdd ", "xoutp_en sp enb vdd vdd "] {
+        for line in ["xoutn_in bo b2 sn vss ", "xoutn_en sn en vss vss ", "xoutp_in bo b2 sp vdd ", "xoutp_en sp enb vdd vdd "] {
             assert!(text.contains(line), "missing {line}");
         }
 
-        // No dummy finger loads b1, the last stage's input
-        assert!(text.contains("xi1n_n b1 mon vss vss sg13_lv_nmos w=1u l=0.13u ng=2"));
-        assert!(!text.lines().any(|line| line.starts_with("xdum") && line.contains(" b1 ")));
+        // Two inverters from mon to the last stage, and no dummy finger on b1 or b2
+        assert!(text.contains("xi1n_n b1 mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2"));
+        assert!(text.contains("xi1p_p b1 mon s1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=2"));
+        assert!(text.contains("xi2n_n b2 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2"));
+        assert!(text.contains("xi2p_p b2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2"));
+        assert!(!text.lines().any(|line| line.starts_with("xdum") && (line.contains(" b1 ") || line.contains(" b2 "))));
+
+        // cal cuts the first stage's pull-up and holds b1 low
+        assert!(text.contains("xi1h_h s1 cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4"));
+        assert!(text.contains("xi1c_c b1 cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2"));
 
         // The switch conducts while the stage is off: NMOS on enb, PMOS on en
         assert!(text.contains("xretn_n bo enb mid vss "));
         assert!(text.contains("xretp_p bo en mid vdd "));
 
-        // enb inverts start and en inverts enb
-        assert!(text.contains("xenn_a enb start vss vss "));
-        assert!(text.contains("xenn_b en enb vss vss "));
+        // enb is the NAND of start and the inverted cal, and en inverts enb
+        assert!(text.contains("xcaln_n calb cal vss vss "));
+        assert!(text.contains("xcalp_p calb cal vdd vdd "));
+        assert!(text.contains("xnandn_s enb start ens vss "));
+        assert!(text.contains("xnandn_c ens calb vss vss "));
+        assert!(text.contains("xnandp_s enb start vdd vdd "));
+        assert!(text.contains("xnandc_c enb calb vdd vdd "));
+        assert!(text.contains("xenn_n en enb vss vss "));
+        assert!(text.contains("xenp_p en enb vdd vdd "));
 
         // The divider and decoupling hang on mid
         assert_eq!(lines_with(&text, "rppd").len(), 2);
@@ -380,7 +423,7 @@ mod tests {
         println!("{text}");
         assert!(text.contains(".subckt uwb_pg din d0 d1 vctrl cal out vdd vss\n"));
         assert!(text.contains("xring start vctrl mon vdd vss pg_ring\n"));
-        assert!(text.contains("xbuffer mon start bo mid vdd vss pg_buffer\n"));
+        assert!(text.contains("xbuffer mon start cal bo mid vdd vss pg_buffer\n"));
         assert!(text.contains("xfilter bo out vss pg_filter\n"));
         assert!(text.contains("xstart pulse cal start vdd vss pg_start\n"));
 

@@ -48,20 +48,22 @@ At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.45 GHz, above the 1.3 G
 
 ## Pulse generator
 
-`pulse` runs on the schematic of `uwb_pg`, because the top cell has no layout yet. It trims `vctrl` in `cal` mode at each crossing and then runs eight periods at each code. The figures below were printed by `signoff sim signoff/crossings.toml pulse -j 4 --samples 0 --out build/signoff/cross_pulse` (9 min 54 s) on the chosen point of `doc/spectrum_study.md`, with the two-finger first stage. Margin is the least over the four codes, with its code and line, and the peak is the highest in-band line.
+`pulse` runs on the schematic of `uwb_pg`, because the top cell has no layout yet. It trims `vctrl` in `cal` mode at each crossing, runs 12 ns in `cal` mode at the trim, and then runs eight periods at each code. The figures below were printed by `signoff sim signoff/crossings.toml pulse --samples 0 -j 2 --out build/signoff/cross_pulse` (15 min 3 s on two cores) on the balanced output stage of `doc/spectrum_study.md`. Margin is the least over the four codes, with its code and line, the peak is the highest in-band line, `cal` is the least line margin of `out` with `cal` high, and balance is the largest magnitude over the codes.
 
-| Corner or crossing | Trim | Margin (dB) | Peak (dBm/MHz) | bw10 (MHz) | Energy (pJ) | Periodic error | Code-3 burst (GHz) |
-|---|---|---|---|---|---|---|---|
-| `tt` | 0.741 V, 5.009 GHz | 1.90 (code 2, 1.6 GHz) | −51.90 | 2,228 | 4.47 | 0.25 % | 5.019 (0.39 %) |
-| `ss` | 0.642 V, 5.016 GHz | −0.46 (code 2, 1.6 GHz) | −51.34 | 1,496 | 5.09 | 0.72 % | 4.946 (1.07 %) |
-| `ff` | 0.843 V, 5.010 GHz | −0.55 (code 3, 1.0 GHz) | −54.44 | 3,593 | 4.59 | 0.23 % | 5.149 (2.98 %) |
-| `ss_hot_low` | 0.606 V, 5.008 GHz | 0.04 (code 3, 1.6 GHz) | −53.09 | 1,509 | 5.28 | 0.69 % | 4.957 (0.87 %) |
-| `ss_cold_low` | 0.529 V, 4.991 GHz | 0.98 (code 3, 1.6 GHz) | −52.62 | 1,418 | 4.70 | 0.59 % | 4.922 (1.57 %) |
-| `ff_cold_high` | 0.866 V, 4.997 GHz | −0.01 (code 3, 1.0 GHz) | −52.54 | 4,794 | 4.35 | 0.23 % | 5.372 (7.43 %) |
-| `ff_hot_low` | 0.822 V, 5.001 GHz | −0.62 (code 3, 1.0 GHz) | −55.23 | 2,808 | 4.17 | 0.22 % | 5.106 (2.12 %) |
-| `ss_fast_passives` | 0.643 V, 4.987 GHz | −1.19 (code 3, 1.0 GHz) | −55.90 | 2,049 | 4.86 | 0.13 % | 4.941 (1.17 %) |
-| `ff_slow_passives` | 0.841 V, 5.007 GHz | −2.98 (code 3, 1.6 GHz) | −49.91 | 2,447 | 4.55 | 0.37 % | 5.126 (2.52 %) |
-| `sf` | 0.779 V, 4.991 GHz | 0.64 (code 2, 1.6 GHz) | −53.63 | 2,477 | 4.44 | 0.28 % | 4.987 (0.27 %) |
-| `fs` | 0.701 V, 4.991 GHz | 3.04 (code 2, 1.6 GHz) | −51.39 | 2,102 | 5.16 | 0.25 % | 4.990 (0.20 %) |
+| Corner or crossing | Trim | Margin (dB) | Peak (dBm/MHz) | bw10 (MHz) | Energy (pJ) | Periodic error | Code-3 burst (GHz) | `cal` (dB) | Balance (ps·V) |
+|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 0.741 V, 5.012 GHz | 3.16 (code 2, 1.0 GHz) | −48.79 | 2,093 | 4.74 | 0.06 % | 5.016 (0.33 %) | 32.3 | 89 |
+| `ss` | 0.643 V, 4.986 GHz | 6.22 (code 2, 1.6 GHz) | −47.65 | 1,639 | 5.37 | 0.26 % | 4.913 (1.73 %) | 30.1 | 196 |
+| `ff` | 0.844 V, 4.991 GHz | 1.91 (code 1, 1.0 GHz) | −51.35 | 2,854 | 4.86 | 0.04 % | 5.122 (2.43 %) | 35.0 | 63 |
+| `ss_hot_low` | 0.607 V, 4.993 GHz | 6.08 (code 1, 1.0 GHz) | −48.54 | 1,311 | 5.53 | 0.30 % | 4.936 (1.27 %) | 29.6 | 257 |
+| `ss_cold_low` | 0.529 V, 4.993 GHz | 7.08 (code 1, 1.0 GHz) | −49.60 | 1,602 | 4.93 | 0.30 % | 4.919 (1.61 %) | 28.9 | 300 |
+| `ff_cold_high` | 0.866 V, 5.001 GHz | 1.71 (code 1, 1.0 GHz) | −50.95 | 3,325 | 4.58 | 0.04 % | 5.367 (7.34 %) | 35.4 | 62 |
+| `ff_hot_low` | 0.822 V, 5.005 GHz | 2.86 (code 1, 1.0 GHz) | −52.18 | 2,581 | 4.40 | 0.03 % | 5.102 (2.03 %) | 34.9 | 70 |
+| `ss_fast_passives` | 0.643 V, 4.989 GHz | 0.89 (code 3, 1.0 GHz) | −51.28 | 1,704 | 5.12 | 0.06 % | 4.940 (1.21 %) | 31.8 | 174 |
+| `ff_slow_passives` | 0.841 V, 5.011 GHz | 4.39 (code 3, 1.6 GHz) | −47.65 | 2,749 | 4.81 | 0.10 % | 5.123 (2.46 %) | 32.9 | 70 |
+| `sf` | 0.779 V, 4.995 GHz | 3.92 (code 1, 1.0 GHz) | −49.73 | 2,393 | 4.71 | 0.08 % | 4.983 (0.34 %) | 33.1 | 106 |
+| `fs` | 0.701 V, 4.993 GHz | 3.73 (code 2, 1.0 GHz) | −47.98 | 1,843 | 5.48 | 0.08 % | 4.987 (0.27 %) | 31.8 | 111 |
 
-`energy`, `bw10` and the periodic error hold everywhere. `psd_mask` misses at six of the eleven, worst at `ff_slow_passives` (−2.98 dB at 1.6 GHz), where the slow passives lower the filter's corners while the fast transistors keep the burst strong; that is also the only place where `psd_peak` is met (−49.91 dBm/MHz). The burst's own frequency is more than 2 % off the trim at all four fast crossings, up to 7.43 % at `ff_cold_high`. The schematic ring reaches the 5 GHz trim at the slow crossings at 1.14 V, which the extracted ring does not (see above), so these figures will move once `uwb_pg` is drawn and extracted. The misses are listed in `signoff/pending`.
+`psd_mask`, `cal_mask`, `energy`, `bw10` and the periodic error hold at every crossing. The least mask margin is 0.89 dB at `ss_fast_passives` (code 3, 1.0 GHz), where the fast passives move the notch up while the slow transistors keep the burst long. `psd_peak` misses at `ff` and at three crossings, worst −52.18 dBm/MHz at `ff_hot_low`. Every one of them is a fast-transistor or fast-passive point whose schematic bursts are the shortest, and the chain on the drawn cells reads the peak 3.2 dB higher than the schematic at `ff`. The burst's own frequency is more than 2 % off the trim at four fast points, up to 7.34 % at `ff_cold_high`. These misses are listed in `signoff/pending`, and they are judged again once `uwb_pg` is drawn and the bench runs on its extraction.
+
+With the earlier stage (`buffer_q` and the 6.67 pF ladder) the same command had missed `psd_mask` at six of the eleven points, worst −2.98 dB at `ff_slow_passives`, and `psd_peak` at ten.

@@ -2,9 +2,163 @@
 
 ## The design
 
+The output chain is `pg_ring` → `pg_buffer` → `pg_filter` → `out`, into 50 Ω with 150 fF of pad. The ring's monitor `mon` drives two inverters, `b1` and then `b2`, into a tristate last stage that drives `bo` only while `start` is high and `cal` is low. Outside a burst a return switch holds `bo` at the mid-rail node `mid`. A twin-T notch and a second-order RC high-pass take `bo` to `out`.
+
+The stage was chosen on the chain of `benches/study/chain.py` with the extracted netlists of `pg_ring`, `pg_glitch`, `pg_bank` and `pg_start` from `signoff extract`, so that every candidate is judged on the bursts that the drawn cells make (R20). The buffer and filter are the schematics that `make views` writes. The run that judges the design is
+
+    python3 benches/study/chain.py s8_final build/spice/pg_buffer.spice 'LADDER' 8 --cells build/extracted --trim --cal --cores 2,3,4,5,6,7
+
+with the ladder of the filter below. It trims `vctrl` in `cal` mode on those cells (0.7043 V, 0.5707 V and 0.8039 V for 5.010, 5.002 and 4.988 GHz at `tt`, `ss` and `ff`), runs 8 periods at each code and judges the last.
+
+| Row | Limit | `tt` | `ss` | `ff` |
+|---|---|---|---|---|
+| `psd_mask` | at least 0 dB | 2.91 dB (code 1, 1.0 GHz) | 2.11 dB (code 0, 1.6 GHz) | 1.24 dB (code 3, 1.0 GHz) |
+| `psd_peak` | at least −50 dBm/MHz | −45.77 | −45.70 | −48.19 |
+| `bw10` | at least 500 MHz | 1,442 MHz | 1,101 MHz | 1,958 MHz |
+| `energy` | at most 10 pJ | 6.45 pJ | 7.66 pJ | 6.09 pJ |
+| `pulse_settled` (project) | at most 1 % | 0.12 % | 0.32 % | 0.04 % |
+| `cal_mask` (project) | at least 0 dB | 31.76 dB (15.0 GHz) | 29.59 dB (15.0 GHz) | 34.30 dB (15.0 GHz) |
+| balance, largest over the codes | | −173 ps·V | −356 ps·V | −75 ps·V |
+
+Both binding rows are met at every corner with at least 1 dB of mask margin and a peak above −49 dBm/MHz, which were the aims, and the filter holds 1.47 pF of MIM. The peak comes from code 3 at every corner.
+
+The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following on the same buffer and filter.
+
+| Row | `tt` | `ss` | `ff` |
+|---|---|---|---|
+| `psd_mask` | 3.16 dB (code 2, 1.0 GHz) | 6.22 dB (code 2, 1.6 GHz) | 1.91 dB (code 1, 1.0 GHz) |
+| `psd_peak` | −48.79 | −47.65 | −51.35 |
+| `bw10` | 2,093 MHz | 1,639 MHz | 2,854 MHz |
+| `energy` | 4.74 pJ | 5.37 pJ | 4.86 pJ |
+| `pulse_settled` | 0.06 % | 0.26 % | 0.04 % |
+| `burst_offset` | 0.33 % | 1.73 % | 2.43 % |
+| `cal_mask` | 32.29 dB | 30.11 dB | 35.04 dB |
+| balance, largest magnitude | 89 ps·V | 196 ps·V | 63 ps·V |
+
+The two disagree on `psd_peak` at `ff`, which the schematic misses by 1.35 dB because the schematic glitch cells give shorter bursts than the drawn ones. The chain on the drawn cells decides the design, and `psd_peak/schematic` stays in `signoff/pending` until `uwb_pg` is drawn and the bench runs on its extraction.
+
+### Buffer
+
+All transistors are `sg13_lv` devices with l = 0.13 µm. Each array of the generated `pg_buffer` has a dummy finger at each end, on a rail or on the array's own inner node, and none on `b1` or `b2`.
+
+| Part | Devices | Function |
+|---|---|---|
+| First stage | inverter `mon` → `b1`, NMOS 1.2 µm and PMOS 1.8 µm, two fingers each | the ring's only load in the buffer, with the 3 µm input gate of the earlier stage |
+| Cal cut | a 20 µm PMOS header in the first stage's pull-up and a 0.5 µm NMOS that holds `b1` low, both gated by `cal` | `b1` and `b2` stay still in `cal` mode |
+| Second stage | inverter `b1` → `b2`, NMOS 2 µm and PMOS 4 µm, two fingers each | fast edges into the last stage |
+| Enable | `calb` from a 0.5/1 µm inverter, `enb` = NAND(`start`, `calb`) with 8 µm NMOS in series and an 8 µm PMOS on `start`, `en` from a 4/8 µm inverter | the last stage drives only in a burst, never in `cal` mode (R18) |
+| Last stage | tristate inverter `b2` → `bo`, NMOS 8 µm and PMOS 16 µm with stacked enable devices of the same size | drives the filter while enabled |
+| Return switch | transmission gate `bo` – `mid`, NMOS 8 µm (gate `enb`), PMOS 16 µm (gate `en`) | holds `bo` at `mid` outside the burst |
+| Mid-rail source | two `rppd` (w = 0.5 µm, l = 23 µm) from `vdd` to `mid` and `mid` to `vss`, one 36 µm × 36 µm `cap_cmim` on `mid` | about 6 kΩ Thevenin, 1.9 pF |
+
+### Filter
+
+| Element | Value | Drawn as |
+|---|---|---|
+| Twin-T notch | R = 660.7 Ω, C = 165.2 fF, centre 1.46 GHz at `tt` | `rppd` 1 µm wide, `cap_cmim` squares |
+| First series capacitor | 340.0 fF | 15.06 µm square |
+| Shunt resistor | 244.6 Ω | `rppd` 1 µm × 0.67 µm |
+| Second series capacitor, to `out` | 468.6 fF | 17.68 µm square |
+
+The filter holds 1.47 pF of MIM, the notch's four C included, against 6.67 pF in the earlier point.
+
+## The balanced output stage
+
+### The balance figure
+
+The balance is the area of `bo` − `mid` over the last period, in ps·V, which the return switch holds at zero outside the burst. A positive figure means that `bo` sits above `mid`. `pulse` prints it for each code (`balance0_psv` to `balance3_psv`) and the largest magnitude (`balance_psv`), and the chain prints it for every run. Its tests compare it with the closed-form area of a PWL square wave of 56 % duty (4 cycles of 200 ps, ±0.3 V about 0.6 V, 0.3 V × 800 ps × 0.12 = 28.8 ps·V) and of its mirror at 44 % (`tests/test_pulsemeas.py`).
+
+### Points on the drawn cells
+
+Every point below ran with `--cells build/extracted` at 4 periods of 10 ns and `vctrl` fixed at the trims of `x_today` (0.7043 V, 0.5707 V and 0.8027 V), except `x_today` itself (8 periods, `--trim`) and `s8_final`. The window is the margin plus the peak's excess over −50 dBm/MHz at that corner. A margin of 8.70 dB less the peak's excess means that the in-band line itself binds, so that window is then 8.70 dB. Balance is given for codes 0 to 3 in ps·V. Periodic errors of the 4-period runs reach 2.4 %, so these points rank candidates, and the chosen point was run again at 8 periods.
+
+| Point | Buffer | Filter | Window `tt` / `ss` / `ff` (dB) | Least margin (dB) | Least peak (dBm/MHz) | Balance at `ss` | Energy at `ss` (pJ) |
+|---|---|---|---|---|---|---|---|
+| `x_today` | earlier buffer (1/2 µm first stage, enable from `start`) | earlier 6.67 pF | 4.16 / 0.77 / −2.38 | −1.35 | −51.04 | +38 / −67 / −216 / −312 | 7.33 |
+| `s4_g10` | one inverter 1.0/2.0 µm, NAND enable | earlier | 3.26 / −0.47 / −2.96 | −2.89 | −50.58 | +81 / +8 / −175 / −266 | 7.35 |
+| `s4_g11` | one inverter 1.1/1.9 µm | earlier | 7.66 / 1.71 / −0.05 | −1.37 | −49.41 | +116 / +147 / +39 / +52 | 7.37 |
+| `s4_g115` | one inverter 1.15/1.85 µm | earlier | 7.47 / 2.94 / 1.38 | 0.07 | −49.13 | +130 / +197 / +178 / +236 | 7.38 |
+| `s4_g12` | one inverter 1.2/1.8 µm | earlier | 6.55 / 2.49 / 2.70 | 0.16 | −49.08 | +142 / +234 / +277 / +354 | 7.37 |
+| `s4_g14` | one inverter 1.4/1.6 µm | earlier | 1.29 / −4.79 / −1.06 | −2.57 | −52.22 | +173 / +313 / +428 / +538 | 7.31 |
+| `s4_t10_2` | 1.0/2.0 µm, then 2/4 µm | earlier | 8.70 / 1.26 / 7.14 | −5.56 | −46.79 | −114 / −90 / +36 / +74 | 7.72 |
+| `s4_t10_3` | 1.0/2.0 µm, then 3/6 µm | earlier | 8.70 / −0.55 / 5.01 | −7.29 | −46.55 | −141 / −132 / +19 / +92 | 7.78 |
+| `s4_t12_2` | 1.2/1.8 µm, then 2/4 µm | earlier | 8.70 / 5.61 / 8.70 | −1.47 | −46.48 | −143 / −209 / −265 / −294 | 7.70 |
+| `s4_t12_f5` | as `s4_t12_2` | fifth order by the line model, 2.98 pF | 8.70 / 6.99 / 8.66 | 1.75 | −48.70 | −143 / −213 / −271 / −299 | 7.68 |
+| `s4_t12_f2` | as `s4_t12_2` | second order by the line model, 1.44 pF | 8.70 / 7.89 / 4.99 | 2.02 | −47.81 | −142 / −202 / −256 / −288 | 7.71 |
+| `s4_t12p20_f2` | as `s4_t12_2`, last-stage PMOS 20 µm | 1.44 pF | 8.70 / 7.92 / 3.06 | 0.70 | −47.64 | −140 / −194 / −227 / −250 | 7.74 |
+| `s4_t12n6_f2` | as `s4_t12_2`, last-stage NMOS 6 µm | 1.44 pF | 8.70 / 8.28 / 3.74 | 2.42 | −48.69 | −116 / −148 / −154 / −171 | 7.67 |
+| `s4_t11_f2` | 1.1/1.9 µm, then 2/4 µm | 1.44 pF | 8.70 / 6.38 / 4.43 | 0.13 | −47.86 | −130 / −159 / −150 / −158 | 7.74 |
+| `s4_nor_f2` | second stage NOR(`b1`, `enb`) | 1.44 pF | 4.32 / 2.67 / −0.11 | −1.26 | −49.41 | +86 / +26 / −70 / −149 | 7.72 |
+| `s4_nor6_f2` | as `s4_nor_f2`, last-stage NMOS 6 µm | 1.44 pF | 4.58 / 3.82 / −1.74 | −1.14 | −50.60 | +99 / +80 / +24 / −63 | 7.67 |
+| `s4_nand_f2` | second stage NAND(`b1`, `en`), 4 µm NMOS pair | 1.44 pF | 6.95 / 4.65 / 0.66 | −1.30 | −48.04 | −136 / −166 / −138 / −132 | 7.76 |
+| `s4_nand3_f2` | as `s4_nand_f2`, 3 µm NMOS pair | 1.44 pF | 7.60 / 4.98 / 1.99 | 0.36 | −48.39 | −150 / −230 / −305 / −352 | 7.66 |
+| `s4_cn4_f2` | second stage NAND(`b1`, `calb`), 4 µm NMOS pair | 1.44 pF | 6.67 / 4.43 / 0.98 | −1.49 | −48.08 | −144 / −176 / −155 / −137 | 7.75 |
+| `s4_cn5_f2` | as `s4_cn4_f2`, 5 µm NMOS pair | 1.44 pF | 3.86 / 2.28 / −1.24 | −3.06 | −48.52 | −140 / −134 / −7 / +67 | 7.76 |
+| `s4_cnor_f2` | second stage NOR(`b1`, `cal`) | 1.44 pF | 0.83 / −4.33 / −2.72 | −3.93 | −50.40 | −180 / −306 / −418 / −496 | 7.51 |
+| `s4_sw_f2` | as `s4_t12_2`, enable devices at `bo` and input devices at the rails | 1.44 pF | 7.08 / 3.84 / 0.11 | −1.05 | −48.84 | −155 / −242 / −298 / −342 | 7.75 |
+| `s4_h_f2` | as `s4_t12_2`, 6 µm `cal` header on the first stage | 1.44 pF | 2.80 / −2.87 / 0.35 | −2.66 | −50.21 | −171 / −292 / −405 / −490 | 7.49 |
+| `s4_h20_f2` | as `s4_t12_2`, 20 µm `cal` header on the first stage | 1.44 pF | 8.26 / 4.26 / 3.80 | −0.21 | −47.95 | −155 / −242 / −326 / −377 | 7.64 |
+| `s4_seg` | segmented, `buffer_s` | notch and 0.261 pF | −0.01 / −4.22 / 0.84 | −6.96 | −47.36 | +318 / +415 / +502 / +573 | 10.22 |
+| `s8_final` | generated `pg_buffer` (`s4_h20_f2` with dummies) | 1.47 pF of the design, 8 periods, trimmed | 7.14 / 6.40 / 3.05 | 1.24 | −48.19 | −150 / −231 / −311 / −356 | 7.66 |
+
+The buffers of these points are `build/study/cand/` files that differ from `views/pg_buffer.spice` of the earlier point only in the parts named. Those of `buffer_s` and `buffer_t` (the chosen stage without dummies) are kept in `benches/study/candidates/`. The ladders of `s4_t12_f5` and `s4_t12_f2` came from `benches/study/filter_search.py` on the lines of `s4_t12_2`, and the filter of the design from the same search on the lines of `s4_h20_f2` (2,500 points, seed 2, at most 3 pF), which predicted 1.66 dB and −48.41 dBm/MHz where the chain found 1.24 dB and −48.19 dBm/MHz.
+
+### What the points show
+
+The first stage alone can't balance the burst. With one inverter of 3 µm driving 24 µm of last-stage gates, `b1` has slow edges and the balance swings from −312 ps·V to +538 ps·V at `ss` code 3 as the NMOS goes from 1.0 µm to 1.4 µm. The corners want different ratios (about 1.13 µm at `tt`, 1.09 µm at `ss` and 1.15 µm at `ff` by interpolation), and the best of them (`s4_g12`) meets both rows by 0.16 dB and 0.92 dB only.
+
+A second inverter of 2/4 µm between `b1` and the last stage gives the last stage sharp edges. The peak rises by 3 dB to 4 dB at every corner, and the window at `ss` rises from 2.49 dB to 5.61 dB on the same filter. The strong stage puts the in-band line within 3 dB of its own −41.3 dBm/MHz limit at `tt` and `ff`, so the filter can then trade in-band loss for low-band rejection. The line model, run on the lines of `s4_t12_2`, found a second-order filter of 1.44 pF that the chain confirmed at 2.02 dB and −47.81 dBm/MHz (`s4_t12_f2`), where the fifth-order filter of 6.67 pF had missed the mask at `ss`.
+
+The area balance does not rank the points by itself. `s4_g11` has the smallest balance of the single-inverter points and the worst window at `ff`, and the chosen stage has −356 ps·V at `ss` code 3 with a 6.40 dB window. The offset comes from the loaded last stage, whose pull-down wins against the filter's low input impedance at 5 GHz. In `s4_t12_2` at `ss` code 3, `bo` swings from 0.40 V below `mid` to 0.13 V above it through the burst. A step of the mean over a burst of about 1.3 ns puts most of its energy below about 0.8 GHz, where the mask allows −41.3 dBm/MHz, and less into the 0.96 GHz to 1.61 GHz band that binds. Stronger PMOS or weaker NMOS in the last stage lowered the balance but lost margin at `ff` (`s4_t12p20_f2`, `s4_t12n6_f2`), so the last stage stays at 8/16 µm.
+
+### Cal mode
+
+With `cal` held high the ring runs continuously at the trim. In the earlier point `start` enabled the last stage in `cal` mode. Gating the enable with `cal` is not enough: in `s4_t12_f2` the off last stage still carried `b2`'s 5 GHz edges onto `bo` through its input devices, and the chain's `cal`-mode run (`--cal`) gave −1.44 dB, 0.05 dB and −4.36 dB at `tt`, `ss` and `ff`, at the third harmonic near 15 GHz and at the fundamental at `ss`. Four ways of stopping the drive were tried, each with its bursts on the chain: gating the second stage with `enb` (NOR) or `en` (NAND), gating it with `cal` (NAND or NOR), turning the last stage's stacks round, and cutting the first stage's pull-up with a `cal` header while a small NMOS holds `b1` low. Each of them that was run in `cal` mode (all but the NOR with `cal` and the 3 µm NAND) lifts the margin to 9.1 dB or more at every corner, and every one costs burst window. The 20 µm header costs least (`s4_h20_f2` against `s4_t12_f2`, 4.26 dB against 7.89 dB of window at `ss`), because it leaves the second stage and the last stage as they were. A 6 µm header costs about 11 dB of window at `ss`, so the first stage's pull-up must stay much stronger than the 1.8 µm PMOS itself. The design's `cal`-mode margin is 29.59 dB at least on the chain and 30.11 dB at least on the `pulse` bench.
+
+`cal_margin_db` takes a whole number of ring cycles after 4 ns as one period of `out`, with the straight line through its ends removed. Its tests compare it with a cosine of known amplitude, A²/(2R), and with the same tone on a ramp run through ngspice (`tests/test_pulsemeas.py`).
+
+In `cal` mode `b1` is held, so the ring carries less load than in a burst. `tune` and `ring`, which judge the ring with `cal` high, load `mon` with the stage in that state, and `startup` with the stage running. `signoff sim signoff/uwb_pg.toml tune ring startup --corner ss,tt,ff --samples 0` then gives `f0_high` 5.5136 GHz at `ss` (5.509 GHz with the earlier load) and `f0_low` 3.1248 GHz at `ff`, and the ring at the fixed `vctrl` of `ring.sp` runs at 5.0063 GHz at `tt`.
+
+### The segmented route
+
+The segmented stage of `buffer_s` cuts the last stage into four tristate segments of weights 1:2:2:1 (NMOS 1.33/2.67/2.67/1.33 µm, PMOS twice), enables them one after another from a delay line of two 0.5/1 µm inverters a step, holds the ring's start on a `run` output until the last segment is off, and gates the return switch from the same signal. It has the single 1.2/1.8 µm first stage of `s4_g12` and the small filter of the plan (notch 1,043 Ω and 149 fF, one 0.261 pF capacitor, 0.86 pF of MIM). On the drawn cells it misses `psd_mask` at every corner (−3.30, −6.96 and −1.80 dB) and draws 10.22 pJ at `ss` code 3, over the `energy` row, because the ring runs until the last tap falls and the drawn cells' bursts are longer than the schematic ones.
+
+The same stage ran again at `ss` for 8 periods with one supply a sub-block (`python3 benches/study/chain.py s8_seg_split benches/study/candidates/buffer_s.spice 'LADDER' 8 --cells build/extracted --vctrl ss=0.5707 --corners ss --split`). It settles within 0.45 % and draws 10.20 pJ at code 3, of which the ring takes 8.12 pJ. The ring draws 3.51 pJ even at code 0, against 1.81 pJ behind the unsegmented stage, because `run` holds it for the whole delay line after `start` falls. The least margin is −6.99 dB (code 0, 1.6 GHz) and the peak −47.39 dBm/MHz.
+
+### The choice
+
+Both routes were judged by the rows at every corner first. The unsegmented stage with two inverters meets `psd_mask`, `psd_peak`, `bw10`, `energy` and `pulse_settled` at `tt`, `ss` and `ff` on the drawn cells. The segmented stage misses `psd_mask` at every corner and `energy` at `ss`, so the filter's MIM and the energy did not have to decide. The segmented stage's filter is the smaller one (0.86 pF against 1.47 pF), a comparison that would have counted only between two stages that both meet the rows.
+
+### Energy at `ss`
+
+The budget at `ss`, the costly corner, was split on the chosen stage with the candidate netlist `buffer_t` (the generated buffer without its dummies), which carries the section comments that `--split` needs: `python3 benches/study/chain.py s8_final_split benches/study/candidates/buffer_t.spice 'LADDER' 8 --cells build/extracted --vctrl ss=0.5707 --corners ss --split`. Each figure is the charge over the last 10 ns period times VDD. Its totals agree with `s8_final` on the generated buffer to 0.01 pJ at every code.
+
+| Sub-block at `ss` | Code 0 | Code 1 | Code 2 | Code 3 | Budget of the plan |
+|---|---|---|---|---|---|
+| Glitch generator, bank and start logic, with `din` | 0.49 | 0.59 | 0.66 | 0.72 pJ | 0.6 pJ |
+| Ring | 1.81 | 2.76 | 4.21 | 5.49 pJ | 2.8 pJ |
+| First and second stage, cal cut and enable | 0.24 | 0.29 | 0.40 | 0.46 pJ | 0.6 pJ, with the last stage |
+| Last stage and return switch | 0.04 | 0.13 | 0.21 | 0.31 pJ | |
+| Mid-rail source | 0.63 | 0.66 | 0.66 | 0.68 pJ | 0.8 pJ |
+| Total (the limit is 10 pJ) | 3.21 | 4.43 | 6.14 | 7.66 pJ | 4.8 pJ |
+
+The ring costs twice its line of the plan, which was set at `ff` on the schematic widths. At `ss` the drawn glitch generator gives a 1.30 ns burst at code 3, against 0.77 ns at `ff`. The return switch takes 21.4 µA out of `mid` on average at code 3, and `mid` settles at 0.46 V over that period. The total leaves 2.34 pJ of the 10 pJ row at code 3.
+
+### Start widths on the chain
+
+The chain measures the width of `start` in the last period of every run. On the drawn cells in `s8_final` it is 263.7, 528.6, 781.6 and 1016.9 ps at `tt`, 338.8, 689.2, 993.8 and 1304.0 ps at `ss`, and 200.5, 405.5, 598.5 and 774.6 ps at `ff`, between 1.2 ps and 33.7 ps longer than the widths of `doc/glitch.md`. The chain's `start` carries the ring's start input and the buffer's enable NAND, while the `glitch` bench loads it with a fixed 147 fF, so the two do not agree within 5 ps. The difference is listed in `signoff/pending`, and the `glitch` bench's load is to follow the buffer's input once the top cell is drawn.
+
+### Remaining points
+
+- `burst_offset` at `ff` is 2.43 % on the schematic (2.98 % with the earlier stage), above the project's 2 %. The ring's load is lighter in `cal` mode, when `b1` is held, than in a burst, so a trim in `cal` mode sets a ring that runs a little slower in the burst. At `ff` the burst still runs fast. Not mended in this stage.
+- `psd_peak` on the schematic misses at `ff` by 1.35 dB (see above).
+- The balance at `ss` code 3 is −356 ps·V and the margins over the mismatch samples have not been run. The 4-period points show that the window moves by several dB for a few tenths of a micrometre in the first or second stage, so the stage must be judged in mismatch before it is laid out.
+
+## The earlier point
+
 The output chain is `pg_ring` → `pg_buffer` → `pg_filter` → `out`, into 50 Ω with 150 fF of pad. The study began on the signed-off ring, glitch generator, bank and start logic of `views/`. It changed two of them on the way: the bank's MIM units grew from 4.5 µm to 6.5 µm for longer bursts, and the ring's `vv` decoupling was cut from five fingers to three so that a burst runs at the trimmed frequency (R14).
 
-The chosen point is the buffer `buffer_q` with a first stage of two fingers, and the filter of `e_N1` with its first ladder capacitor cut to 0.70 pF, built in Rust as `pg_buffer` and `pg_filter` (`crates/uwb-pg/src/output.rs`) inside the schematic of `uwb_pg`. No point of the study meets every row. The chosen one misses `psd_peak` at every corner and `psd_mask` at `ss` and `ff`. Its figures were printed by `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0` on the schematic of `uwb_pg`, with `vctrl` trimmed in `cal` mode at each corner (0.7406 V, 0.6422 V and 0.8426 V for 5.009, 5.016 and 5.010 GHz):
+The point chosen before the balanced stage was the buffer `buffer_q` with a first stage of two fingers, and the filter of `e_N1` with its first ladder capacitor cut to 0.70 pF, built in Rust as `pg_buffer` and `pg_filter` (`crates/uwb-pg/src/output.rs`) inside the schematic of `uwb_pg`. No point of the study meets every row. The chosen one misses `psd_peak` at every corner and `psd_mask` at `ss` and `ff`. Its figures were printed by `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0` on the schematic of `uwb_pg`, with `vctrl` trimmed in `cal` mode at each corner (0.7406 V, 0.6422 V and 0.8426 V for 5.009, 5.016 and 5.010 GHz):
 
 | Row | Limit | `tt` | `ss` | `ff` |
 |---|---|---|---|---|
@@ -17,7 +171,7 @@ The chosen point is the buffer `buffer_q` with a first stage of two fingers, and
 
 The peak is set by code 3 at every corner, and the mean of `mid` over the last period of code 3 is 0.504 V, 0.472 V and 0.539 V.
 
-### Buffer `buffer_q`
+### Buffer `buffer_q` of the earlier point
 
 All transistors are `sg13_lv` devices with l = 0.13 µm. The generated `pg_buffer` adds a dummy finger at each end of every array, and its first stage has two fingers (the candidate file has one).
 
@@ -29,7 +183,7 @@ All transistors are `sg13_lv` devices with l = 0.13 µm. The generated `pg_buffe
 | Return switch | transmission gate `bo` – `mid`, NMOS 8 µm (gate `enb`), PMOS 16 µm (gate `en`) | holds `bo` at `mid` outside the burst |
 | Mid-rail source | two `rppd` (w = 0.5 µm, l = 23 µm) from `vdd` to `mid` and `mid` to `vss`, one 36 µm × 36 µm `cap_cmim` on `mid` | about 12 kΩ each, 6 kΩ Thevenin, 1.9 pF |
 
-### Filter
+### Filter of the earlier point
 
 The twin-T notch sits between `bo` and the first ladder capacitor. Its centre, 1/(2πRC), is 1.18 GHz at `tt`. Capacitors are square `cap_cmim` tiles and resistors are `rppd` 1 µm wide. `output.rs` converts each value to a size in code (1.5 fF/µm², 260 Ω a square and 70 Ω for the two ends).
 
@@ -45,9 +199,22 @@ The filter holds 6.67 pF of MIM (about 4,450 µm² before dummies and spacing), 
 
 You need ngspice and the kit with `PDK_ROOT` set. One chain point is
 
-    python3 benches/study/chain.py NAME BUFFER.spice 'LADDER_JSON' PERIODS [--split]
+    python3 benches/study/chain.py NAME BUFFER.spice 'LADDER_JSON' PERIODS [options]
 
-Ladder JSON is `{"series": [C1..Cn in F], "shunt": [R1..R(n-1) in ohm]}`, with an optional `"notch": {"r": ohm, "c": F}`. The script runs 12 ngspice runs (three corners, four codes), one thread each, pinned to cores 3, 4, 6 and 7, under `build/study/chain/NAME/`. It prints each run and a `SUMMARY` line, and writes `build/study/chain/NAME.json` with every line and the coefficients of `bo`. `--split` feeds the ring, the glitch generator with the bank and start logic, the first stage with the enable, the last stage with the return switch, and the mid-rail source from separate supplies, and prints each one's energy and the average current of the return switch into `mid`. `--reuse` measures finished runs of an unchanged deck again without simulating.
+Ladder JSON is `{"series": [C1..Cn in F], "shunt": [R1..R(n-1) in ohm]}`, with an optional `"notch": {"r": ohm, "c": F}`. The script runs 12 ngspice runs (three corners, four codes), one thread each, under `build/study/chain/NAME/`. It prints each run, one line for each corner with its margin, peak, window and largest balance, and a `SUMMARY` line, and writes `build/study/chain/NAME.json` with every line and the coefficients of `bo`. The buffer's ports are joined to the chain's nets by name (`mon`, `start`, `cal`, `run`, `bo`, `mid`, `vdd`, `vss`), and a buffer with a `run` port drives the ring's start.
+
+| Option | Effect |
+|---|---|
+| `--cells FOLDER` | netlists of the ring, glitch generator, bank and start logic (default `views/`). `signoff extract signoff/uwb_pg.toml pg_ring pg_glitch pg_bank pg_start` writes the drawn ones into `build/extracted/` |
+| `--trim` | trims `vctrl` in `cal` mode on those cells first, by a 10-step bisection for 5 GHz |
+| `--vctrl tt=V,ss=V,ff=V` | `vctrl` of each corner in place of the recorded trims |
+| `--cal` | runs 12 ns with `cal` high at the trim and prints the least line margin of `out` under the mask |
+| `--cores LIST` | the CPUs to use, one ngspice run each (default 3, 4, 6 and 7) |
+| `--corners LIST` | fewer corners |
+| `--split` | feeds the ring, the glitch generator with the bank and start logic, the first stage with the enable, the last stage with the return switch, and the mid-rail source from separate supplies, and prints each one's energy and the average current of the return switch into `mid`. The buffer needs the section comments of the files in `benches/study/candidates/` |
+| `--reuse` | measures finished runs of an unchanged deck again without simulating |
+
+`benches/study/filter_search.py REFERENCE.json 'LADDER_JSON' --mim 3` climbs from a ladder on the lines of `bo` in a chain record, holding the filter's MIM (the notch's 4C included) under the bound, towards 1 dB of margin and −49 dBm/MHz of peak.
 
 The tests of the model and the chain's measures need neither ngspice nor the kit:
 
@@ -147,9 +314,9 @@ The longer bursts draw more return current out of `mid` (−9.2 µA at `ff` code
 
 The stiffer 2.9 kΩ divider of `buffer_e` on the same cells (`w65_e_N1_split8`) holds `mid` between 0.537 V and 0.604 V and settles every code and corner within 0.09 %, at 5.69 pJ (5.32 pJ at `ff`). Its margin falls to −0.21 dB at `ff` code 3 (1.0 GHz) and its window is −3.8 dB. No point with longer bursts meets every row. The next step at that stage was to retune the notch and ladder with the line model from `w65_e_N1_split8`, lowering the notch centre so that it covers 1.0 GHz at `ff`, and to look for a divider between 2.9 kΩ and 12.5 kΩ that settles within 1 % in 8 periods.
 
-## The chosen point
+## How the earlier point was chosen
 
-The point that the study keeps follows from `w65_m_N1_split8` and `w65_e_N1_split8` in four steps, each run on the schematic of `uwb_pg` with `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0`, one corner a run.
+The earlier point followed from `w65_m_N1_split8` and `w65_e_N1_split8` in four steps, each run on the schematic of `uwb_pg` with `signoff sim signoff/uwb_pg.toml pulse --corner C --samples 0`, one corner a run.
 
 1. The bank was built with 6.5 µm units (`GlitchDesign::unit_side`), and its extracted widths are in `doc/glitch.md`.
 2. The mid-rail divider was set between the two that were tried: two 0.5 µm × 23 µm `rppd`, about 6 kΩ Thevenin, 50 µA and 0.6 pJ a period from the nominal sheet resistance. The mean of `mid` over the last period of code 3 is 0.47 V to 0.54 V over the corners, and `periodic_error` is at most 0.72 % over `out` and `mid`, where 12.5 kΩ gave 2.39 %.
@@ -254,10 +421,6 @@ With 12.5 kΩ and 1.9 pF the time constant of `mid` is about 24 ns, so the chain
 
 In three periods, code 0 at `ss` shows up to 17.9 % of periodic error on `out`. Its output peak is about 3 mV, against 7 mV to 13 mV for the other codes, and `bo` and the ladder are still settling from the operating point. With 6 periods (`e_N1_split6`) every code and corner is below 0.2 %, with the same margin and peak within 0.01 dB. Judge the periodic error on a run of 6 periods or more, and 8 with the 12.5 kΩ divider.
 
-## Next steps
+## Next steps of the earlier point
 
-No point meets `psd_mask` and `psd_peak` together. The chosen point misses `psd_mask` by 0.46 dB at `ss` (1.6 GHz) and 0.55 dB at `ff` (1.0 GHz), and `psd_peak` by 1.34 dB at `ss` and 4.44 dB at `ff`. Its window at `ff`, margin plus peak excess, is −5.0 dB. The parts of that window are the ones above: bursts of two to four periods, the unbalanced half-period at each end, and a last stage that drives the filter as a current. The next attempts are
-
-1. the stacks' dummies off `sn` and `sp`, for what remains of the 0.6 dB of margin and 0.7 dB of peak at `ff` that the comparison above puts on the dummies;
-2. a retuned ladder from the line model on the lines of the chosen point, lowering the lowest ladder corner so that 1.0 GHz at `ff` is covered without opening 1.6 GHz at `ss`;
-3. the extracted widths, which are longer than the schematic's and move the peak up and the margin down (see "Widths"). The pulse rows are judged on them once `uwb_pg` is drawn.
+The earlier point missed `psd_mask` by 0.46 dB at `ss` and 0.55 dB at `ff` and `psd_peak` at every corner on the schematic. Its next steps (the stacks' dummies, a retuned ladder and the drawn widths) were taken up by the balanced output stage at the top of this document.
