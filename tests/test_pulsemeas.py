@@ -247,6 +247,21 @@ def run_ngspice(folder, deck, text):
     return log
 
 
+
+def garbled_edits():
+    """Edits that spoil a table: a short row, a bad number, a nan, no rows."""
+    def spoil(rows, text):
+        fields = rows[100].split()
+        fields[3] = text
+        return rows[:100] + [" ".join(fields)] + rows[101:]
+
+    return {
+        "short row": lambda rows: rows[:100] + [rows[100][:40]] + rows[101:],
+        "not a number": lambda rows: spoil(rows, "0.6x"),
+        "nan": lambda rows: spoil(rows, "nan"),
+        "empty": lambda rows: [],
+    }
+
 class TestMask(unittest.TestCase):
     EDGES = ((0.96e9, -41.3, -75.3), (1.61e9, -75.3, -53.3), (1.99e9, -53.3, -51.3),
              (3.1e9, -51.3, -41.3), (10.6e9, -41.3, -51.3))
@@ -894,17 +909,7 @@ class TestBadInput(unittest.TestCase):
             self.assertIn("pulse3.txt", self.assert_fails(run_script("pulse", folder=folder)))
 
     def test_garbled_nan_and_empty_files(self):
-        def spoil(rows, text):
-            fields = rows[100].split()
-            fields[3] = text
-            return rows[:100] + [" ".join(fields)] + rows[101:]
-
-        edits = {
-            "short row": lambda rows: rows[:100] + [rows[100][:40]] + rows[101:],
-            "not a number": lambda rows: spoil(rows, "0.6x"),
-            "nan": lambda rows: spoil(rows, "nan"),
-            "empty": lambda rows: [],
-        }
+        edits = garbled_edits()
         for case, edit in edits.items():
             with self.subTest(case=case), tempfile.TemporaryDirectory() as folder:
                 self.edited_folder(folder, edit)
@@ -961,16 +966,8 @@ class TestBadInput(unittest.TestCase):
             self.assertIn(pulsemeas.CAL_FILE, self.assert_fails(run_script("pulse", folder=folder)))
 
     def test_garbled_cal_file(self):
-        def spoil(rows, text):
-            fields = rows[100].split()
-            fields[3] = text
-            return rows[:100] + [" ".join(fields)] + rows[101:]
-
         edits = {
-            "short row": lambda rows: rows[:100] + [rows[100][:40]] + rows[101:],
-            "not a number": lambda rows: spoil(rows, "0.6x"),
-            "nan": lambda rows: spoil(rows, "nan"),
-            "empty": lambda rows: [],
+            **garbled_edits(),
             "extra column": lambda rows: [row + " " + " ".join(row.split()[:2]) for row in rows],
             "ends early": lambda rows: rows[:len(rows) // 2],
         }

@@ -32,7 +32,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 
 ## Sign-off time
 
-CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 41 min 58 s (`make test` 2,518 s) for the commit that added the `pulse` bench and the output spectrum study, of which `signoff run` spent 19 min 41 s on the benches and 19 min 26 s on the faults. The commit that recorded the glitch generator's datasheet took 33 min 31 s. The commit that recorded the rows layout of the ring took 12 min 53 s. Time it again whenever a bench, a corner or a fault is added.
+CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 27 min 1 s (`make test` 1,621 s) for the commit that added the balanced output stage, of which `signoff run` spent 12 min 51 s on the benches and 12 min 0 s on the faults. The commit that added the `pulse` bench and the output spectrum study took 41 min 58 s (`make test` 2,518 s). The commit that recorded the glitch generator's datasheet took 33 min 31 s. The commit that recorded the rows layout of the ring took 12 min 53 s. Time it again whenever a bench, a corner or a fault is added.
 
 One run of the `glitch` bench on the extracted cells takes about 18 s on one core at `tt`. It runs at three corners and over 40 mismatch samples, and the four `bank_unit_open` entries repeat it 86 times, which makes up most of the growth.
 
@@ -42,10 +42,17 @@ Build the views with `make`, then run one bench on the schematic while you desig
 
     signoff sim signoff/uwb_pg.toml tune --corner ss --schematic
 
-The `pulse` bench runs on the schematic of `uwb_pg` whether or not `--schematic` is given, because the top cell has no layout yet. One corner takes about 3 minutes:
+The `pulse` bench runs on the schematic of `uwb_pg` whether or not `--schematic` is given, because the top cell has no layout yet, so its glitch cells give shorter bursts than the drawn ones. One corner takes about 3 minutes:
 
     signoff sim signoff/uwb_pg.toml pulse --corner ff --samples 0
 
-and the whole sign-off with `make signoff` (a few minutes). Each run leaves its report in `build/signoff/uwb_pg/report.json`.
+and the whole sign-off with `make signoff` (a few minutes).
+
+The output stage is judged on the bursts of the drawn cells with the study's chain. Extract the upstream cells, then run the chain on the buffer and filter that `make` wrote, with `vctrl` trimmed in `cal` mode on those cells (about 25 minutes on six cores):
+
+    signoff extract signoff/uwb_pg.toml pg_ring pg_glitch pg_bank pg_start
+    python3 benches/study/chain.py NAME build/spice/pg_buffer.spice 'LADDER' 8 --cells build/extracted --trim --cal --cores 2,3,4,5,6,7
+
+`doc/spectrum_study.md` gives the ladder of the design and every option. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
 
 While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed.

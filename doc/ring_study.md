@@ -318,4 +318,4 @@ At the trim point the burst ran up to 7 % faster than the settled ring at `ss`, 
 | ss | 2.794 | 2.832 | 1.014 |
 | ff | 7.178 | 7.123 | 0.992 |
 
-`tune` then gives `f0_high` 5.504 GHz at `ss` (5.538 GHz with five fingers), 6.679 GHz at `tt` and 8.094 GHz at `ff`, `f0_low` 3.117 GHz at `ff`, and is monotonic at every corner. The cut costs 34 MHz of `f0_high` at `ss`, which leaves 4 MHz of margin, and makes the ring 1,964.8 µm². The benches' load on `mon` then followed the buffer's first stage to two fingers of the same width, and `tune` gives `f0_high` 5.509 GHz at `ss`, 6.686 GHz at `tt` and 8.101 GHz at `ff`, and `f0_low` 3.119 GHz at `ff` (`signoff sim signoff/uwb_pg.toml tune --corner ss,tt,ff --samples 0` in a project copy). The first-period figures above were run with the one-finger load. On the schematic of `uwb_pg` the `pulse` bench reads the code-3 burst 0.39 %, 1.07 % and 2.98 % off the `cal`-mode trim at `tt`, `ss` and `ff`, so the project's 2 % row still misses at `ff` (`doc/spectrum_study.md`, "The burst's own frequency").
+`tune` then gives `f0_high` 5.504 GHz at `ss` (5.538 GHz with five fingers), 6.679 GHz at `tt` and 8.094 GHz at `ff`, `f0_low` 3.117 GHz at `ff`, and is monotonic at every corner. The cut costs 34 MHz of `f0_high` at `ss`, which leaves 4 MHz of margin, and makes the ring 1,964.8 µm². The benches' load on `mon` then followed the buffer's first stage to two fingers of the same width, and `tune` gives `f0_high` 5.509 GHz at `ss`, 6.686 GHz at `tt` and 8.101 GHz at `ff`, and `f0_low` 3.119 GHz at `ff` (`signoff sim signoff/uwb_pg.toml tune --corner ss,tt,ff --samples 0` in a project copy). The first-period figures above were run with the one-finger load. The balanced output stage then changed the load again: a 1.2/1.8 µm first stage whose pull-up is cut and whose output is held low in `cal` mode, followed by a 2/4 µm inverter (`doc/spectrum_study.md`). `tune` and `ring` judge the ring with `cal` high and load `mon` with the stage in that state, and `startup` with the stage running. `signoff sim signoff/uwb_pg.toml tune ring startup --corner ss,tt,ff --samples 0` then gives `f0_high` 5.5136 GHz at `ss`, 6.69 GHz at `tt` and 8.11 GHz at `ff`, `f0_low` 3.1248 GHz at `ff`, and 5.0063 GHz at `tt` at the fixed `vctrl` of `ring.sp`. On the schematic of `uwb_pg` the `pulse` bench reads the code-3 burst 0.39 %, 1.07 % and 2.98 % off the `cal`-mode trim at `tt`, `ss` and `ff`, so the project's 2 % row still misses at `ff` (`doc/spectrum_study.md`, "The burst's own frequency").
