@@ -290,26 +290,22 @@ def one(job):
 
     # Measure a finished run again only if its deck is unchanged
     if not (reuse and (folder / "out.txt").exists() and (folder / "deck.sp").read_text() == text):
-        (folder / ".spiceinit").write_text(ring_cost.spiceinit_text(os.environ.get("PDK_ROOT", "/opt/pdk")))
-        (folder / "deck.sp").write_text(text)
-        (folder / "out.txt").unlink(missing_ok=True)
-        run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "deck.sp"], cwd=folder,
-                             capture_output=True, text=True)
-        if run.returncode or not (folder / "out.txt").exists():
-            raise ChainError(f"{folder}: ngspice failed: {run.stdout[-300:]}{run.stderr[-300:]}")
+        run_ngspice(folder, text, core, "out.txt")
     data = np.loadtxt(folder / "out.txt")
     times = data[:, 0]
     columns = data[:, 1::2]
     return corner, code, measure(times, columns, periods, split)
 
 
-def run_ngspice(folder, text, core):
+def run_ngspice(folder, text, core, output):
+    """Run one deck in its folder on one core; fail unless it writes its output file."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(ring_cost.spiceinit_text(os.environ.get("PDK_ROOT", "/opt/pdk")))
     (folder / "deck.sp").write_text(text)
+    (folder / output).unlink(missing_ok=True)
     run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "deck.sp"], cwd=folder,
                          capture_output=True, text=True)
-    if run.returncode:
+    if run.returncode or not (folder / output).exists():
         raise ChainError(f"{folder}: ngspice failed: {run.stdout[-300:]}{run.stderr[-300:]}")
 
 
@@ -334,7 +330,7 @@ def trim(job):
     for step in range(TRIM_STEPS):
         vctrl = (low + high) / 2
         where = Path(folder) / f"step{step}"
-        run_ngspice(where, deck(corner, 0, buffer_path, ladder, 3, vctrl=vctrl, trim=True), core)
+        run_ngspice(where, deck(corner, 0, buffer_path, ladder, 3, vctrl=vctrl, trim=True), core, "trim.txt")
         f0 = cal_f0(where)
         print(f"trim {corner} step {step}: vctrl {vctrl:.4f} V, f0 {f0 / 1e9:.4f} GHz", flush=True)
         if f0 > 0 and abs(f0 - F_TRIM) < best[0]:
@@ -352,7 +348,8 @@ def cal_mode(job):
     """Least line margin of out with cal held high at the trimmed vctrl."""
     corner, buffer_path, ladder, folder, core, vctrl = job
     where = Path(folder)
-    run_ngspice(where, deck(corner, 0, buffer_path, ladder, 3, vctrl=vctrl, trim=True, cal_run=True), core)
+    run_ngspice(where, deck(corner, 0, buffer_path, ladder, 3, vctrl=vctrl, trim=True, cal_run=True), core,
+                pulsemeas.CAL_FILE)
     try:
         margin, line, _, _ = pulsemeas.cal_margin(str(where / pulsemeas.CAL_FILE), spectrum.LOAD_OHM, VDD)
     except MeasureError as error:
