@@ -22,7 +22,7 @@ VDD = 1.2
 TEMP = 27
 GATE = 1.15
 MAX_RUNS = 2
-PORTS = ["start", "vctrl", "mon", "vdd", "vss"]
+PORTS = ["start", "vctrl", "cal", "mon", "monb", "vdd", "vss"]
 SIGNALS = ["v(mon)", "v(start)", "v(vdd)", "supply"]
 
 CORNERS = {
@@ -83,9 +83,9 @@ def bench_circuit(text, vctrl):
                if re.fullmatch(r"vc\s+vctrl\s+0\s+\S+", line.strip(), re.I)]
     if len(sources) != 1:
         raise CostError(f"{TUNE_BENCH}: expected one 'vc vctrl 0 VALUE' line, found {len(sources)}")
-    if not any(re.fullmatch(r"xdut\s+start\s+vctrl\s+mon\s+vdd\s+0\s+pg_ring", line.strip(), re.I)
+    if not any(re.fullmatch(r"xdut\s+start\s+vctrl\s+cal\s+mon\s+monb\s+vdd\s+0\s+pg_ring", line.strip(), re.I)
                for line in circuit):
-        raise CostError(f"{TUNE_BENCH}: no 'xdut start vctrl mon vdd 0 pg_ring' line")
+        raise CostError(f"{TUNE_BENCH}: no 'xdut start vctrl cal mon monb vdd 0 pg_ring' line")
     circuit[sources[0]] = f"vc vctrl 0 {vctrl:g}"
     return circuit
 

@@ -1,21 +1,9 @@
 * pg_buffer schematic, written by uwb-pg (crates/uwb-pg)
-.subckt pg_buffer mon start cal bo mid vdd vss
-xi1n_n b1 mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
-xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xi1p_p b1 mon s1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
-xdum_i1p_i1p_left s1 vdd s1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-xdum_i1p_i1p_right s1 vdd s1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-xi1h_h s1 cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xdum_i1h_i1h_left vdd vdd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xdum_i1h_i1h_right vdd vdd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xi1c_c b1 cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-xdum_i1c_i1c_left vss vss vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
-xdum_i1c_i1c_right vss vss vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
-xi2n_n b2 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+.subckt pg_buffer monb start cal bo mid vdd vss
+xi2n_n b2 monb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xdum_i2n_i2n_left vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdum_i2n_i2n_right vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi2p_p b2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xi2p_p b2 monb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xdum_i2p_i2p_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdum_i2p_i2p_right vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcaln_n calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

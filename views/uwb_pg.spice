@@ -3,7 +3,7 @@
 xglitch din d0 d1 x b0 b1 pulse vdd vss pg_glitch
 xbank x b0 b1 vss pg_bank
 xstart pulse cal start vdd vss pg_start
-xring start vctrl mon vdd vss pg_ring
-xbuffer mon start cal bo mid vdd vss pg_buffer
+xring start vctrl cal mon monb vdd vss pg_ring
+xbuffer monb start cal bo mid vdd vss pg_buffer
 xfilter bo out vss pg_filter
 .ends uwb_pg

@@ -124,8 +124,21 @@ def buffer_ports(text):
 
 
 # Top-level net of each buffer port; run is the ring's own start when the buffer holds the ring
-BUFFER_NETS = {"mon": "mon", "start": "start", "cal": "cal", "run": "run", "bo": "bo", "mid": "mid",
-               "vdd": "vdd", "vss": "0"}
+BUFFER_NETS = {"mon": "mon", "monb": "monb", "start": "start", "cal": "cal", "run": "run", "bo": "bo",
+               "mid": "mid", "vdd": "vdd", "vss": "0"}
+
+
+def ring_call(ring_text, start, supply):
+    """The ring's instance, its ports joined by name; the ring now holds the buffer's first stage."""
+    nets = {"start": start, "vctrl": "vctrl", "cal": "cal", "mon": "mon", "monb": "monb", "vdd": supply, "vss": "0"}
+    for line in ring_text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "pg_ring":
+            unknown = [port for port in words[2:] if port not in nets]
+            if unknown:
+                raise ChainError(f"the chain has no net for ring port {unknown[0]}")
+            return "xring " + " ".join(nets[port] for port in words[2:]) + " pg_ring"
+    raise ChainError("no .subckt pg_ring in the ring netlist")
 
 
 def buffer_call(ports, split):
@@ -190,7 +203,7 @@ def deck(corner, code, buffer_path, ladder, periods, split=False, vctrl=None, tr
         f"xglitch din d0 d1 x b0 b1 pulse {rails['vlogic']} 0 pg_glitch",
         "xbank x b0 b1 0 pg_bank",
         f"xstart pulse cal start {rails['vlogic']} 0 pg_start",
-        f"xring {ring_start} vctrl mon {rails['vring']} 0 pg_ring",
+        ring_call((CELLS / "pg_ring.spice").read_text(), ring_start, rails["vring"]),
         buffer_call(ports, split),
         "xfilt bo out 0 pg_filter",
         "rload out 0 50",

@@ -336,6 +336,17 @@ class ChainPiecesTest(unittest.TestCase):
         path.write_text(BUFFER)
         return str(path)
 
+    def test_ring_ports_map_by_name(self):
+        print("ring instance from its port list, old and new rings, and refusals")
+        ring = ".subckt pg_ring start vctrl cal mon monb vdd vss\n.ends pg_ring\n"
+        self.assertEqual(chain.ring_call(ring, "run", "vring"), "xring run vctrl cal mon monb vring 0 pg_ring")
+        old = ".subckt pg_ring start vctrl mon vdd vss\n.ends pg_ring\n"
+        self.assertEqual(chain.ring_call(old, "start", "vdd"), "xring start vctrl mon vdd 0 pg_ring")
+        with self.assertRaises(chain.ChainError):
+            chain.ring_call(ring.replace(" monb ", " mystery "), "start", "vdd")
+        with self.assertRaises(chain.ChainError):
+            chain.ring_call(".subckt pg_other a b\n.ends\n", "start", "vdd")
+
     def test_buffer_ports_map_by_name(self):
         text = BUFFER.replace("mon start bo mid vdd vss", "mon start cal run bo mid vdd vss")
         ports = chain.buffer_ports(text)

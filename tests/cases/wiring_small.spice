@@ -1,5 +1,5 @@
 * pg_ring wiring test case, extracted style
-.subckt pg_ring start vctrl mon vdd vss
+.subckt pg_ring start vctrl cal mon monb vdd vss
 X0 n1__a_1_2t0 mon__label1xt0 vss__label3xt0 vss__label3xt0 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 X1 n2 n1__a_1_2t1 vdd__label4xt0 vdd__label4xt0 sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 X2 mon__label1xt1 n2__a_3_4t0 vss__label3xt1 vss__label3xt1 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0

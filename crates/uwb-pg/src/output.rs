@@ -13,7 +13,7 @@ use enamel_grid::{Cell, Error, Result};
 use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
 use crate::ring::PORTS as RING_PORTS;
 
-pub const BUFFER_PORTS: [&str; 7] = ["mon", "start", "cal", "bo", "mid", "vdd", "vss"];
+pub const BUFFER_PORTS: [&str; 7] = ["monb", "start", "cal", "bo", "mid", "vdd", "vss"];
 pub const FILTER_PORTS: [&str; 3] = ["bo", "out", "vss"];
 pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
 
@@ -31,11 +31,8 @@ pub const fn fingers(width: i64, count: usize) -> Fingers {
 /// Sizes of the output buffer and its mid-rail source, in nanometres.
 #[derive(Clone, Debug)]
 pub struct BufferDesign {
-    /// First stage on the ring monitor, NMOS then PMOS.
-    pub first: (Fingers, Fingers),
-    /// The first stage's PMOS header and the NMOS that holds b1 low, both on cal.
-    pub first_off: (Fingers, Fingers),
-    /// Second stage, from b1 to the last stage's input b2.
+    /// Second stage, from the ring's first buffer stage (monb) to the last stage's input b2.
+    /// The first stage is drawn in pg_ring.
     pub second: (Fingers, Fingers),
     /// Each NMOS of the enable NAND's stack, and its PMOS on start.
     pub nand: (Fingers, Fingers),
@@ -56,8 +53,6 @@ pub struct BufferDesign {
 impl Default for BufferDesign {
     fn default() -> Self {
         Self {
-            first: (fingers(600, 2), fingers(900, 2)),
-            first_off: (fingers(5000, 4), fingers(250, 2)),
             second: (fingers(1000, 2), fingers(2000, 2)),
             nand: (fingers(2000, 4), fingers(2000, 4)),
             cal: (fingers(1000, 2), (fingers(500, 1), fingers(1000, 1))),
@@ -150,22 +145,11 @@ fn mos(tech: &dyn Tech, name: &str, kind: MosKind, size: Fingers, devices: &[(&s
 pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
     let mut parts = Vec::new();
 
-    // Invert the ring monitor with a stage much smaller than a ring stage. Give it an even
-    // number of fingers, so that b1 is an inner drain and the dummies sit off b1
-    let (n, p) = design.first;
-    parts.push(mos(tech, "i1n", N, n, &[("n", "b1", "mon", "vss")])?);
-    parts.push(mos(tech, "i1p", P, p, &[("p", "b1", "mon", "s1")])?);
-
-    // Stop b1 in cal mode. A toggling b2 couples through the off last stage onto bo and puts a
-    // 15 GHz line over the mask, so the first stage's pull-up is cut and b1 held low instead
-    let (header, hold) = design.first_off;
-    parts.push(mos(tech, "i1h", P, header, &[("h", "s1", "cal", "vdd")])?);
-    parts.push(mos(tech, "i1c", N, hold, &[("c", "b1", "cal", "vss")])?);
-
-    // Sharpen the edges into the last stage, so that its duty follows the ring's
+    // Sharpen the edges of the ring's first buffer stage into the last stage, so that its duty
+    // follows the ring's
     let (n, p) = design.second;
-    parts.push(mos(tech, "i2n", N, n, &[("n", "b2", "b1", "vss")])?);
-    parts.push(mos(tech, "i2p", P, p, &[("p", "b2", "b1", "vdd")])?);
+    parts.push(mos(tech, "i2n", N, n, &[("n", "b2", "monb", "vss")])?);
+    parts.push(mos(tech, "i2p", P, p, &[("p", "b2", "monb", "vdd")])?);
 
     // Enable the last stage from start and not cal, so that a trim in cal mode leaves bo at mid
     let (pull_up, (n, p)) = design.cal;
@@ -298,23 +282,18 @@ mod tests {
     fn buffer_drives_bo_only_while_enabled_and_returns_it_to_mid() {
         let tech = by_name("ihp-sg13g2").unwrap();
         let text = netlist(pg_buffer(tech.as_ref(), &BufferDesign::default()).unwrap());
-        assert!(text.contains(".subckt pg_buffer mon start cal bo mid vdd vss\n"));
+        assert!(text.contains(".subckt pg_buffer monb start cal bo mid vdd vss\n"));
 
         // The stacks: input device on bo, enable device on the rail
         for line in ["xoutn_in bo b2 sn vss ", "xoutn_en sn en vss vss ", "xoutp_in bo b2 sp vdd ", "xoutp_en sp enb vdd vdd "] {
             assert!(text.contains(line), "missing {line}");
         }
 
-        // Two inverters from mon to the last stage, and no dummy finger on b1 or b2
-        assert!(text.contains("xi1n_n b1 mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2"));
-        assert!(text.contains("xi1p_p b1 mon s1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=2"));
-        assert!(text.contains("xi2n_n b2 b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2"));
-        assert!(text.contains("xi2p_p b2 b1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2"));
-        assert!(!text.lines().any(|line| line.starts_with("xdum") && (line.contains(" b1 ") || line.contains(" b2 "))));
-
-        // cal cuts the first stage's pull-up and holds b1 low
-        assert!(text.contains("xi1h_h s1 cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4"));
-        assert!(text.contains("xi1c_c b1 cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2"));
+        // One inverter from monb to the last stage, and no dummy finger on monb or b2
+        assert!(text.contains("xi2n_n b2 monb vss vss sg13_lv_nmos w=2u l=0.13u ng=2"));
+        assert!(text.contains("xi2p_p b2 monb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2"));
+        assert!(!text.contains(" mon "), "the first stage is drawn in pg_ring");
+        assert!(!text.lines().any(|line| line.starts_with("xdum") && (line.contains(" monb ") || line.contains(" b2 "))));
 
         // The switch conducts while the stage is off: NMOS on enb, PMOS on en
         assert!(text.contains("xretn_n bo enb mid vss "));
@@ -422,8 +401,8 @@ mod tests {
         let text = spice::hierarchical(&top, tech.as_ref(), "test").unwrap();
         println!("{text}");
         assert!(text.contains(".subckt uwb_pg din d0 d1 vctrl cal out vdd vss\n"));
-        assert!(text.contains("xring start vctrl mon vdd vss pg_ring\n"));
-        assert!(text.contains("xbuffer mon start cal bo mid vdd vss pg_buffer\n"));
+        assert!(text.contains("xring start vctrl cal mon monb vdd vss pg_ring\n"));
+        assert!(text.contains("xbuffer monb start cal bo mid vdd vss pg_buffer\n"));
         assert!(text.contains("xfilter bo out vss pg_filter\n"));
         assert!(text.contains("xstart pulse cal start vdd vss pg_start\n"));
 

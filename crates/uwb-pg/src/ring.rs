@@ -12,7 +12,7 @@ use enamel_grid::{Cell, Error, Result};
 use crate::rows::order_ports;
 
 /// Ports of the ring in the order of its schematic.
-pub const PORTS: [&str; 5] = ["start", "vctrl", "mon", "vdd", "vss"];
+pub const PORTS: [&str; 7] = ["start", "vctrl", "cal", "mon", "monb", "vdd", "vss"];
 
 /// Finger width in nanometres and finger count of one array.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -35,7 +35,8 @@ pub struct RingDesign {
     /// Start switch of stage 1, on the stage's NMOS finger width.
     pub start_fingers: usize,
     pub reset: Fingers,
-    /// PMOS switches in the stage-1 and stage-2 feedback, gate on `vctrl`.
+    /// PMOS switch in the stage-2 feedback, gate on `vctrl`. The stage-1 switch is one
+    /// finger of stage 3's PMOS width at each end of that array.
     pub switch: Fingers,
     pub header: Fingers,
     pub bleed: Fingers,
@@ -52,6 +53,11 @@ pub struct RingDesign {
     pub feedback_units: [usize; 3],
     /// Side of the series MIM capacitors of stages 2 and 3.
     pub cap_side: i64,
+    /// The output buffer's first stage on mon, NMOS then PMOS, drawn here so that the
+    /// ring's extraction carries its real load.
+    pub first: (Fingers, Fingers),
+    /// The first stage's PMOS header and the NMOS that holds monb low, both on cal.
+    pub first_off: (Fingers, Fingers),
 }
 
 impl Default for RingDesign {
@@ -59,7 +65,7 @@ impl Default for RingDesign {
         Self {
             pmos: fingers(3000, 14),
             nmos: fingers(3000, 10),
-            start_fingers: 26,
+            start_fingers: 28,
             reset: fingers(500, 2),
             switch: fingers(1000, 2),
             header: fingers(10000, 60),
@@ -71,7 +77,9 @@ impl Default for RingDesign {
             shunt_start: fingers(500, 2),
             feedback_unit: (500, 2000),
             feedback_units: [2, 2, 2],
-            cap_side: 8000,
+            cap_side: 6000,
+            first: (fingers(600, 2), fingers(900, 2)),
+            first_off: (fingers(5000, 4), fingers(300, 2)),
         }
     }
 }
@@ -85,7 +93,7 @@ const M5: Layer = Layer::Metal(5);
 const STRAP: i64 = 400;
 const DROP: i64 = 1000;
 const RAIL: i64 = 2000;
-const TOP_RAIL: i64 = 1500;
+const TOP_RAIL: i64 = 1000;
 const VV_RAIL: i64 = 2000;
 /// The vss rail carries the pull-down current of every stage, so it is wider than the others.
 const VSS_RAIL: i64 = 2500;
@@ -95,6 +103,8 @@ const STAGE_TRACK: i64 = 700;
 const NODE: i64 = 800;
 const RING_NODES: [&str; 3] = ["n1", "n2", "mon"];
 const NODE_CLEARANCE: i64 = 1000;
+/// Width of mon's return to the stage-1 gate, the longest ring node.
+const MON_RETURN: i64 = 1200;
 
 type Terminals<'a> = (&'a str, &'a str, &'a str, &'a str);
 
@@ -112,6 +122,7 @@ fn mos(
     if let Some(length) = length {
         array = array.length(length);
     }
+
     if let Some(net) = top_gate {
         array = array.top_gate(net);
         for device in devices.iter().filter(|d| d.2 != net) {
@@ -184,11 +195,21 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let mn3 = mos(tech, "mn3", N, design.nmos, None, &[("n3", "mon", "n2", "vss")], &all('A', design.nmos.count), None)?;
     let mp1 = mos(tech, "mp1", P, design.pmos, None, &[("p1", "n1", "mon", "vv")], &all('A', design.pmos.count), None)?;
     let mp2 = mos(tech, "mp2", P, design.pmos, None, &[("p2", "n2", "n1", "vv")], &all('A', design.pmos.count), None)?;
-    let mp3 = mos(tech, "mp3", P, design.pmos, None, &[("p3", "mon", "n2", "vdd")], &all('A', design.pmos.count), None)?;
-    let mreset = mos(tech, "mreset", P, design.reset, None, &[("reset", "vdd", "start", "n1")], &all('A', design.reset.count), None)?;
+    // Draw the stage-1 feedback switch as one finger at each end of stage 3's PMOS, on mon's outer drains
+    let mp3_order = format!("B{}B", all('A', design.pmos.count));
+    let mp3 = mos(tech, "mp3", P, design.pmos, None, &[("p3", "mon", "n2", "vdd"), ("g1", "mon", "vctrl", "r1g")], &mp3_order, Some("n2"))?;
+    let mreset = mos(tech, "mreset", P, design.reset, None, &[("reset", "n1", "start", "vdd")], &all('A', design.reset.count), None)?;
     let mreset = mreset.turned(Orientation::R0);
-    let mg1 = mos(tech, "mg1", P, design.switch, None, &[("g1", "mon", "vctrl", "r1g")], &all('A', design.switch.count), None)?;
     let mg2 = mos(tech, "mg2", P, design.switch, None, &[("g2", "r2c", "vctrl", "r2g")], &all('A', design.switch.count), None)?;
+
+    // Build the buffer's first stage. In cal mode its pull-up is cut and monb held low, because
+    // a toggling stage behind it couples through the off output stage onto bo
+    let (first_n, first_p) = design.first;
+    let (first_header, first_hold) = design.first_off;
+    let i1n = mos(tech, "i1n", N, first_n, None, &[("n", "monb", "mon", "vss")], &all('A', first_n.count), None)?;
+    let i1p = mos(tech, "i1p", P, first_p, None, &[("p", "monb", "mon", "vh")], &all('A', first_p.count), None)?;
+    let i1h = mos(tech, "i1h", P, first_header, None, &[("h", "vh", "cal", "vdd")], &all('A', first_header.count), None)?;
+    let i1c = mos(tech, "i1c", N, first_hold, None, &[("c", "monb", "cal", "vss")], &all('A', first_hold.count), None)?;
 
     // Build the rail's parts
     let header = MosArray::new("mheader", P)
@@ -249,7 +270,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let vss_y = n_y + n_height - 300 - VSS_RAIL;
     let (reset_width, _) = mreset.size()?;
 
-    // Put the rail shunt and its start switch at the left of the NMOS row, the feedback switches above them
+    // Put the rail shunt and its start switch at the left of the NMOS row, the stage-2 feedback switch above them
     let shunt_rect = plan.place(shunt, Point::new(0, n_y))?;
     let shunt_start_rect = plan.place(shunt_start, Point::new(shunt_rect.x1 + stage_space, n_y))?;
     let mg2_rect = plan.place(mg2, Point::new(0, p_y))?;
@@ -276,12 +297,16 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let reset_height = mreset.size()?.1;
     plan.place(mreset, Point::new(placed[0].1.x1 + stage_space, placed[0].1.y1 - reset_height))?;
 
-    // Put the stage-1 feedback switch right of stage 3, where mon leaves it
-    plan.place(mg1, Point::new(placed[2].1.x1 + stage_space, p_y))?;
+    // Put the buffer's first stage right of stage 3, where mon leaves it, PMOS over NMOS gate over gate
+    let n_offset = centre_x(&i1n.pin_at("mon", M2, Point::new(0, 0))?, grid);
+    let p_offset = centre_x(&i1p.pin_at("mon", M2, Point::new(0, 0))?, grid);
+    let first_gate = snap((placed[2].0.x1 + stage_space + n_offset).max(placed[2].1.x1 + stage_space + p_offset));
+    plan.place(i1n, Point::new(first_gate - n_offset, n_y))?;
+    plan.place(i1p, Point::new(first_gate - p_offset, p_y))?;
 
     // Place the header over the PMOS row, with the rail's decoupling and bleed beside it
     let left = 0;
-    let p_top = ["mp1", "mp2", "mp3", "mg1", "mg2", "mreset"].iter().map(|p| plan.bbox(p).map(|b| b.y1)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap();
+    let p_top = ["mp1", "mp2", "mp3", "mg2", "mreset", "i1p"].iter().map(|p| plan.bbox(p).map(|b| b.y1)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap();
     let header_rect = plan.place(header, Point::new(left, p_top))?;
     let mut x = header_rect.x1 + stage_space;
     let beside: Vec<(Piece, i64)> = decap.into_iter().map(|piece| (piece, p_top + 400)).chain([(bleed, p_top)]).collect();
@@ -297,6 +322,16 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
         let rect = plan.place(piece, Point::new(x, y))?;
         x = rect.x1 + stage_space;
     }
+
+    // Put the first stage's header in the corner beside the bleed, over its PMOS, lifted so that
+    // the via stack on its drain clears the vv rail
+    plan.place(i1h.turned(Orientation::R0), Point::new(x, p_top + 700))?;
+
+    // Put the first stage's hold device under its NMOS, gate down, so that monb leaves it upwards
+    let i1c = i1c.turned(Orientation::MX);
+    let hold_offset = centre_x(&i1c.pin_at("cal", M2, Point::new(0, 0))?, grid);
+    let (_, hold_height) = i1c.size()?;
+    plan.place(i1c, Point::new(snap((first_gate - hold_offset).max(placed[2].0.x1 + stage_space)), n_y - 600 - hold_height))?;
 
     // Place the feedback resistors under their stages' outputs
     let mut outs_x = Vec::new();
@@ -315,14 +350,22 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
 
     // Rails: vss over the NMOS row, vdd, vv and a second vss over the header
     let extent = plan.extent();
-    let (left, right) = (extent.x0 - 1000, extent.x1 + 2000);
+    let (left, right) = (extent.x0 - 1000, extent.x1 + 1300);
     let vss_rail = Rect::new(left, vss_y, right, vss_y + VSS_RAIL);
     let vdd_rail = Rect::new(left, header_rect.y0 + 1000, right, header_rect.y0 + 1000 + RAIL);
     let vv_y = vdd_rail.y1 + 800;
     let vv_rail = Rect::new(left, vv_y, right, vv_y + VV_RAIL);
     let land_low = vv_rail.y1 + 400;
     let land_high = land_low + tech.rules().topvia1_size + 2 * tech.rules().tm1_over_topvia1;
-    let vss_top = Rect::new(left, land_high + 500, right, land_high + 500 + TOP_RAIL);
+
+    // Run the upper vss rail above the capacitors' plates, whose bottom plates are feedback nodes
+    let mut plates_top = land_high;
+    for (index, piece) in capacitors.iter().enumerate() {
+        let landing = piece.pin_at(outs[index], Layer::TopMetal1, Point::new(0, 0))?;
+        plates_top = plates_top.max(land_low - landing.y0 + piece.size()?.1);
+    }
+    let vss_top_y = snap(plates_top + 100);
+    let vss_top = Rect::new(left, vss_top_y, right, vss_top_y + TOP_RAIL);
     for (net, rect) in [("vss", vss_rail), ("vdd", vdd_rail), ("vv", vv_rail), ("vss", vss_top)] {
         plan.rect(net, M4, rect)?;
     }
@@ -330,7 +373,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let vv_pin = plan.drawn_pin("vv", M4, vv_rail);
     let vdd_pin = plan.drawn_pin("vdd", M4, vdd_rail);
     let vss_top_pin = plan.drawn_pin("vss", M4, vss_top);
-    plan.run("vss", M3, 1000, Along::X(right - 1000), &[vss_pin.clone(), vss_top_pin.clone()])?;
+    plan.run("vss", M3, 1000, Along::X(right - 500), &[vss_pin.clone(), vss_top_pin.clone()])?;
 
     // Join each stage's gates, and run its output down to its feedback resistor
     let mut gate_straps = Vec::new();
@@ -362,7 +405,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     // Tie the reset's drain to n1 on its way across the gap
     let reset_n1 = pin(&plan, "mreset", "n1")?;
     let mut tied = false;
-    for x in [reset_n1.rect.x1 - STRAP / 2 - 50, reset_n1.rect.x0 + STRAP / 2 + 50] {
+    for x in [reset_n1.rect.centre().x, reset_n1.rect.x1 - STRAP / 2 - 50, reset_n1.rect.x0 + STRAP / 2 + 50] {
         if plan.try_run("n1", M3, STRAP, Along::X(snap(x)), &[reset_n1.clone(), n1_gap.clone()])?.is_some() {
             tied = true;
             break;
@@ -379,19 +422,24 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
         plan.wire(outs[index], M3, NODE, &[Point::new(x, run.y1 - NODE / 2), Point::new(x, land_high)])?;
     }
 
-    // Return mon over the PMOS sources to the stage-1 gate, and tap the feedback switch beside stage 3
+    // Return mon over the PMOS sources to the stage-1 gate
     let mon_y = snap(pin(&plan, "mp1", "vv")?.rect.centre().y);
-    let mon_run = Rect::new(gate_straps[0].rect.x0, mon_y - NODE / 2, out_runs[2].rect.x1, mon_y + NODE / 2);
+    let mon_run = Rect::new(gate_straps[0].rect.x0, mon_y - MON_RETURN / 2, out_runs[2].rect.x1, mon_y + MON_RETURN / 2);
     plan.rect("mon", M4, mon_run)?;
     let mon_pin = plan.drawn_pin("mon", M4, mon_run);
     plan.land("mon", intersection(&mon_run, &out_runs[2].rect), M3, M4)?;
     plan.run("mon", M3, NODE, Along::X(gates[0]), &[mon_pin.clone(), gate_straps[0].clone()])?;
-    let g1_mon = pin(&plan, "mg1", "mon")?;
-    let g1_tap = tap(&mut plan, "mon", &g1_mon, M4, out_runs[2].rect.centre().x)?;
-    if !g1_tap.rect.intersects(&mon_run) {
-        plan.land("mon", intersection(&g1_tap.rect, &out_runs[2].rect), M3, M4)?;
-    }
     plan.port("mon", M4, mon_run)?;
+
+    // Join the first stage's gates and reach them from mon's column across the row gap
+    let first_strap = plan.run("mon", M2, STRAP, Along::X(first_gate), &[pin(&plan, "i1p", "mon")?, pin(&plan, "i1n", "mon")?])?;
+    plan.run("mon", M2, STRAP, Along::Y(gap_y), &[out_runs[2].clone(), first_strap.clone()])?;
+
+    // Join the first stage's drains and the hold device's on one Metal3 column
+    let drains: Vec<PartPin> = ["i1p", "i1n", "i1c"].iter().map(|part| pin(&plan, part, "monb")).collect::<Result<_>>()?;
+    let monb = plan.run("monb", M3, STRAP, Along::X(centre_x(&drains[0].rect, grid)), &drains)?;
+    plan.port("monb", M3, monb.rect)?;
+
 
     // Run vctrl up a Metal5 trunk at the left edge to the stage-2 feedback switch, the header and the shunt
     let vctrl_x = snap(plan.bbox("mg2")?.x0 + STRAP);
@@ -405,15 +453,31 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     plan.port("vctrl", M5, vctrl_trunk.rect)?;
 
     // Run start up a Metal5 trunk at the reset's gate, between the capacitors
+    // The reset's n1 strip lies under the middle of its gate landing, so the trunk lands on a
+    // Metal2 stub left of the landing, clear of n1's tie
     let reset_gate = pin(&plan, "mreset", "start")?;
-    let start_x = snap(reset_gate.rect.centre().x);
+    let stub = Rect::new(reset_gate.rect.x0 - 800, reset_gate.rect.y0, reset_gate.rect.x0 + 100, reset_gate.rect.y1);
+    plan.rect("start", M2, stub)?;
+    let stub_pin = plan.drawn_pin("start", M2, Rect::new(stub.x0, stub.y0, stub.x0 + STRAP + 100, stub.y1));
+    let start_x = snap(stub_pin.rect.centre().x);
     let mut taps = Vec::new();
-    for part in ["mn1", "mreset", "mshuntstart"] {
+    for part in ["mn1", "mshuntstart"] {
         let gate = pin(&plan, part, "start")?;
         taps.push(tap(&mut plan, "start", &gate, M5, start_x)?);
     }
+    taps.push(tap(&mut plan, "start", &stub_pin, M5, start_x)?);
     let start = plan.run("start", M5, STRAP, Along::X(start_x), &taps)?;
     plan.port("start", M5, start.rect)?;
+
+    // Run cal up a Metal5 trunk at the right edge to the first stage's header and hold device
+    let cal_x = snap(plan.extent().x1 + STRAP);
+    let mut taps = Vec::new();
+    for part in ["i1c", "i1h"] {
+        let gate = pin(&plan, part, "cal")?;
+        taps.push(tap(&mut plan, "cal", &gate, M5, cal_x)?);
+    }
+    let cal = plan.run("cal", M5, STRAP, Along::X(cal_x), &taps)?;
+    plan.port("cal", M5, cal.rect)?;
 
     // Lay the series capacitors over the header, the ring node on the top plate, which
     // lies furthest from the metal below, and its landing over the node's strap
@@ -430,7 +494,10 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
 
     // Tie every supply track and ring to its rail, the small landings of every part first,
     // because a long track has room to step aside
-    let parts = ["mreset", "mg1", "mg2", "mbleed", "mdecap", "mshunt", "mshuntstart", "rf1", "rf2", "rf3", "mn1", "mn2", "mn3", "mp1", "mp2", "mp3", "mheader"];
+    let parts = [
+        "mreset", "mg2", "mbleed", "mdecap", "mshunt", "mshuntstart", "i1c", "i1n", "i1p", "i1h", "rf1", "rf2", "rf3", "mn1", "mn2", "mn3", "mp1", "mp2",
+        "mp3", "mheader",
+    ];
     let mut supplies: Vec<(&str, PartPin)> = Vec::new();
     for part in parts {
         let mut own: Vec<PartPin> = ["vss", "vv", "vdd"]
@@ -461,7 +528,13 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
             _ => vdd_pin.clone(),
         };
         let wanted = (supply.rect.width() / 1500).max(1) as usize;
-        drop_along(&mut plan, net, &supply, &rail, wanted, part)?;
+        if let Err(error) = drop_along(&mut plan, net, &supply, &rail, wanted, part) {
+            // A narrow landing boxed in by its neighbours can leave the tie to another pin of the same net
+            let others: Vec<PartPin> = plan.pins(part, net)?.into_iter().filter(|p| p.layer == M2 && p.rect != supply.rect).collect();
+            if !others.iter().any(|other| drop_along(&mut plan, net, other, &rail, 1, part).is_ok()) {
+                return Err(error);
+            }
+        }
     }
 
     // Wire the shunt pair
@@ -473,9 +546,27 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let low_band: Vec<i64> = (0..12).map(|i| snap(n_y - 600 - i * 700)).collect();
     let n_band: Vec<i64> = (0..6).map(|i| snap(n_y + 500 + i * 600)).filter(|&y| y + STRAP < vss_y).collect();
     let upper_band: Vec<i64> = (0..12).map(|i| snap(n_y + n_height + 200 + i * 500)).collect();
+
+    // Feed the first stage's pull-up through its header, straight up on Metal5 over the rails
+    let (from, to) = (pin(&plan, "i1p", "vh")?, pin(&plan, "i1h", "vh")?);
+    let (low, high) = (from.rect.x0.max(to.rect.x0) + STRAP / 2, from.rect.x1.min(to.rect.x1) - STRAP / 2);
+    let mut fed = false;
+    for x in (0..).map(|i| snap(high - i * 100)).take_while(|&x| x >= low) {
+        if plan.try_run("vh", M5, STRAP, Along::X(x), &[from.clone(), to.clone()])?.is_some() {
+            fed = true;
+            break;
+        }
+    }
+    if !fed {
+        return Err(Error::Invalid(format!("pg_ring: no room to feed vh ({})", plan.refused.clone().unwrap_or_default())));
+    }
+
     let bands: Vec<i64> = low_band.iter().chain(n_band.iter()).chain(upper_band.iter()).copied().collect();
     let cap_bands: Vec<i64> = upper_band.iter().chain(n_band.iter()).copied().collect();
-    let (from, to) = (pin(&plan, "mg1", "r1g")?, pin(&plan, "rf1", "r1g")?);
+    // Leave the stage-1 feedback track right of mon's return, which runs over it
+    let mut from = pin(&plan, "mp3", "r1g")?;
+    from.rect = Rect::new(from.rect.x0.max(out_runs[2].rect.x1 + 300), from.rect.y0, from.rect.x1, from.rect.y1);
+    let to = pin(&plan, "rf1", "r1g")?;
     link_any(&mut plan, "r1g", &from, &to, M4, &bands)?;
     let (from, to) = (pin(&plan, "mg2", "r2g")?, pin(&plan, "rf2", "r2g")?);
     link_any(&mut plan, "r2g", &from, &to, M4, &bands)?;
@@ -485,7 +576,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     link_any(&mut plan, "r3c", &from, &to, M4, &bands)?;
 
     // Reach the stage-1 feedback switch's gate from the vctrl trunk under the rows, away from mon
-    let to = pin(&plan, "mg1", "vctrl")?;
+    let to = pin(&plan, "mp3", "vctrl")?;
     link_any(&mut plan, "vctrl", &vctrl_trunk, &to, M4, &low_band)?;
 
     // Label each supply at the middle of its rail
@@ -618,7 +709,9 @@ fn finish(mut cell: Cell) -> Result<Cell> {
     order_ports(&mut cell, &PORTS)?;
     cell.set_direction("start", Direction::Input)?;
     cell.set_direction("vctrl", Direction::Input)?;
+    cell.set_direction("cal", Direction::Input)?;
     cell.set_direction("mon", Direction::Output)?;
+    cell.set_direction("monb", Direction::Output)?;
     Ok(cell)
 }
 
@@ -638,11 +731,24 @@ mod tests {
         for line in [
             "xmp1_p1 n1 mon vv vdd sg13_lv_pmos w=42u l=0.13u ng=14",
             "xmn1_n1 n1 mon s1 vss sg13_lv_nmos w=30u l=0.13u ng=10",
-            "xmn1_start s1 start vss vss sg13_lv_nmos w=78u l=0.13u ng=26",
+            "xmn1_start s1 start vss vss sg13_lv_nmos w=84u l=0.13u ng=28",
+            "xmp3_g1 mon vctrl r1g vdd sg13_lv_pmos w=6u l=0.13u ng=2",
+            "xmreset_reset n1 start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2",
             "xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60",
-            "xcf2_c_cf2_0 n1 r2c cap_cmim w=8u l=8u",
+            "xcf2_c_cf2_0 n1 r2c cap_cmim w=6u l=6u",
+            "xi1n_n monb mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2",
+            "xi1p_p monb mon vh vdd sg13_lv_pmos w=1.8u l=0.13u ng=2",
+            "xi1h_h vh cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4",
+            "xi1c_c monb cal vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2",
         ] {
             assert!(text.contains(line), "missing: {line}");
+        }
+
+        // No dummy finger sits on a ring node
+        for line in text.lines().filter(|line| line.starts_with("xdum")) {
+            for node in [" n1 ", " n2 ", " mon ", " monb "] {
+                assert!(!line.contains(node), "dummy on a ring node: {line}");
+            }
         }
         assert_eq!(text.matches(" rppd ").count(), 12, "six feedback units and six dummies");
         assert!(!text.contains(" m="));
