@@ -5,3 +5,4 @@ pub mod floorplan;
 pub mod guard;
 pub mod mos;
 pub mod res;
+pub mod rows;
