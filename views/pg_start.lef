@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO pg_start
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 13.905 BY 14.65 ;
+    SIZE 11.025 BY 15.25 ;
     PIN pulse 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 1.355 7.065 5.885 7.365 ; 
+                RECT 1.355 7.065 5.485 7.365 ; 
         END 
     END pulse 
     PIN cal 
@@ -17,7 +17,7 @@ MACRO pg_start
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 1.355 6.465 5.885 6.765 ; 
+                RECT 1.355 6.465 5.485 6.765 ; 
         END 
     END cal 
     PIN start 
@@ -25,7 +25,7 @@ MACRO pg_start
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 6.665 6.465 13.905 6.765 ; 
+                RECT 4.185 7.665 11.025 7.965 ; 
         END 
     END start 
     PIN vdd 
@@ -33,7 +33,7 @@ MACRO pg_start
         USE POWER ; 
         PORT 
             LAYER Metal4 ;
-                RECT 1 13.45 13.12 14.65 ; 
+                RECT 1 14.05 10.24 15.25 ; 
         END 
     END vdd 
     PIN vss 
@@ -41,192 +41,190 @@ MACRO pg_start
         USE GROUND ; 
         PORT 
             LAYER Metal4 ;
-                RECT 1 0 13.12 1.2 ; 
+                RECT 1 0 10.24 1.2 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 1.05 1.85 5.395 2.11 ; 
+            RECT 1.05 1.85 9.58 2.11 ; 
             RECT 1.05 2.11 1.31 4.805 ; 
-            RECT 1.05 4.805 5.395 5.065 ; 
+            RECT 1.05 4.805 9.58 5.065 ; 
+            RECT 1.45 8.975 9.98 9.235 ; 
+            RECT 1.45 9.235 1.71 12.93 ; 
+            RECT 1.45 12.93 9.98 13.19 ; 
             RECT 1.585 2.955 1.795 3.335 ; 
             RECT 1.61 2.955 1.77 3.935 ; 
-            RECT 1.85 8.375 6.195 8.635 ; 
-            RECT 1.85 8.635 2.11 12.33 ; 
-            RECT 1.85 12.33 6.195 12.59 ; 
             RECT 1.865 1.95 2.025 2.575 ; 
+            RECT 1.985 11.705 2.195 12.085 ; 
+            RECT 2.01 10.105 2.17 12.085 ; 
             RECT 2.095 2.955 2.305 3.335 ; 
             RECT 2.12 2.955 2.28 3.935 ; 
-            RECT 2.385 11.105 2.595 11.485 ; 
+            RECT 2.265 12.465 2.425 13.09 ; 
             RECT 2.41 4.36 4.03 4.57 ; 
-            RECT 2.41 9.505 2.57 11.485 ; 
+            RECT 2.495 11.705 2.705 12.085 ; 
+            RECT 2.52 10.105 2.68 12.085 ; 
             RECT 2.605 3.575 2.815 3.955 ; 
             RECT 2.63 2.975 2.79 3.955 ; 
-            RECT 2.665 11.865 2.825 12.49 ; 
-            RECT 2.895 11.105 3.105 11.485 ; 
+            RECT 2.81 9.47 4.43 9.68 ; 
             RECT 2.92 2.34 3.52 2.55 ; 
-            RECT 2.92 9.505 3.08 11.485 ; 
+            RECT 3.005 10.895 3.215 11.275 ; 
+            RECT 3.03 10.105 3.19 12.065 ; 
             RECT 3.115 2.955 3.325 3.335 ; 
             RECT 3.14 2.955 3.3 3.935 ; 
-            RECT 3.21 8.87 4.83 9.08 ; 
-            RECT 3.405 10.295 3.615 10.675 ; 
-            RECT 3.43 9.505 3.59 11.465 ; 
+            RECT 3.32 12.49 3.92 12.7 ; 
+            RECT 3.515 10.085 3.725 10.465 ; 
+            RECT 3.54 10.085 3.7 12.065 ; 
             RECT 3.625 3.575 3.835 3.955 ; 
             RECT 3.65 2.975 3.81 3.955 ; 
-            RECT 3.72 11.89 4.32 12.1 ; 
-            RECT 3.915 9.485 4.125 9.865 ; 
-            RECT 3.94 9.485 4.1 11.465 ; 
+            RECT 4.025 10.895 4.235 11.275 ; 
+            RECT 4.05 10.105 4.21 12.065 ; 
             RECT 4.135 2.955 4.345 3.335 ; 
             RECT 4.16 2.955 4.32 3.935 ; 
             RECT 4.415 1.95 4.575 2.575 ; 
-            RECT 4.425 10.295 4.635 10.675 ; 
-            RECT 4.45 9.505 4.61 11.465 ; 
+            RECT 4.535 11.705 4.745 12.085 ; 
+            RECT 4.56 10.105 4.72 12.085 ; 
             RECT 4.645 2.955 4.855 3.335 ; 
             RECT 4.67 2.955 4.83 3.935 ; 
-            RECT 4.935 11.105 5.145 11.485 ; 
-            RECT 4.96 9.505 5.12 11.485 ; 
-            RECT 5.135 2.11 5.395 4.805 ; 
-            RECT 5.215 11.865 5.375 12.49 ; 
-            RECT 5.445 11.105 5.655 11.485 ; 
-            RECT 5.47 9.505 5.63 11.485 ; 
-            RECT 5.935 8.635 6.195 12.33 ; 
-            RECT 7.715 1.85 12.06 2.11 ; 
-            RECT 7.715 2.11 7.975 4.805 ; 
-            RECT 7.715 4.805 12.06 5.065 ; 
-            RECT 8.25 2.955 8.46 3.335 ; 
-            RECT 8.275 2.955 8.435 3.935 ; 
-            RECT 8.515 8.375 12.86 8.635 ; 
-            RECT 8.515 8.635 8.775 12.33 ; 
-            RECT 8.515 12.33 12.86 12.59 ; 
-            RECT 8.53 1.95 8.69 2.575 ; 
-            RECT 8.76 2.955 8.97 3.335 ; 
-            RECT 8.785 2.955 8.945 3.935 ; 
-            RECT 9.05 11.105 9.26 11.485 ; 
-            RECT 9.075 4.36 10.695 4.57 ; 
-            RECT 9.075 9.505 9.235 11.485 ; 
-            RECT 9.27 3.575 9.48 3.955 ; 
-            RECT 9.295 2.975 9.455 3.955 ; 
-            RECT 9.33 11.865 9.49 12.49 ; 
-            RECT 9.56 11.105 9.77 11.485 ; 
-            RECT 9.585 9.505 9.745 11.485 ; 
-            RECT 9.78 2.955 9.99 3.335 ; 
-            RECT 9.805 2.955 9.965 3.935 ; 
-            RECT 9.875 8.87 11.495 9.08 ; 
-            RECT 10.07 9.485 10.28 9.865 ; 
-            RECT 10.095 9.485 10.255 11.465 ; 
-            RECT 10.29 3.575 10.5 3.955 ; 
-            RECT 10.315 2.975 10.475 3.955 ; 
-            RECT 10.58 11.105 10.79 11.485 ; 
-            RECT 10.605 9.505 10.765 11.485 ; 
-            RECT 10.8 2.955 11.01 3.335 ; 
-            RECT 10.825 2.955 10.985 3.935 ; 
-            RECT 11.08 1.95 11.24 2.575 ; 
-            RECT 11.09 9.485 11.3 9.865 ; 
-            RECT 11.115 9.485 11.275 11.465 ; 
-            RECT 11.31 2.955 11.52 3.335 ; 
-            RECT 11.335 2.955 11.495 3.935 ; 
-            RECT 11.6 11.105 11.81 11.485 ; 
-            RECT 11.625 9.505 11.785 11.485 ; 
-            RECT 11.8 2.11 12.06 4.805 ; 
-            RECT 11.88 11.865 12.04 12.49 ; 
-            RECT 12.11 11.105 12.32 11.485 ; 
-            RECT 12.135 9.505 12.295 11.485 ; 
-            RECT 12.6 8.635 12.86 12.33 ; 
+            RECT 4.815 12.465 4.975 13.09 ; 
+            RECT 5.045 11.705 5.255 12.085 ; 
+            RECT 5.07 10.105 5.23 12.085 ; 
+            RECT 5.77 2.955 5.98 3.335 ; 
+            RECT 5.795 2.955 5.955 3.935 ; 
+            RECT 6.05 1.95 6.21 2.575 ; 
+            RECT 6.17 11.705 6.38 12.085 ; 
+            RECT 6.195 10.105 6.355 12.085 ; 
+            RECT 6.28 2.955 6.49 3.335 ; 
+            RECT 6.305 2.955 6.465 3.935 ; 
+            RECT 6.45 12.465 6.61 13.09 ; 
+            RECT 6.595 4.36 8.215 4.57 ; 
+            RECT 6.68 11.705 6.89 12.085 ; 
+            RECT 6.705 10.105 6.865 12.085 ; 
+            RECT 6.79 3.575 7 3.955 ; 
+            RECT 6.815 2.975 6.975 3.955 ; 
+            RECT 6.995 9.47 8.615 9.68 ; 
+            RECT 7.19 10.085 7.4 10.465 ; 
+            RECT 7.215 10.085 7.375 12.065 ; 
+            RECT 7.3 2.955 7.51 3.335 ; 
+            RECT 7.325 2.955 7.485 3.935 ; 
+            RECT 7.7 11.705 7.91 12.085 ; 
+            RECT 7.725 10.105 7.885 12.085 ; 
+            RECT 7.81 3.575 8.02 3.955 ; 
+            RECT 7.835 2.975 7.995 3.955 ; 
+            RECT 8.21 10.085 8.42 10.465 ; 
+            RECT 8.235 10.085 8.395 12.065 ; 
+            RECT 8.32 2.955 8.53 3.335 ; 
+            RECT 8.345 2.955 8.505 3.935 ; 
+            RECT 8.6 1.95 8.76 2.575 ; 
+            RECT 8.72 11.705 8.93 12.085 ; 
+            RECT 8.745 10.105 8.905 12.085 ; 
+            RECT 8.83 2.955 9.04 3.335 ; 
+            RECT 8.855 2.955 9.015 3.935 ; 
+            RECT 9 12.465 9.16 13.09 ; 
+            RECT 9.23 11.705 9.44 12.085 ; 
+            RECT 9.255 10.105 9.415 12.085 ; 
+            RECT 9.32 2.11 9.58 4.805 ; 
+            RECT 9.72 9.235 9.98 12.93 ; 
         LAYER Metal2 ;
-            RECT 1.035 2.955 4.94 3.335 ; 
             RECT 1.185 1.88 1.915 2.08 ; 
             RECT 1.4 1.88 1.7 2.08 ; 
+            RECT 1.5 2.955 4.94 3.335 ; 
             RECT 1.5 3.575 4.94 3.955 ; 
-            RECT 1.835 11.105 5.74 11.485 ; 
-            RECT 1.985 12.36 2.715 12.56 ; 
-            RECT 2.2 12.36 2.5 12.56 ; 
-            RECT 2.3 9.485 5.74 9.865 ; 
-            RECT 2.3 10.295 5.74 10.675 ; 
+            RECT 1.585 12.96 2.315 13.16 ; 
+            RECT 1.8 12.96 2.1 13.16 ; 
+            RECT 1.9 10.085 5.34 10.465 ; 
+            RECT 1.9 10.895 5.34 11.275 ; 
+            RECT 1.9 11.705 5.34 12.085 ; 
             RECT 2.55 3.575 2.85 3.955 ; 
+            RECT 2.55 10.085 2.85 10.465 ; 
             RECT 2.855 2.345 3.585 2.545 ; 
             RECT 2.855 2.345 4.185 2.545 ; 
             RECT 2.855 4.365 3.585 4.565 ; 
+            RECT 3.07 2.955 3.37 3.335 ; 
             RECT 3.07 4.365 3.37 4.565 ; 
-            RECT 3.655 8.875 4.385 9.075 ; 
-            RECT 3.655 11.895 4.385 12.095 ; 
-            RECT 3.655 11.895 4.985 12.095 ; 
+            RECT 3.255 9.475 3.985 9.675 ; 
+            RECT 3.255 12.495 3.985 12.695 ; 
+            RECT 3.255 12.495 4.885 12.695 ; 
+            RECT 3.47 11.705 3.77 12.085 ; 
+            RECT 3.605 9.475 3.905 9.675 ; 
             RECT 3.835 2.345 4.135 2.545 ; 
-            RECT 3.87 8.875 4.17 9.075 ; 
-            RECT 4.635 11.895 4.935 12.095 ; 
-            RECT 5.15 9.485 5.45 9.865 ; 
-            RECT 7.7 2.955 11.605 3.335 ; 
-            RECT 7.85 1.88 8.58 2.08 ; 
-            RECT 8.065 1.88 8.365 2.08 ; 
-            RECT 8.165 3.575 11.605 3.955 ; 
-            RECT 8.5 11.105 12.405 11.485 ; 
-            RECT 8.65 12.36 9.38 12.56 ; 
-            RECT 8.865 12.36 9.165 12.56 ; 
-            RECT 8.965 9.485 12.405 9.865 ; 
-            RECT 9.215 3.575 9.515 3.955 ; 
-            RECT 9.52 4.365 10.25 4.565 ; 
-            RECT 9.735 4.365 10.035 4.565 ; 
-            RECT 10.015 9.485 10.315 9.865 ; 
-            RECT 10.32 8.875 11.05 9.075 ; 
-            RECT 10.535 8.875 10.835 9.075 ; 
+            RECT 4.535 12.495 4.835 12.695 ; 
+            RECT 5.685 2.955 9.125 3.335 ; 
+            RECT 5.685 3.575 9.125 3.955 ; 
+            RECT 6.085 10.085 9.525 10.465 ; 
+            RECT 6.085 11.705 9.525 12.085 ; 
+            RECT 6.735 3.575 7.035 3.955 ; 
+            RECT 7.04 4.365 7.77 4.565 ; 
+            RECT 7.255 2.955 7.555 3.335 ; 
+            RECT 7.255 4.365 7.555 4.565 ; 
+            RECT 7.44 9.475 8.17 9.675 ; 
+            RECT 7.655 11.705 7.955 12.085 ; 
+            RECT 7.79 9.475 8.09 9.675 ; 
+            RECT 8.335 10.085 8.635 10.465 ; 
         LAYER Metal3 ;
             RECT 1.4 0 1.7 1.2 ; 
             RECT 1.4 0 1.7 2.08 ; 
             RECT 1.4 1.88 1.7 2.08 ; 
-            RECT 2.2 12.36 2.5 12.56 ; 
-            RECT 2.2 12.36 2.5 14.65 ; 
-            RECT 2.2 13.45 2.5 14.65 ; 
+            RECT 1.8 12.96 2.1 13.16 ; 
+            RECT 1.8 12.96 2.1 15.25 ; 
+            RECT 1.8 14.05 2.1 15.25 ; 
             RECT 2.55 3.575 2.85 3.955 ; 
             RECT 2.55 3.575 2.85 6.165 ; 
             RECT 2.55 5.865 2.85 6.165 ; 
+            RECT 2.55 5.865 2.85 10.465 ; 
+            RECT 2.55 10.085 2.85 10.465 ; 
+            RECT 3.07 0 3.37 1.2 ; 
+            RECT 3.07 0 3.37 3.335 ; 
+            RECT 3.07 2.955 3.37 3.335 ; 
             RECT 3.07 4.365 3.37 4.565 ; 
             RECT 3.07 4.365 3.37 7.365 ; 
             RECT 3.07 7.065 3.37 7.365 ; 
+            RECT 3.47 11.705 3.77 12.085 ; 
+            RECT 3.47 11.705 3.77 15.25 ; 
+            RECT 3.47 14.05 3.77 15.25 ; 
+            RECT 3.605 7.065 3.905 7.365 ; 
+            RECT 3.605 7.065 3.905 9.675 ; 
+            RECT 3.605 9.475 3.905 9.675 ; 
             RECT 3.835 2.345 4.135 2.545 ; 
             RECT 3.835 2.345 4.135 6.765 ; 
             RECT 3.835 6.465 4.135 6.765 ; 
-            RECT 3.87 7.065 4.17 7.365 ; 
-            RECT 3.87 7.065 4.17 9.075 ; 
-            RECT 3.87 8.875 4.17 9.075 ; 
-            RECT 4.635 6.465 4.935 6.765 ; 
-            RECT 4.635 6.465 4.935 12.095 ; 
-            RECT 4.635 11.895 4.935 12.095 ; 
-            RECT 5.15 5.865 5.45 6.165 ; 
-            RECT 5.15 5.865 5.45 9.865 ; 
-            RECT 5.15 9.485 5.45 9.865 ; 
-            RECT 8.065 0 8.365 1.2 ; 
-            RECT 8.065 0 8.365 2.08 ; 
-            RECT 8.065 1.88 8.365 2.08 ; 
-            RECT 8.865 12.36 9.165 12.56 ; 
-            RECT 8.865 12.36 9.165 14.65 ; 
-            RECT 8.865 13.45 9.165 14.65 ; 
-            RECT 9.215 3.575 9.515 3.955 ; 
-            RECT 9.215 3.575 9.515 6.765 ; 
-            RECT 9.215 6.465 9.515 6.765 ; 
-            RECT 9.735 4.365 10.035 4.565 ; 
-            RECT 9.735 4.365 10.035 6.165 ; 
-            RECT 9.735 5.865 10.035 6.165 ; 
-            RECT 10.015 6.465 10.315 6.765 ; 
-            RECT 10.015 6.465 10.315 9.865 ; 
-            RECT 10.015 9.485 10.315 9.865 ; 
-            RECT 10.535 5.865 10.835 6.165 ; 
-            RECT 10.535 5.865 10.835 9.075 ; 
-            RECT 10.535 8.875 10.835 9.075 ; 
+            RECT 4.535 6.465 4.835 6.765 ; 
+            RECT 4.535 6.465 4.835 12.695 ; 
+            RECT 4.535 12.495 4.835 12.695 ; 
+            RECT 6.735 3.575 7.035 3.955 ; 
+            RECT 6.735 3.575 7.035 7.965 ; 
+            RECT 6.735 7.665 7.035 7.965 ; 
+            RECT 7.255 0 7.555 1.2 ; 
+            RECT 7.255 0 7.555 3.335 ; 
+            RECT 7.255 2.955 7.555 3.335 ; 
+            RECT 7.255 4.365 7.555 4.565 ; 
+            RECT 7.255 4.365 7.555 6.165 ; 
+            RECT 7.255 5.865 7.555 6.165 ; 
+            RECT 7.655 11.705 7.955 12.085 ; 
+            RECT 7.655 11.705 7.955 15.25 ; 
+            RECT 7.655 14.05 7.955 15.25 ; 
+            RECT 7.79 5.865 8.09 6.165 ; 
+            RECT 7.79 5.865 8.09 9.675 ; 
+            RECT 7.79 9.475 8.09 9.675 ; 
+            RECT 8.335 7.665 8.635 7.965 ; 
+            RECT 8.335 7.665 8.635 10.465 ; 
+            RECT 8.335 10.085 8.635 10.465 ; 
         LAYER Metal4 ;
-            RECT 0 5.865 12.55 6.165 ; 
+            RECT 0 5.865 9.67 6.165 ; 
             RECT 1.4 0 1.7 1.2 ; 
-            RECT 2.2 13.45 2.5 14.65 ; 
+            RECT 1.8 14.05 2.1 15.25 ; 
             RECT 2.55 5.865 2.85 6.165 ; 
+            RECT 3.07 0 3.37 1.2 ; 
             RECT 3.07 7.065 3.37 7.365 ; 
+            RECT 3.47 14.05 3.77 15.25 ; 
+            RECT 3.605 7.065 3.905 7.365 ; 
             RECT 3.835 6.465 4.135 6.765 ; 
-            RECT 3.87 7.065 4.17 7.365 ; 
-            RECT 4.635 6.465 4.935 6.765 ; 
-            RECT 5.15 5.865 5.45 6.165 ; 
-            RECT 8.065 0 8.365 1.2 ; 
-            RECT 8.865 13.45 9.165 14.65 ; 
-            RECT 9.215 6.465 9.515 6.765 ; 
-            RECT 9.735 5.865 10.035 6.165 ; 
-            RECT 10.015 6.465 10.315 6.765 ; 
-            RECT 10.535 5.865 10.835 6.165 ; 
+            RECT 4.535 6.465 4.835 6.765 ; 
+            RECT 6.735 7.665 7.035 7.965 ; 
+            RECT 7.255 0 7.555 1.2 ; 
+            RECT 7.255 5.865 7.555 6.165 ; 
+            RECT 7.655 14.05 7.955 15.25 ; 
+            RECT 7.79 5.865 8.09 6.165 ; 
+            RECT 8.335 7.665 8.635 7.965 ; 
     END 
 END pg_start 
 END LIBRARY 

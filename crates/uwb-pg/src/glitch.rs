@@ -8,7 +8,7 @@ use enamel_grid::tech::MosKind::{N, P};
 use enamel_grid::tech::Tech;
 use enamel_grid::{Cell, Result};
 
-use crate::rows::{array, column, Array, Column, Rows};
+use crate::rows::{array, column, Array, Column, Part, Rows};
 
 pub const GLITCH_PORTS: [&str; 9] = ["din", "d0", "d1", "x", "b0", "b1", "pulse", "vdd", "vss"];
 pub const BANK_PORTS: [&str; 4] = ["x", "b0", "b1", "vss"];
@@ -66,7 +66,7 @@ fn inverter(name: &str, output: &str, input: &str, (wn, wp): (i64, i64)) -> (Arr
 
 /// Latch `d` onto `q` while `din` is high: a transmission gate into `m`, an inverter to `mb`
 /// and a clocked inverter back into `m` while `din` is low.
-fn latch_columns(tech: &dyn Tech, design: &GlitchDesign, prefix: &str, d: &str) -> Result<Vec<Column>> {
+fn latch_columns(design: &GlitchDesign, prefix: &str, d: &str) -> Vec<Column> {
     let w = design.latch;
     let (m, mb) = (format!("{prefix}m"), format!("{prefix}mb"));
     let (fa, fb) = (format!("{prefix}fa"), format!("{prefix}fb"));
@@ -74,7 +74,7 @@ fn latch_columns(tech: &dyn Tech, design: &GlitchDesign, prefix: &str, d: &str) 
     let gate_n = array(&format!("{prefix}tn"), N, w, &[("tn", &m, "din", d)], "A");
     let hold_p = array(&format!("{prefix}hp"), P, w, &[("hp1", &fa, &mb, "vdd"), ("hp2", &m, "din", &fa)], "AB").inner_gate("din");
     let hold_n = array(&format!("{prefix}hn"), N, w, &[("hn1", &fb, &mb, "vss"), ("hn2", &m, "dinb", &fb)], "AB").inner_gate("dinb");
-    Ok(vec![column(tech, Some(&gate_p), Some(&gate_n))?, column(tech, Some(&hold_p), Some(&hold_n))?])
+    vec![column(Some(&gate_p), Some(&gate_n)), column(Some(&hold_p), Some(&hold_n))]
 }
 
 pub fn pg_glitch(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
@@ -83,29 +83,29 @@ pub fn pg_glitch(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
     // Invert din twice over: the latches' clock, and the first inverter of the delay
     let clock_p = array("ckp", P, design.first.1, &[("ck", "dinb", "din", "vdd"), ("d1", "x", "din", "vdd")], "AB");
     let clock_n = array("ckn", N, design.first.0, &[("ck", "dinb", "din", "vss"), ("d1", "x", "din", "vss")], "AB");
-    columns.push(column(tech, Some(&clock_p), Some(&clock_n))?);
+    columns.push(column(Some(&clock_p), Some(&clock_n)));
 
     // Delay the inverted din through two more inverters, the last one long
     let (p, n) = inverter("d2", "y", "x", design.second);
-    columns.push(column(tech, Some(&p), Some(&n))?);
+    columns.push(column(Some(&p), Some(&n)));
     let (p, n) = inverter("d3", "z", "y", design.third);
-    columns.push(column(tech, Some(&p.length(design.third_length)), Some(&n.length(design.third_length)))?);
+    columns.push(column(Some(&p.length(design.third_length)), Some(&n.length(design.third_length))));
 
     // Form the pulse as the NOR of din and the delayed copy
     let nor_p = array("norp", P, design.nor.1, &[("a", "nm", "din", "vdd"), ("b", "pulse", "z", "nm")], "AB").inner_gate("z");
     let nor_n = array("norn", N, design.nor.0, &[("a", "pulse", "din", "vss"), ("b", "pulse", "z", "vss")], "AB").inner_gate("z");
-    columns.push(column(tech, Some(&nor_p), Some(&nor_n))?);
+    columns.push(column(Some(&nor_p), Some(&nor_n)));
 
     // Latch both code bits, sharing the arrays of their inverters
-    columns.extend(latch_columns(tech, design, "l0", "d0")?);
+    columns.extend(latch_columns(design, "l0", "d0"));
     let w = design.latch;
     let keep_p = array("mbp", P, w, &[("a", "l0mb", "l0m", "vdd"), ("b", "l1mb", "l1m", "vdd")], "AB");
     let keep_n = array("mbn", N, w, &[("a", "l0mb", "l0m", "vss"), ("b", "l1mb", "l1m", "vss")], "AB");
-    columns.push(column(tech, Some(&keep_p), Some(&keep_n))?);
-    columns.extend(latch_columns(tech, design, "l1", "d1")?);
+    columns.push(column(Some(&keep_p), Some(&keep_n)));
+    columns.extend(latch_columns(design, "l1", "d1"));
     let out_p = array("bp", P, w, &[("a", "b0", "l0mb", "vdd"), ("b", "b1", "l1mb", "vdd")], "AB");
     let out_n = array("bn", N, w, &[("a", "b0", "l0mb", "vss"), ("b", "b1", "l1mb", "vss")], "AB");
-    columns.push(column(tech, Some(&out_p), Some(&out_n))?);
+    columns.push(column(Some(&out_p), Some(&out_n)));
 
     let ports = vec![
         ("din".to_string(), Input),
@@ -151,7 +151,10 @@ pub fn pg_bank(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
         .inner_gate("b1")
         .piece(tech)?;
 
-    let columns = vec![Column { upper: Some(caps), lower: Some(switches), ties: vec!["vss".to_string()] }];
+    let columns = vec![Column {
+        upper: Some(Part::Piece { piece: caps, tie: None }),
+        lower: Some(Part::Piece { piece: switches, tie: Some("vss".to_string()) }),
+    }];
     let ports = vec![("x".to_string(), Inout), ("b0".to_string(), Input), ("b1".to_string(), Input), ("vss".to_string(), Inout)];
     Rows { name: "pg_bank".to_string(), columns, upper_rail: None, lower_rail: None, ports }.build(tech)
 }
@@ -163,7 +166,7 @@ pub fn pg_start(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
     let (wn, wp) = design.driver;
     let driver_p = array("drvp", P, wp, &[("p", "start", "sn", "vdd")], "AAAA");
     let driver_n = array("drvn", N, wn, &[("n", "start", "sn", "vss")], "AAAA");
-    let columns = vec![column(tech, Some(&nor_p), Some(&nor_n))?, column(tech, Some(&driver_p), Some(&driver_n))?];
+    let columns = vec![column(Some(&nor_p), Some(&nor_n)), column(Some(&driver_p), Some(&driver_n))];
     let ports = vec![
         ("pulse".to_string(), Input),
         ("cal".to_string(), Input),

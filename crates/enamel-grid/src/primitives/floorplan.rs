@@ -87,6 +87,8 @@ struct Part {
     shapes: Vec<(Layer, Rect)>,
     /// Placed over other parts, whose boxes it may overlap.
     over: bool,
+    /// Layers on which it may touch the parts it lies over.
+    joined: Vec<Layer>,
 }
 
 #[derive(Clone, Debug)]
@@ -120,16 +122,22 @@ impl<'t> Floorplan<'t> {
 
     /// Place a piece with the lower left corner of its turned bounding box at `at`.
     pub fn place(&mut self, piece: Piece, at: Point) -> Result<Rect> {
-        self.insert(piece, at, false)
+        self.insert(piece, at, false, &[])
     }
 
     /// Place a piece over others, such as a MIM over transistors. It may overlap other
     /// parts' boxes, but no shape of it may crowd another part's shape on the same layer.
     pub fn place_over(&mut self, piece: Piece, at: Point) -> Result<Rect> {
-        self.insert(piece, at, true)
+        self.insert(piece, at, true, &[])
     }
 
-    fn insert(&mut self, piece: Piece, at: Point, over: bool) -> Result<Rect> {
+    /// Place a piece around others, such as a guard ring around a row of arrays. It is
+    /// judged as `place_over`, except on Metal1, where the arrays' ties join the ring.
+    pub fn place_around(&mut self, piece: Piece, at: Point) -> Result<Rect> {
+        self.insert(piece, at, true, &[Layer::Metal(1)])
+    }
+
+    fn insert(&mut self, piece: Piece, at: Point, over: bool, joined: &[Layer]) -> Result<Rect> {
         self.on_grid(&format!("part {}", piece.name), at)?;
         if self.parts.iter().any(|p| p.name == piece.name) {
             return Err(Error::Invalid(format!("{}: two parts named {}", self.name, piece.name)));
@@ -168,7 +176,7 @@ impl<'t> Floorplan<'t> {
 
         // Where one of two parts lies over the other, compare their shapes layer by layer
         for other in self.parts.iter().filter(|p| (over || p.over) && p.bbox.intersects(&placed)) {
-            for (layer, rect) in &shapes {
+            for (layer, rect) in shapes.iter().filter(|(layer, _)| !joined.contains(layer) && !other.joined.contains(layer)) {
                 for (_, other_rect) in other.shapes.iter().filter(|(l, _)| l == layer) {
                     let space = space_between(self.tech, *layer, rect, other_rect);
                     if rect.grow(space).intersects(other_rect) {
@@ -180,7 +188,7 @@ impl<'t> Floorplan<'t> {
                 }
             }
         }
-        self.parts.push(Part { name: piece.name, cell: Rc::new(piece.cell), transform, bbox: placed, pins, shapes, over });
+        self.parts.push(Part { name: piece.name, cell: Rc::new(piece.cell), transform, bbox: placed, pins, shapes, over, joined: joined.to_vec() });
         Ok(placed)
     }
 
@@ -834,6 +842,21 @@ mod tests {
         assert!(plan.place(block("under", &[("a", Rect::new(0, 0, 1000, 400))]), Point::new(500, 500)).is_ok());
         let result = plan.place(plate("clash", Layer::Metal(5), Rect::new(0, 0, 500, 500)), Point::new(3000, 3000));
         assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part over")), "{result:?}");
+    }
+
+    #[test]
+    fn a_part_around_others_may_touch_their_metal1_only() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = Floorplan::new("around", tech.as_ref());
+        plan.place(plate("inner", Layer::Metal(1), Rect::new(0, 0, 1000, 1000)), Point::new(1000, 1000)).unwrap();
+        assert!(plan.place_around(plate("ring", Layer::Metal(1), Rect::new(0, 0, 3000, 1500)), Point::new(0, 0)).is_ok());
+        plan.place(block("track", &[("a", Rect::new(0, 0, 1000, 400))]), Point::new(1000, 4000)).unwrap();
+        let result = plan.place_around(plate("cover", Layer::Metal(2), Rect::new(0, 0, 3000, 3000)), Point::new(0, 3000));
+        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part track")), "{result:?}");
+        let mut plan = Floorplan::new("over", tech.as_ref());
+        plan.place(plate("inner", Layer::Metal(1), Rect::new(0, 0, 1000, 1000)), Point::new(1000, 1000)).unwrap();
+        let result = plan.place_over(plate("ring", Layer::Metal(1), Rect::new(0, 0, 3000, 1500)), Point::new(0, 0));
+        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("crowds part inner")), "{result:?}");
     }
 
     #[test]

@@ -32,6 +32,9 @@ pub struct MosArray {
     pub order: String,
     pub dummies: bool,
     pub ring: bool,
+    /// Draw the NWell and PSD of a PMOS array. A row that holds several arrays in one
+    /// ring and one well turns this off and draws them once.
+    pub well: bool,
     /// Width of the Metal2 tracks that carry the source and drain nets, or
     /// None for the widest that needs no wide-metal space.
     pub track_width: Option<i64>,
@@ -80,6 +83,7 @@ impl MosArray {
             order: String::new(),
             dummies: true,
             ring: true,
+            well: true,
             track_width: None,
             rail: match kind {
                 MosKind::N => "vss".to_string(),
@@ -146,6 +150,15 @@ impl MosArray {
     /// Run every track the whole length of the row.
     pub fn full_tracks(mut self) -> Self {
         self.full_tracks = true;
+        self
+    }
+
+    /// Leave the tie ring, the NWell and the PSD to a row that holds this array with others.
+    /// The rail's track then joins nothing, and the dummies' ties reach down to where the
+    /// ring would lie, for the row's ring to take them.
+    pub fn in_row(mut self) -> Self {
+        self.ring = false;
+        self.well = false;
         self
     }
 
@@ -506,7 +519,7 @@ impl MosArray {
         // Run each dummy's tie down to the ring's Metal1
         for &(x, y) in &dummy_pads {
             let half = rules.cont_size / 2;
-            let low = if self.ring { inner.y0 - rules.tie_m1_inset - rules.cont_size } else { y - half - rules.m1_endcap };
+            let low = inner.y0 - rules.tie_m1_inset - rules.cont_size;
             cell.rect(Layer::Metal(1), Rect::new(x - half, low, x + half, y + half + rules.m1_endcap));
         }
         if !self.ring && self.dummies {
@@ -514,7 +527,7 @@ impl MosArray {
         }
 
         // Implant a PMOS row
-        if self.kind == MosKind::P {
+        if self.kind == MosKind::P && self.well {
             cell.rect(Layer::PSD, inner.grow(-rules.psd_to_nactiv_in_nwell));
             if !self.ring {
                 cell.rect(Layer::NWell, inner.grow(rules.nwell_over_tie));
@@ -665,6 +678,27 @@ mod tests {
         let (more, _) = array().gate_vias(4).track_width(700).build(tech.as_ref()).unwrap();
         println!("{} cuts plain, {} with four gate vias and 700 nm tracks", cuts(&plain), cuts(&more));
         assert_eq!(cuts(&more) - cuts(&plain), 3 + 11, "three more gate cuts and one more on each of 11 strips");
+    }
+
+    #[test]
+    fn an_array_in_a_row_leaves_ring_well_and_implant_to_the_row() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let array = || MosArray::new("p", MosKind::P).device("a", "out", "in", "vdd").order("AA");
+        let count = |cell: &Cell, layer| cell.shapes.iter().filter(|s| s.layer == layer).count();
+        let (own, own_ports) = array().build(tech.as_ref()).unwrap();
+        let (bare, ports) = array().in_row().build(tech.as_ref()).unwrap();
+        println!("Activ {} and {}, NWell {} and {}", count(&own, Layer::Activ), count(&bare, Layer::Activ), count(&own, Layer::NWell), count(&bare, Layer::NWell));
+        assert_eq!((count(&own, Layer::Activ), count(&own, Layer::NWell), count(&own, Layer::PSD)), (5, 1, 1));
+        assert_eq!((count(&bare, Layer::Activ), count(&bare, Layer::NWell), count(&bare, Layer::PSD)), (1, 0, 0));
+        assert!(own_ports.rail.is_some() && ports.rail.is_none());
+
+        // The rail's track stays within the row, and the dummies' ties reach the ring's place below it
+        let extent = bare.arrays[0].extent;
+        let rail = ports.tracks.iter().find(|(net, _)| net == "vdd").expect("a track of vdd").1;
+        assert!(rail.x0 >= extent.x0, "{rail} leaves {extent}");
+        let rules = tech.rules();
+        let ties = bare.shapes.iter().filter(|s| s.layer == Layer::Metal(1) && s.rect.y0 == extent.y0 - rules.tie_m1_inset - rules.cont_size).count();
+        assert_eq!(ties, 2, "one tie a dummy");
     }
 
     #[test]

@@ -6,6 +6,7 @@ use crate::cell::{Cell, Direction, Layer};
 use crate::error::{Error, Result};
 use crate::geom::{Orientation, Point, Rect};
 use crate::primitives::floorplan::{Along, Floorplan, PartPin, Piece};
+use crate::primitives::guard::{self, RingKind};
 use crate::primitives::mos::MosArray;
 use crate::tech::{MosKind, Tech};
 
@@ -25,6 +26,9 @@ const JOG_STEPS: i64 = 4;
 const JOG_REACH: i64 = JOG_STEPS * STRAP + STRAP;
 /// Offset of the upper part from the lower in a column, so that their gate landings do not line up.
 const STAGGER: i64 = 800;
+/// The stagger of columns whose rows share their rings, which keep no column space. A
+/// smaller stagger packs them closer, but at 300 nm a latch of pg_glitch finds no way to its track.
+const SHARED_STAGGER: i64 = 400;
 
 /// One transistor array: its devices as (name, drain, gate, source) and the order of its fingers.
 #[derive(Clone, Debug)]
@@ -57,7 +61,7 @@ impl Array {
         self
     }
 
-    /// Net of the array's tie ring, as the array draws it.
+    /// Net of the array's tie ring, its bulk and its dummy gates.
     pub fn tie(&self) -> String {
         MosArray::new(&self.name, self.kind).rail
     }
@@ -67,10 +71,7 @@ impl Array {
         self
     }
 
-    /// Build the array as a piece whose pins are what the channel must reach: every
-    /// gate landing, the tie ring's landing and the tracks of nets other than the ring's,
-    /// which the array joins to its ring itself.
-    pub fn piece(&self, tech: &dyn Tech) -> Result<Piece> {
+    fn builder(&self) -> MosArray {
         let mut builder = MosArray::new(&self.name, self.kind).finger_width(self.width).order(&self.order).full_tracks();
         if let Some(length) = self.length {
             builder = builder.length(length);
@@ -81,34 +82,55 @@ impl Array {
         for (device, drain, gate, source) in &self.devices {
             builder = builder.device(device, drain, gate, source);
         }
-        let (cell, ports) = builder.build(tech)?;
+        builder
+    }
+
+    /// Build the array in its own tie ring, as a piece whose pins are what the channel must
+    /// reach: every gate landing, the ring's landing and the tracks of nets other than the
+    /// ring's, which the array joins to its ring itself.
+    pub fn piece(&self, tech: &dyn Tech) -> Result<Piece> {
+        let (cell, ports) = self.builder().build(tech)?;
         let rail = ports.rail.clone().map(|r| r.0);
         let mut pins: Vec<(String, Rect)> = ports.tracks.iter().filter(|(net, _)| Some(net) != rail.as_ref()).cloned().collect();
         pins.extend(ports.gates.iter().cloned());
         pins.extend(ports.rail.iter().cloned());
         Ok(Piece::new(&self.name, cell, pins, M2))
     }
+
+    /// Build the array for a row that holds it in a shared ring and well. Every track is a
+    /// pin, the rail's too, because nothing in the array joins that track to the ring.
+    /// Returns the piece and the box that the row's ring must enclose.
+    pub fn piece_in_row(&self, tech: &dyn Tech) -> Result<(Piece, Rect)> {
+        let (cell, ports) = self.builder().in_row().build(tech)?;
+        let inner = cell.arrays.first().map(|record| record.extent).ok_or_else(|| Error::Invalid(format!("array {} has no extent", self.name)))?;
+        Ok((Piece::new(&self.name, cell, ports.all(), M2), inner))
+    }
+}
+
+/// A part of a column.
+pub enum Part {
+    /// An array that shares its row's tie ring and well with the other arrays of the row.
+    Array(Array),
+    /// A cell placed as it is, not turned over in the upper row, with the net of its own
+    /// tie ring if it has one.
+    Piece { piece: Piece, tie: Option<String> },
 }
 
 /// A column of the block: a part in the upper row and one in the lower row.
 pub struct Column {
-    pub upper: Option<Piece>,
-    pub lower: Option<Piece>,
-    /// Nets of the parts' tie rings, which must reach a rail or a track.
-    pub ties: Vec<String>,
+    pub upper: Option<Part>,
+    pub lower: Option<Part>,
 }
 
-/// Build a PMOS array over an NMOS array, both with their inner gates facing the channel.
-pub fn column(tech: &dyn Tech, upper: Option<&Array>, lower: Option<&Array>) -> Result<Column> {
-    let ties = upper.iter().chain(lower.iter()).map(|a| a.tie()).collect();
-    let upper = upper.map(|a| a.piece(tech).map(|p| p.turned(Orientation::MX))).transpose()?;
-    let lower = lower.map(|a| a.piece(tech)).transpose()?;
-    Ok(Column { upper, lower, ties })
+/// A PMOS array over an NMOS array, both with their inner gates facing the channel.
+pub fn column(upper: Option<&Array>, lower: Option<&Array>) -> Column {
+    Column { upper: upper.cloned().map(Part::Array), lower: lower.cloned().map(Part::Array) }
 }
 
 /// Two rows of parts with a channel of Metal4 tracks between them, one track a net,
-/// reached from each pin by a Metal3 strap. The upper row's parts tie to a rail above
-/// them and the lower row's to a rail below, where a rail is named.
+/// reached from each pin by a Metal3 strap. The arrays of a row sit side by side in one
+/// tie ring, and a PMOS row in one NWell. The upper row's ring ties to a rail above the
+/// row and the lower row's to a rail below, and so do the arrays' tracks of those nets.
 pub struct Rows {
     pub name: String,
     pub columns: Vec<Column>,
@@ -124,66 +146,209 @@ struct ChannelPin {
     upper: bool,
 }
 
+/// A part built and ready to place.
+struct Built {
+    piece: Piece,
+    /// The box that the row's ring encloses, in the piece's coordinates, for an array.
+    inner: Option<Rect>,
+    /// The x range that the part keeps to itself, in the piece's coordinates.
+    span: (i64, i64),
+    kind: Option<MosKind>,
+    tie: Option<String>,
+}
+
+impl Built {
+    fn new(tech: &dyn Tech, part: Part) -> Result<Self> {
+        match part {
+            Part::Array(array) => {
+                let (piece, inner) = array.piece_in_row(tech)?;
+                let bbox = piece.cell.bbox().ok_or_else(|| Error::Invalid(format!("array {} is empty", array.name)))?;
+                let span = (inner.x0.min(bbox.x0), inner.x1.max(bbox.x1));
+                Ok(Self { piece, inner: Some(inner), span, kind: Some(array.kind), tie: Some(array.tie()) })
+            }
+            Part::Piece { piece, tie } => {
+                let bbox = piece.cell.bbox().ok_or_else(|| Error::Invalid(format!("part {} is empty", piece.name)))?;
+                Ok(Self { piece, inner: None, span: (bbox.x0, bbox.x1), kind: None, tie })
+            }
+        }
+    }
+
+    fn width(&self) -> i64 {
+        self.span.1 - self.span.0
+    }
+}
+
+/// The kind and net of a row's shared tie ring, or None for a row of plain pieces.
+fn row_ring(block: &str, row: &str, parts: &[&Built], rail: Option<&String>) -> Result<Option<(MosKind, String)>> {
+    let arrays: Vec<&&Built> = parts.iter().filter(|part| part.inner.is_some()).collect();
+    let Some(first) = arrays.first() else {
+        return Ok(None);
+    };
+    if arrays.len() != parts.len() {
+        return Err(Error::Invalid(format!("{block}: the {row} row mixes arrays with other parts, but its arrays share one tie ring")));
+    }
+    let (kind, net) = (first.kind.expect("an array has a kind"), first.tie.clone().expect("an array has a tie"));
+    for part in &arrays {
+        if part.kind != Some(kind) || part.tie.as_ref() != Some(&net) {
+            return Err(Error::Invalid(format!(
+                "{block}: array {} can't share the tie ring of the {row} row with array {}",
+                part.piece.name, first.piece.name
+            )));
+        }
+    }
+    match rail {
+        None => Err(Error::Invalid(format!("{block}: the tie ring of the {row} row ({net}) has no rail"))),
+        Some(rail) if *rail != net => Err(Error::Invalid(format!("{block}: the tie ring of the {row} row ties to {net}, but the {row} rail is {rail}"))),
+        Some(_) => Ok(Some((kind, net))),
+    }
+}
+
+/// One tie ring around `inner`, with one well and one PSD for a PMOS row, and a landing
+/// on its outer side that the rail can reach.
+fn ring_piece(tech: &dyn Tech, name: &str, inner: Rect, kind: MosKind, net: &str) -> Piece {
+    let rules = tech.rules();
+    let mut cell = Cell::new(name);
+    let ring_kind = match kind {
+        MosKind::N => RingKind::Substrate,
+        MosKind::P => RingKind::Well,
+    };
+    let outer = guard::draw(&mut cell, tech, inner, ring_kind, net);
+    if kind == MosKind::P {
+        cell.rect(Layer::PSD, inner.grow(-rules.psd_to_nactiv_in_nwell));
+    }
+    let landing = guard::rail_landing(&mut cell, tech, outer);
+    cell.label(net, M2, landing);
+    Piece::new(name, cell, vec![(net.to_string(), landing)], M2)
+}
+
+/// Parts of one row with where each goes: the point that `Floorplan::place` takes, with
+/// the row's bottom at 0, and the ring around them last where the row has one.
+struct RowPlan {
+    placed: Vec<(Piece, Point, bool)>,
+    height: i64,
+}
+
+impl RowPlan {
+    /// Lay out a row from where each part's span begins. The arrays of an upper row and
+    /// its ring are turned over, ring side up, and those of a lower row keep it down.
+    fn new(tech: &dyn Tech, block: &str, upper: bool, parts: Vec<(Built, i64)>, ring: Option<(MosKind, String)>) -> Result<Self> {
+        let which = if upper { "upper" } else { "lower" };
+        let turn = |piece: Piece| if upper { piece.turned(Orientation::MX) } else { piece };
+        let mut placed = Vec::new();
+
+        // Place plain pieces as they are given, with their channel sides level
+        let Some((kind, net)) = ring else {
+            let mut height = 0;
+            for (built, _) in &parts {
+                height = height.max(built.piece.size()?.1);
+            }
+            for (built, x) in parts {
+                let h = built.piece.size()?.1;
+                let y = if upper { 0 } else { height - h };
+                placed.push((built.piece, Point::new(x, y), false));
+            }
+            return Ok(Self { placed, height });
+        };
+
+        // Put the arrays' ring sides level, and the ring around all of them
+        let mut shifted = Vec::new();
+        let mut inner: Option<Rect> = None;
+        for (built, x) in parts {
+            let own = built.inner.expect("a ring row holds arrays only");
+            let (dx, dy) = (x - built.span.0, -own.y0);
+            let bbox = built.piece.cell.bbox().expect("a built array has shapes");
+            let moved = own.translate(dx, dy);
+            inner = Some(inner.map_or(moved, |r| r.union(&moved)));
+            shifted.push((built.piece, bbox.translate(dx, dy)));
+        }
+        let inner = inner.ok_or_else(|| Error::Invalid(format!("{block}: the {which} row is empty")))?;
+        let ring = ring_piece(tech, &format!("{block}_{which}_ring"), inner, kind, &net);
+        let around = ring.cell.bbox().expect("a ring has shapes");
+        let height = around.height();
+        for (piece, bbox) in shifted {
+            let y = if upper { around.y1 - bbox.y1 } else { bbox.y0 - around.y0 };
+            placed.push((turn(piece), Point::new(bbox.x0, y), false));
+        }
+        placed.push((turn(ring), Point::new(around.x0, 0), true));
+        Ok(Self { placed, height })
+    }
+}
+
 impl Rows {
     pub fn build(self, tech: &dyn Tech) -> Result<Cell> {
         let grid = tech.grid();
         let snap = |v: i64| v.div_euclid(grid) * grid;
         let mut plan = Floorplan::new(&self.name, tech);
 
-        // Size the columns
-        let mut widths = Vec::new();
-        let mut lower_height = 0;
-        for column in &self.columns {
-            let mut width = 0;
-            for piece in column.upper.iter().chain(column.lower.iter()) {
-                width = width.max(piece.size()?.0);
-            }
-            if column.upper.is_some() && column.lower.is_some() {
-                width += STAGGER;
-            }
-            if let Some(lower) = &column.lower {
-                lower_height = lower_height.max(lower.size()?.1);
-            }
-            widths.push(width);
+        // Build the parts, the arrays without rings or wells of their own
+        let mut upper_parts = Vec::new();
+        let mut lower_parts = Vec::new();
+        let mut loose = false;
+        for column in self.columns {
+            let upper = column.upper.map(|part| Built::new(tech, part)).transpose()?;
+            let lower = column.lower.map(|part| Built::new(tech, part)).transpose()?;
+            loose |= upper.iter().chain(lower.iter()).any(|part| part.inner.is_none());
+            upper_parts.push(upper);
+            lower_parts.push(lower);
         }
+        let upper_ring = row_ring(&self.name, "upper", &upper_parts.iter().flatten().collect::<Vec<_>>(), self.upper_rail.as_ref())?;
+        let lower_ring = row_ring(&self.name, "lower", &lower_parts.iter().flatten().collect::<Vec<_>>(), self.lower_rail.as_ref())?;
+        let ties: Vec<String> = upper_parts.iter().chain(lower_parts.iter()).flatten().filter(|part| part.inner.is_none()).filter_map(|part| part.tie.clone()).collect();
 
-        // Place the lower row with its tops level, and note where the upper row's pins will lie across
-        let lower_base = if self.lower_rail.is_some() { RAIL + ROW_GAP } else { 0 };
-        let lower_top = lower_base + lower_height;
+        // Size the columns, staggering the rows so that their gate landings do not line up
+        let (space, stagger) = if loose { (COLUMN_SPACE, STAGGER) } else { (0, SHARED_STAGGER) };
         let mut x = 0;
-        let mut upper_pieces = Vec::new();
+        let mut upper_row = Vec::new();
+        let mut lower_row = Vec::new();
+        for (upper, lower) in upper_parts.into_iter().zip(lower_parts) {
+            let mut width = upper.iter().chain(lower.iter()).map(Built::width).max().unwrap_or(0);
+            if upper.is_some() && lower.is_some() {
+                width += stagger;
+            }
+            if let Some(part) = lower {
+                let at = snap(x + (width - part.width()) / 2 - stagger / 2).max(x);
+                lower_row.push((part, at));
+            }
+            if let Some(part) = upper {
+                let at = snap(x + (width - part.width()) / 2 + stagger / 2).min(x + width - part.width());
+                upper_row.push((part, at));
+            }
+            x += width + space;
+        }
+        let lower = RowPlan::new(tech, &self.name, false, lower_row, lower_ring)?;
+        let upper = RowPlan::new(tech, &self.name, true, upper_row, upper_ring)?;
+
+        // Place the lower row, and note where the upper row's pins will lie across
+        let lower_base = if self.lower_rail.is_some() { RAIL + ROW_GAP } else { 0 };
+        let lower_top = lower_base + lower.height;
         let mut channel: Vec<ChannelPin> = Vec::new();
         let mut rail_pins: Vec<(String, PartPin, bool)> = Vec::new();
-        let mut ties: Vec<String> = Vec::new();
-        for (column, width) in self.columns.into_iter().zip(&widths) {
-            ties.extend(column.ties);
-            if let Some(lower) = column.lower {
-                let (w, h) = lower.size()?;
-                let at = Point::new(snap(x + (width - w) / 2 - STAGGER / 2).max(x), lower_top - h);
-                for pin in lower.pins_at(at)? {
-                    if Some(&pin.net) == self.lower_rail.as_ref() {
-                        rail_pins.push((lower.name.clone(), pin, false));
-                    } else {
-                        channel.push(ChannelPin { part: lower.name.clone(), pin, upper: false });
-                    }
+        for (piece, at, around) in lower.placed {
+            let at = Point::new(at.x, at.y + lower_base);
+            for pin in piece.pins_at(at)? {
+                if Some(&pin.net) == self.lower_rail.as_ref() {
+                    rail_pins.push((piece.name.clone(), pin, false));
+                } else {
+                    channel.push(ChannelPin { part: piece.name.clone(), pin, upper: false });
                 }
-                plan.place(lower, at)?;
             }
-            if let Some(upper) = column.upper {
-                let w = upper.size()?.0;
-                let at = Point::new(snap(x + (width - w) / 2 + STAGGER / 2).min(x + width - w), 0);
-                for pin in upper.pins_at(at)? {
-                    if Some(&pin.net) == self.upper_rail.as_ref() {
-                        rail_pins.push((upper.name.clone(), pin, true));
-                    } else {
-                        channel.push(ChannelPin { part: upper.name.clone(), pin, upper: true });
-                    }
-                }
-                upper_pieces.push((upper, at.x));
+            if around {
+                plan.place_around(piece, at)?;
+            } else {
+                plan.place(piece, at)?;
             }
-            x += width + COLUMN_SPACE;
         }
-
+        let mut upper_pieces = Vec::new();
+        for (piece, at, around) in upper.placed {
+            for pin in piece.pins_at(at)? {
+                if Some(&pin.net) == self.upper_rail.as_ref() {
+                    rail_pins.push((piece.name.clone(), pin, true));
+                } else {
+                    channel.push(ChannelPin { part: piece.name.clone(), pin, upper: true });
+                }
+            }
+            upper_pieces.push((piece, at, around));
+        }
         // Keep the nets that join two parts or leave the block
         let port_nets: Vec<&str> = self.ports.iter().map(|p| p.0.as_str()).collect();
         let mut spans: BTreeMap<String, (i64, i64, usize, usize)> = BTreeMap::new();
@@ -207,7 +372,7 @@ impl Rows {
             .cloned()
             .collect();
 
-        // Refuse a tie ring that would be left floating
+        // Refuse a part's own tie ring that would be left floating
         for net in &ties {
             let railed = self.upper_rail.as_ref() == Some(net) || self.lower_rail.as_ref() == Some(net);
             if !railed && !wanted.contains(net) {
@@ -247,9 +412,10 @@ impl Rows {
         let channel_low = lower_top + ROW_GAP;
         let channel_high = channel_low + (total as i64) * TRACK_PITCH;
         let upper_base = channel_high + ROW_GAP;
-        let mut upper_top = upper_base;
-        for (piece, px) in upper_pieces {
-            let rect = plan.place(piece, Point::new(px, upper_base))?;
+        let mut upper_top = upper_base + upper.height;
+        for (piece, at, around) in upper_pieces {
+            let at = Point::new(at.x, at.y + upper_base);
+            let rect = if around { plan.place_around(piece, at)? } else { plan.place(piece, at)? };
             upper_top = upper_top.max(rect.y1);
         }
         for pin in channel.iter_mut().filter(|p| p.upper) {
@@ -402,20 +568,58 @@ pub fn order_ports(cell: &mut Cell, ports: &[&str]) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::{Instance, Shape};
     use crate::tech::by_name;
     use crate::write::spice;
     use std::rc::Rc;
 
+    fn ports_of(ports: &[(&str, Direction)]) -> Vec<(String, Direction)> {
+        ports.iter().map(|(net, direction)| (net.to_string(), *direction)).collect()
+    }
+
     fn inverter_rows(ports: &[(&str, Direction)]) -> Rows {
-        let tech = by_name("ihp-sg13g2").unwrap();
         let p = array("p", MosKind::P, 1000, &[("p", "y", "a", "vdd")], "A");
         let n = array("n", MosKind::N, 500, &[("n", "y", "a", "vss")], "A");
         Rows {
             name: "inv".to_string(),
-            columns: vec![column(tech.as_ref(), Some(&p), Some(&n)).unwrap()],
+            columns: vec![column(Some(&p), Some(&n))],
             upper_rail: Some("vdd".to_string()),
             lower_rail: Some("vss".to_string()),
-            ports: ports.iter().map(|(net, direction)| (net.to_string(), *direction)).collect(),
+            ports: ports_of(ports),
+        }
+    }
+
+    /// An inverter driving a transmission gate: two PMOS and two NMOS arrays.
+    fn gate_rows() -> Rows {
+        let columns = vec![
+            column(Some(&array("ip", MosKind::P, 1000, &[("p", "y", "a", "vdd")], "AA")), Some(&array("in", MosKind::N, 500, &[("n", "y", "a", "vss")], "AA"))),
+            column(Some(&array("tp", MosKind::P, 500, &[("t", "q", "cb", "y")], "A")), Some(&array("tn", MosKind::N, 500, &[("t", "q", "c", "y")], "A"))),
+        ];
+        Rows {
+            name: "gate".to_string(),
+            columns,
+            upper_rail: Some("vdd".to_string()),
+            lower_rail: Some("vss".to_string()),
+            ports: ports_of(&[
+                ("a", Direction::Input),
+                ("c", Direction::Input),
+                ("cb", Direction::Input),
+                ("q", Direction::Output),
+                ("vdd", Direction::Inout),
+                ("vss", Direction::Inout),
+            ]),
+        }
+    }
+
+    fn shapes_on(shapes: &[Shape], layer: Layer) -> Vec<Rect> {
+        shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    }
+
+    fn refusal(rows: Rows) -> String {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        match rows.build(tech.as_ref()) {
+            Err(Error::Invalid(text)) => text,
+            other => panic!("expected a refusal, got {:?}", other.map(|cell| cell.name)),
         }
     }
 
@@ -435,18 +639,144 @@ mod tests {
 
     #[test]
     fn port_without_metal_is_refused() {
-        let tech = by_name("ihp-sg13g2").unwrap();
         let ports = [("a", Direction::Input), ("y", Direction::Output), ("en", Direction::Input)];
-        let result = inverter_rows(&ports).build(tech.as_ref());
-        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("port en has no track or rail")), "{result:?}");
+        let text = refusal(inverter_rows(&ports));
+        assert!(text.contains("port en has no track or rail"), "{text}");
     }
 
     #[test]
     fn tie_ring_left_floating_is_refused() {
         let tech = by_name("ihp-sg13g2").unwrap();
-        let mut rows = inverter_rows(&[("a", Direction::Input), ("y", Direction::Output), ("vss", Direction::Inout)]);
+        let p = array("p", MosKind::P, 1000, &[("p", "y", "a", "vdd")], "A").piece(tech.as_ref()).unwrap().turned(Orientation::MX);
+        let n = array("n", MosKind::N, 500, &[("n", "y", "a", "vss")], "A").piece(tech.as_ref()).unwrap();
+        let rows = Rows {
+            name: "inv".to_string(),
+            columns: vec![Column {
+                upper: Some(Part::Piece { piece: p, tie: Some("vdd".to_string()) }),
+                lower: Some(Part::Piece { piece: n, tie: Some("vss".to_string()) }),
+            }],
+            upper_rail: None,
+            lower_rail: Some("vss".to_string()),
+            ports: ports_of(&[("a", Direction::Input), ("y", Direction::Output), ("vss", Direction::Inout)]),
+        };
+        let text = refusal(rows);
+        assert!(text.contains("tie rings of vdd reach no rail"), "{text}");
+    }
+
+    #[test]
+    fn a_row_of_two_arrays_has_one_ring_and_one_well() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let cell = gate_rows().build(tech.as_ref()).unwrap();
+        let shapes = cell.flat_shapes();
+        let wells = shapes_on(&shapes, Layer::NWell);
+        println!("gate is {}, with {} NWell", cell.bbox().unwrap(), wells.len());
+        assert_eq!(wells.len(), 1, "one NWell over the PMOS row");
+
+        // Find one ring a row, and every array inside its own row's ring
+        let rings: Vec<&Instance> = cell.instances.iter().filter(|i| i.name.ends_with("_ring")).collect();
+        let names: Vec<&str> = rings.iter().map(|i| i.name.as_str()).collect();
+        assert_eq!(names, ["gate_lower_ring", "gate_upper_ring"]);
+        let ring_box = |name: &str| {
+            let ring = cell.instances.iter().find(|i| i.name == name).unwrap();
+            ring.transform.apply_rect(&ring.cell.bbox().unwrap())
+        };
+        let records = cell.flat_arrays();
+        assert_eq!(records.len(), 4);
+        for record in &records {
+            let pmos = record.name.starts_with("ip/") || record.name.starts_with("tp/");
+            let ring = if pmos { ring_box("gate_upper_ring") } else { ring_box("gate_lower_ring") };
+            assert!(ring.contains(&record.extent), "{} at {} lies outside its row's ring {ring}", record.name, record.extent);
+            assert_eq!(wells[0].contains(&record.extent), pmos, "{} and the NWell", record.name);
+            assert!(pmos || !wells[0].intersects(&record.extent), "{} touches the NWell", record.name);
+        }
+
+        // Count the Activ: one a row of fingers and four sides a ring
+        assert_eq!(shapes_on(&shapes, Layer::Activ).len(), 4 + 2 * 4);
+        for instance in cell.instances.iter().filter(|i| !i.name.ends_with("_ring")) {
+            assert!(shapes_on(&instance.cell.shapes, Layer::NWell).is_empty(), "array {} draws its own NWell", instance.name);
+            assert_eq!(shapes_on(&instance.cell.shapes, Layer::Activ).len(), 1, "array {} draws its own ring", instance.name);
+        }
+    }
+
+    #[test]
+    fn every_array_keeps_a_dummy_at_each_end_tied_to_its_rail() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let cell = Rc::new(gate_rows().build(tech.as_ref()).unwrap());
+        for record in cell.flat_arrays() {
+            assert_eq!(record.row_ends, [(true, true)], "{}", record.name);
+        }
+        let text = spice::flat(&cell, tech.as_ref(), "test").unwrap();
+        let dummies: Vec<&str> = text.lines().filter(|l| l.starts_with("xdum")).collect();
+        println!("{}", dummies.join("\n"));
+        assert_eq!(dummies.len(), 8);
+        for line in dummies {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let rail = if words[5] == "sg13_lv_pmos" { "vdd" } else { "vss" };
+            assert_eq!((words[2], words[4]), (rail, rail), "gate and bulk of {}", words[0]);
+            assert_eq!(words[1], words[3], "{} sits on one net", words[0]);
+        }
+    }
+
+    #[test]
+    fn each_ring_reaches_its_rail() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let cell = gate_rows().build(tech.as_ref()).unwrap();
+        let straps = shapes_on(&cell.shapes, M3);
+        for (ring, net) in [("gate_upper_ring", "vdd"), ("gate_lower_ring", "vss")] {
+            let instance = cell.instances.iter().find(|i| i.name == ring).unwrap();
+            let landing = instance.transform.apply_rect(&shapes_on(&instance.cell.shapes, M2)[0]);
+            let rail = cell.pins.iter().find(|p| p.name == net && p.layer == M4).unwrap().rect;
+            let joined = straps.iter().any(|strap| strap.intersects(&landing) && strap.intersects(&rail));
+            println!("{ring}: landing {landing}, rail {rail}, joined {joined}");
+            assert!(joined, "no Metal3 strap joins the landing of {ring} to the {net} rail");
+            let cut = |layer, over: Rect| shapes_on(&cell.shapes, layer).iter().any(|via| over.contains(via));
+            assert!(cut(Layer::Via(2), landing) && cut(Layer::Via(3), rail), "{ring} lacks a via onto its landing or its rail");
+        }
+    }
+
+    #[test]
+    fn a_ring_row_without_its_rail_is_refused() {
+        let mut rows = gate_rows();
         rows.upper_rail = None;
-        let result = rows.build(tech.as_ref());
-        assert!(matches!(result, Err(Error::Invalid(ref text)) if text.contains("tie rings of vdd reach no rail")), "{result:?}");
+        let text = refusal(rows);
+        assert!(text.contains("the tie ring of the upper row (vdd) has no rail"), "{text}");
+        let mut rows = gate_rows();
+        rows.lower_rail = None;
+        let text = refusal(rows);
+        assert!(text.contains("the tie ring of the lower row (vss) has no rail"), "{text}");
+    }
+
+    #[test]
+    fn a_ring_row_on_the_wrong_rail_is_refused() {
+        let mut rows = gate_rows();
+        rows.upper_rail = Some("vss".to_string());
+        let text = refusal(rows);
+        assert!(text.contains("the tie ring of the upper row ties to vdd, but the upper rail is vss"), "{text}");
+
+        // Turn the rows over, NMOS above
+        let mut rows = gate_rows();
+        for column in rows.columns.iter_mut() {
+            std::mem::swap(&mut column.upper, &mut column.lower);
+        }
+        let text = refusal(rows);
+        assert!(text.contains("the tie ring of the upper row ties to vss, but the upper rail is vdd"), "{text}");
+    }
+
+    #[test]
+    fn nmos_and_pmos_arrays_in_one_row_are_refused() {
+        let mut rows = gate_rows();
+        rows.columns[1].lower = Some(Part::Array(array("tq", MosKind::P, 500, &[("t", "q", "cb", "y")], "A")));
+        let text = refusal(rows);
+        assert!(text.contains("array tq can't share the tie ring of the lower row with array in"), "{text}");
+    }
+
+    #[test]
+    fn arrays_and_other_parts_in_one_row_are_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut rows = gate_rows();
+        let piece = array("tq", MosKind::N, 500, &[("t", "q", "c", "y")], "A").piece(tech.as_ref()).unwrap();
+        rows.columns[1].lower = Some(Part::Piece { piece, tie: Some("vss".to_string()) });
+        let text = refusal(rows);
+        assert!(text.contains("the lower row mixes arrays with other parts"), "{text}");
     }
 }
