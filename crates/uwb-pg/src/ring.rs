@@ -102,7 +102,9 @@ const STAGE_TRACK: i64 = 700;
 /// Width of the ring nodes' straps, wide enough for two vias side by side.
 const NODE: i64 = 800;
 const RING_NODES: [&str; 3] = ["n1", "n2", "mon"];
-const NODE_CLEARANCE: i64 = 1000;
+const NODE_CLEARANCE: i64 = 500;
+/// Space between neighbouring supply straps of one track.
+const DROP_SPACE: i64 = 1000;
 /// Width of mon's return to the stage-1 gate, the longest ring node.
 const MON_RETURN: i64 = 1200;
 
@@ -667,7 +669,7 @@ fn drop_along(plan: &mut Floorplan, net: &str, from: &PartPin, rail: &PartPin, w
     let grid = plan.grid();
     let mut done = 0;
 
-    // Keep supply straps a micrometre from the ring nodes, which they would load along their
+    // Keep supply straps half a micrometre from the ring nodes, which they would load along their
     // length, and try wide straps before narrow ones; give up the clearance only where nothing fits
     for clearance in [NODE_CLEARANCE, 0] {
         for width in [DROP, STRAP] {
@@ -687,7 +689,7 @@ fn drop_along(plan: &mut Floorplan, net: &str, from: &PartPin, rail: &PartPin, w
                 }
                 if drawn.is_some() && !crowding {
                     done += 1;
-                    x = snapped + width + 2000;
+                    x = snapped + width + DROP_SPACE;
                 } else {
                     x = snapped + 100;
                 }
