@@ -65,6 +65,6 @@ xrf3_r_rf3_0 mon rf3_rf3_1 vss rppd w=0.5u l=2u b=0
 xrf3_r_rf3_1 rf3_rf3_1 r3c vss rppd w=0.5u l=2u b=0
 xdum_rf3_rf3_left vss vss vss rppd w=0.5u l=2u b=0
 xdum_rf3_rf3_right vss vss vss rppd w=0.5u l=2u b=0
-xcf2_c_cf2_0 n1 r2c cap_cmim w=6u l=6u
-xcf3_c_cf3_0 n2 r3c cap_cmim w=6u l=6u
+xcf2_c_cf2_0 n1 r2c cap_cmim w=8u l=8u
+xcf3_c_cf3_0 n2 r3c cap_cmim w=8u l=8u
 .ends pg_ring

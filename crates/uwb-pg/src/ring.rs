@@ -77,7 +77,7 @@ impl Default for RingDesign {
             shunt_start: fingers(500, 2),
             feedback_unit: (500, 2000),
             feedback_units: [2, 2, 2],
-            cap_side: 6000,
+            cap_side: 8000,
             first: (fingers(600, 2), fingers(900, 2)),
             first_off: (fingers(5000, 4), fingers(300, 2)),
         }
@@ -360,14 +360,15 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let land_low = vv_rail.y1 + 400;
     let land_high = land_low + tech.rules().topvia1_size + 2 * tech.rules().tm1_over_topvia1;
 
-    // Run the upper vss rail above the capacitors' plates, whose bottom plates are feedback nodes
+    // Run the upper vss rail above the capacitors' plates, whose bottom plates are feedback nodes,
+    // from the header's right end, clear of the vctrl landing on the header's gate
     let mut plates_top = land_high;
     for (index, piece) in capacitors.iter().enumerate() {
         let landing = piece.pin_at(outs[index], Layer::TopMetal1, Point::new(0, 0))?;
         plates_top = plates_top.max(land_low - landing.y0 + piece.size()?.1);
     }
     let vss_top_y = snap(plates_top + 100);
-    let vss_top = Rect::new(left, vss_top_y, right, vss_top_y + TOP_RAIL);
+    let vss_top = Rect::new(header_rect.x1 + 500, vss_top_y, right, vss_top_y + TOP_RAIL);
     for (net, rect) in [("vss", vss_rail), ("vdd", vdd_rail), ("vv", vv_rail), ("vss", vss_top)] {
         plan.rect(net, M4, rect)?;
     }
@@ -737,7 +738,7 @@ mod tests {
             "xmp3_g1 mon vctrl r1g vdd sg13_lv_pmos w=6u l=0.13u ng=2",
             "xmreset_reset n1 start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2",
             "xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60",
-            "xcf2_c_cf2_0 n1 r2c cap_cmim w=6u l=6u",
+            "xcf2_c_cf2_0 n1 r2c cap_cmim w=8u l=8u",
             "xi1n_n monb mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2",
             "xi1p_p monb mon vh vdd sg13_lv_pmos w=1.8u l=0.13u ng=2",
             "xi1h_h vh cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4",
