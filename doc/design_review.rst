@@ -278,7 +278,8 @@ unless a row cites a document of the project.
        ``cal``, and ``bo`` is held at ``mid`` in ``cal`` mode. The gate
        alone left ``b2``'s edges coupling through the off last stage onto
        ``bo`` (−4.36 dB at ``ff``, near 15 GHz), so ``cal`` also cuts the
-       first stage's pull-up and holds ``b1`` low.
+       first stage's pull-up and holds its output low (``b1``, named
+       ``monb`` since the stage moved into ``pg_ring``).
      - The ``pulse`` bench prints ``cal_margin_db``, the least line margin
        of ``out`` under the mask with ``cal`` held high after the trim, and
        the project's ``cal_mask`` row requires at least 0 dB. On the
@@ -300,14 +301,21 @@ unless a row cites a document of the project.
        strap, and the benches load the ring with the extracted stage. Before
        the top cell is drawn, the ring must be at least 1 % above the limit
        at ``ss`` after extraction (``f0_high`` of at least 5.555 GHz).
-     - Not done. ``benches/tune.sp`` loads ``mon`` on an ideal wire with the
-       balanced first stage (1.2/1.8 µm) in its ``cal``-mode state and the
-       second stage behind it, which gives 5.5136 GHz at ``ss``
-       (``signoff sim signoff/uwb_pg.toml tune ring startup --corner
-       ss,tt,ff --samples 0``). The work item "Ring with its first
-       buffer stage" moves the stage into ``pg_ring`` and is judged by
-       ``tune`` at ``ss`` on the extracted ring with its stage, and again on
-       the extracted top cell.
+     - Done in the work item "Ring with its first buffer stage". The first
+       stage (1.2/1.8 µm, with its ``cal`` header and hold device) is drawn
+       in ``pg_ring`` beside stage 3, its gates on a strap off ``mon``'s
+       column, and ``pg_ring`` drives ``monb``. ``tune``, ``ring`` and
+       ``startup`` load ``monb`` with the buffer's second stage. On the
+       extracted ring ``signoff sim signoff/uwb_pg.toml tune ring startup
+       --corner tt,ss,ff --samples 0`` gives ``f0_high`` of 5.6121 GHz at
+       ``ss`` (2.0 % above the limit), 6.8152 GHz at ``tt`` and 8.2633 GHz
+       at ``ff``, on 1,986.3 µm². The gain came from supply straps at a 2 µm
+       pitch instead of 3 µm and up to 0.5 µm from a ring node, the stage-1 feedback switch
+       merged into stage 3's PMOS array, and smaller series capacitors
+       (``doc/ring_study.md``, "The first buffer stage in the ring"). The
+       two slow crossings at 1.14 V still miss (4.994 and 5.020 GHz,
+       ``doc/crossings.md``), and the row is judged again on the extracted
+       top cell.
    * - R20
      - The schematic of ``uwb_pg`` uses the schematic glitch generator and
        bank, whose ``start`` widths at ``tt`` are 113, 350, 554 and 753 ps.

@@ -302,7 +302,9 @@ class TestCommittedViews(unittest.TestCase):
         self.assertEqual(found, {
             "start": ("INPUT", "SIGNAL"),
             "vctrl": ("INPUT", "SIGNAL"),
+            "cal": ("INPUT", "SIGNAL"),
             "mon": ("OUTPUT", "SIGNAL"),
+            "monb": ("OUTPUT", "SIGNAL"),
             "vdd": ("INOUT", "POWER"),
             "vss": ("INOUT", "GROUND"),
         })

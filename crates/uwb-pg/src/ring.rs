@@ -124,7 +124,6 @@ fn mos(
     if let Some(length) = length {
         array = array.length(length);
     }
-
     if let Some(net) = top_gate {
         array = array.top_gate(net);
         for device in devices.iter().filter(|d| d.2 != net) {
@@ -443,7 +442,6 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let monb = plan.run("monb", M3, STRAP, Along::X(centre_x(&drains[0].rect, grid)), &drains)?;
     plan.port("monb", M3, monb.rect)?;
 
-
     // Run vctrl up a Metal5 trunk at the left edge to the stage-2 feedback switch, the header and the shunt
     let vctrl_x = snap(plan.bbox("mg2")?.x0 + STRAP);
     let mg2_gate = pin(&plan, "mg2", "vctrl")?;
@@ -455,9 +453,9 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
     let vctrl_trunk = plan.run("vctrl", M5, STRAP, Along::X(vctrl_x), &taps)?;
     plan.port("vctrl", M5, vctrl_trunk.rect)?;
 
-    // Run start up a Metal5 trunk at the reset's gate, between the capacitors
-    // The reset's n1 strip lies under the middle of its gate landing, so the trunk lands on a
-    // Metal2 stub left of the landing, clear of n1's tie
+    // Run start up a Metal5 trunk beside the reset's gate, between the capacitors. The reset's n1
+    // strip lies under the middle of its gate landing, so the trunk lands on a Metal2 stub left
+    // of the landing, clear of n1's tie
     let reset_gate = pin(&plan, "mreset", "start")?;
     let stub = Rect::new(reset_gate.rect.x0 - 800, reset_gate.rect.y0, reset_gate.rect.x0 + 100, reset_gate.rect.y1);
     plan.rect("start", M2, stub)?;

@@ -2,7 +2,7 @@
 
 ## The design
 
-The output chain is `pg_ring` → `pg_buffer` → `pg_filter` → `out`, into 50 Ω with 150 fF of pad. The ring's monitor `mon` drives two inverters, `b1` and then `b2`, into a tristate last stage that drives `bo` only while `start` is high and `cal` is low. Outside a burst a return switch holds `bo` at the mid-rail node `mid`. A twin-T notch and a second-order RC high-pass take `bo` to `out`.
+The output chain is `pg_ring` → `pg_buffer` → `pg_filter` → `out`, into 50 Ω with 150 fF of pad. The ring's monitor `mon` drives two inverters, `b1` and then `b2`, into a tristate last stage (the first inverter is now drawn inside `pg_ring`, where its output is named `monb`, see `doc/ring_study.md`) that drives `bo` only while `start` is high and `cal` is low. Outside a burst a return switch holds `bo` at the mid-rail node `mid`. A twin-T notch and a second-order RC high-pass take `bo` to `out`.
 
 The stage was chosen on the chain of `benches/study/chain.py` with the extracted netlists of `pg_ring`, `pg_glitch`, `pg_bank` and `pg_start` from `signoff extract`, so that every candidate is judged on the bursts that the drawn cells make (R20). The buffer and filter are the schematics that `make views` writes. The run that judges the design is
 
@@ -117,7 +117,7 @@ With `cal` held high the ring runs continuously at the trim. In the earlier poin
 
 `cal_margin_db` takes a whole number of ring cycles after 4 ns as one period of `out`, with the straight line through its ends removed. Its tests compare it with a cosine of known amplitude, A²/(2R), and with the same tone on a ramp run through ngspice (`tests/test_pulsemeas.py`).
 
-In `cal` mode `b1` is held, so the ring carries less load than in a burst. `tune` and `ring`, which judge the ring with `cal` high, load `mon` with the stage in that state, and `startup` with the stage running. `signoff sim signoff/uwb_pg.toml tune ring startup --corner ss,tt,ff --samples 0` then gives `f0_high` 5.5136 GHz at `ss` (5.509 GHz with the earlier load) and `f0_low` 3.1248 GHz at `ff`, and the ring at the fixed `vctrl` of `ring.sp` runs at 5.0063 GHz at `tt`.
+In `cal` mode `b1` is held, so the ring carries less load than in a burst. `tune` and `ring`, which judge the ring with `cal` high, load `mon` with the stage in that state, and `startup` with the stage running. `signoff sim signoff/uwb_pg.toml tune ring startup --corner ss,tt,ff --samples 0` then gave `f0_high` 5.5136 GHz at `ss` (5.509 GHz with the earlier load) and `f0_low` 3.1248 GHz at `ff`, and the ring at the fixed `vctrl` of `ring.sp` ran at 5.0063 GHz at `tt`. The first stage has since moved into `pg_ring`, and the benches load `monb` with the second stage (`doc/ring_study.md`, "The first buffer stage in the ring"). The chain figures of this document were run before that move, with the first stage in `pg_buffer`.
 
 ### The segmented route
 
