@@ -222,6 +222,8 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
         .map(|(cell, ports)| Piece::new("mheader", cell, ports.all(), M2))?;
     let bleed = mos(tech, "mbleed", P, design.bleed, None, &[("bleed", "vdd", "vss", "vv")], &all('A', design.bleed.count), None)?
         .turned(Orientation::R0);
+    // Mirror the decoupling so that its tie to the upper vss rail rises at its right end, clear of
+    // the vv straps of stage 2 below its left end
     let decap = match design.decap {
         Some(size) => Some(
             MosArray::new("mdecap", N)
@@ -230,7 +232,7 @@ pub fn pg_ring(tech: &dyn Tech, design: &RingDesign) -> Result<Cell> {
                 .order(&all('A', size.count))
                 .device("decap", "vss", "vv", "vss")
                 .build(tech)
-                .map(|(cell, ports)| Piece::new("mdecap", cell, ports.all(), M2))?,
+                .map(|(cell, ports)| Piece::new("mdecap", cell, ports.all(), M2).turned(Orientation::MY))?,
         ),
         None => None,
     };
