@@ -1,5 +1,5 @@
 pg_ring at the trim point
-.param vctrl_ring=0.707
+.param vctrl_ring=0.708
 
 * ring under test
 xdut start vctrl cal mon monb vdd 0 pg_ring
