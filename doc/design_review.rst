@@ -58,10 +58,12 @@ the signoff report, each with its command.
        run``. The stacked layout gave 4.51 GHz at ``ss`` after extraction.
        The ring resized for its rows layout gives 6.86 GHz at ``ss`` before
        layout. With the ``vv`` decoupling cut to three fingers for R14, the
-       rows layout gives 5.509 GHz at ``ss``, 6.686 GHz at ``tt`` and
-       8.101 GHz at ``ff`` after extraction with the buffer's two-finger
-       first stage as load, so ``f0_high`` is met, by 0.16 % at ``ss``. It misses at the two slow crossings at 1.14 V
-       (``doc/crossings.md``), which are listed.
+       rows layout gave 5.509 GHz at ``ss`` with the buffer's first stage on
+       an ideal wire. With that stage drawn in the ring (R19) it gives
+       5.632 GHz at ``ss``, 6.842 GHz at ``tt`` and 8.300 GHz at ``ff``
+       after extraction, so ``f0_high`` is met by 2.4 % at ``ss``. It misses
+       at the two slow crossings at 1.14 V (``doc/crossings.md``), which are
+       listed.
    * - R4
      - In the stop state each feedback resistor carried VDD/R, up to 6.2 pJ
        in each 10 ns period, against a static budget of 0.3 pJ.
@@ -306,14 +308,15 @@ unless a row cites a document of the project.
        in ``pg_ring`` beside stage 3, its gates on a strap off ``mon``'s
        column, and ``pg_ring`` drives ``monb``. ``tune``, ``ring`` and
        ``startup`` load ``monb`` with the buffer's second stage. On the
-       extracted ring ``signoff sim signoff/uwb_pg.toml tune ring startup
-       --corner tt,ss,ff --samples 0`` gives ``f0_high`` of 5.6121 GHz at
-       ``ss`` (2.0 % above the limit), 6.8152 GHz at ``tt`` and 8.2633 GHz
+       extracted ring ``signoff sim signoff/uwb_pg.toml tune startup
+       --corner tt,ss,ff --samples 0`` gives ``f0_high`` of 5.6318 GHz at
+       ``ss`` (2.4 % above the limit), 6.842 GHz at ``tt`` and 8.300 GHz
        at ``ff``, on 1,986.3 µm². The gain came from supply straps at a 2 µm
-       pitch instead of 3 µm and up to 0.5 µm from a ring node, the stage-1 feedback switch
-       merged into stage 3's PMOS array, and smaller series capacitors
+       pitch instead of 3 µm and up to 0.5 µm from a ring node, the stage-1
+       feedback switch merged into stage 3's PMOS array, and the ``vv``
+       decoupling mirrored to make room for stage 2's ``vv`` straps
        (``doc/ring_study.md``, "The first buffer stage in the ring"). The
-       two slow crossings at 1.14 V still miss (4.994 and 5.020 GHz,
+       two slow crossings at 1.14 V still miss (5.012 and 5.043 GHz,
        ``doc/crossings.md``), and the row is judged again on the extracted
        top cell.
    * - R20

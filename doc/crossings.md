@@ -10,22 +10,22 @@ signoff sim signoff/crossings.toml tune --corner CROSSING -j 1 --out build/signo
 
 ## Ring oscillator
 
-The figures below were printed on the ring with its first buffer stage (layout attempt 13 of the ring study) by `signoff sim signoff/crossings.toml tune -j 2 --out build/signoff/cross_tune`, which runs every crossing and the three signed-off corners in one call. f0 is in GHz and the stop current in µA.
+The figures below were printed on the ring with its first buffer stage (layout attempt 15 of the ring study) by `signoff sim signoff/crossings.toml tune -j 2 --out build/signoff/cross_tune`, which runs every crossing and the three signed-off corners in one call. f0 is in GHz and the stop current in µA.
 
 | Crossing | MOS | Passives | VDD | Temperature | f0 at 0 V | f0 at 1.2 V | Monotonic | Stop current | f0_high (at least 5.5) | f0_low (at most 4.5) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 4.994 | 1.59 | 1 | 0.017 | missed | met |
-| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 5.020 | 1.36 | 1 | 0.004 | missed | met |
-| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 9.045 | 3.28 | 1 | 0.088 | met | met |
-| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 7.556 | 2.93 | 1 | 0.485 | met | met |
-| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 5.598 | 1.66 | 1 | 0.009 | met | met |
-| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 8.252 | 3.12 | 1 | 0.152 | met | met |
-| `sf` | sf | typ | 1.20 V | 27 °C | 6.942 | 2.49 | 1 | 0.035 | met | met |
-| `fs` | fs | typ | 1.20 V | 27 °C | 6.691 | 2.16 | 1 | 0.059 | met | met |
+| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 5.012 | 1.67 | 1 | 0.017 | missed | met |
+| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 5.043 | 1.44 | 1 | 0.004 | missed | met |
+| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 9.092 | 3.35 | 1 | 0.088 | met | met |
+| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 7.586 | 3.01 | 1 | 0.485 | met | met |
+| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 5.630 | 1.77 | 1 | 0.009 | met | met |
+| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 8.280 | 3.16 | 1 | 0.152 | met | met |
+| `sf` | sf | typ | 1.20 V | 27 °C | 6.969 | 2.56 | 1 | 0.035 | met | met |
+| `fs` | fs | typ | 1.20 V | 27 °C | 6.715 | 2.25 | 1 | 0.059 | met | met |
 
-Every step of every crossing oscillates with full swing, and f0 falls at every step, so `f0_continuous` holds across the whole range. The stop current is leakage only. At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.36 GHz, above the 1.3 GHz that the 7.5 ns sweep of `tune` can measure.
+Every step of every crossing oscillates with full swing, and f0 falls at every step, so `f0_continuous` holds across the whole range. The stop current is leakage only. At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.44 GHz, above the 1.3 GHz that the 7.5 ns sweep of `tune` can measure.
 
-`ss_fast_passives` now meets the top of the range with 1.8 % (5.492 GHz on attempt 8). The two slow crossings at 1.14 V still miss it, by 9.2 % and 8.7 %. The ring study's attempts raised them from 4.904 and 4.922 GHz, but against `ss` the lower supply and the temperature cost the slow ring 10.5 % to 11 % of its speed, about five times its 2 % margin at `ss`. Both misses are listed in `signoff/pending` with these figures. At those two crossings the extracted ring can't reach the 5.0 GHz trim target at all, so on the drawn generator the `pulse` bench would trim to its fastest point there.
+`ss_fast_passives` now meets the top of the range with 2.4 % (5.492 GHz on attempt 8). The two slow crossings at 1.14 V still miss it, by 8.9 % and 8.3 %. The ring study's attempts raised them from 4.904 and 4.922 GHz, but against `ss` the lower supply and the temperature cost the slow ring 10.5 % to 11 % of its speed, more than four times its 2.4 % margin at `ss`. Both misses are listed in `signoff/pending` with these figures. At those two crossings the ring's fastest point lies only 0.2 % and 0.9 % above the 5.0 GHz trim target, so the trim there has almost no range left.
 
 ## Glitch generator
 

@@ -4,7 +4,7 @@
 
 `pg_ring` is the ring of `benches/study/candidates/header_shunt.spice`, resized for its layout in rows (see "Resizing for the rows layout"). It is a three-stage ring whose first two stages draw their pull-up current from a rail `vv`, and that rail is fed through a wide PMOS header with its gate on `vctrl`. At `vctrl` = 0 the header is fully on and the ring runs at full speed, so nothing is placed in series with the fast path except the header and the start switch. As `vctrl` rises, the header closes and the two stages are starved, which lowers f0 by about 2.6:1 or more at every corner. Above about 0.9 V the header is nearly off, and a small NMOS shunt with its gate on `vctrl` keeps pulling `vv` down, so f0 still falls at every step up to VDD. An always-on PMOS bleed keeps the ring running at the slow end.
 
-The cell also holds the output buffer's first stage, an inverter from `mon` to `monb`, so that the ring's extraction carries the load that the generator puts on `mon`. Drawn in rows and extracted with RC, the ring meets `f0_high` at `tt`, `ss` and `ff` (5.612 GHz at `ss`, 2.0 % above the limit), `f0_low`, `f0_continuous` and the start-up row, and covers 1,986 µm² (see "The first buffer stage in the ring"). The stacked layout of the first ring issue gave 4.51 GHz at `ss`.
+The cell also holds the output buffer's first stage, an inverter from `mon` to `monb`, so that the ring's extraction carries the load that the generator puts on `mon`. Drawn in rows and extracted with RC, the ring meets `f0_high` at `tt`, `ss` and `ff` (5.632 GHz at `ss`, 2.4 % above the limit), `f0_low`, `f0_continuous` and the start-up row, and covers 1,986 µm² (see "The first buffer stage in the ring"). The stacked layout of the first ring issue gave 4.51 GHz at `ss`.
 
 Low-value `rppd` feedback across every stage gives the speed at the top of the range (section 6.1 of "Ultra-wideband impulse generator in CMOS technology", tables 6.1 and 6.2). In the two starved stages the feedback passes through a small PMOS with its gate on `vctrl` (the PMOS feedback of the same section, tables 6.3 to 6.5). It is switched off as the stages are starved, because the full feedback would otherwise leave a starved stage with too little gain and the ring would settle at a stable operating point (see `header_resistor` below). Stage 3 drives `mon` from VDD and keeps its feedback, so `mon` swings rail to rail at every step.
 
@@ -203,15 +203,15 @@ The halved ring fails no row, so the entry on `f0_continuous` stays in `signoff/
 
 ### On the ring with its first buffer stage
 
-The patch was applied again to a project copy of the ring with its first buffer stage (layout attempt 14 of "The first buffer stage in the ring"), and `signoff sim signoff/uwb_pg.toml tune ring startup --corner tt,ss,ff --samples 0` was run there. f0 is in GHz.
+The patch was applied again to a project copy of the ring with its first buffer stage (layout attempt 15 of "The first buffer stage in the ring"), and `signoff sim signoff/uwb_pg.toml tune ring startup --corner tt,ss,ff --samples 0` was run there. f0 is in GHz.
 
 | Corner | f0 at 0 V, halved | f0 at 0 V, whole | f0 at 1.2 V, halved | f0 at 1.2 V, whole | Monotonic | Start-up |
 |---|---|---|---|---|---|---|
-| tt | 6.813 | 6.803 | 2.403 | 2.398 | 1 | grows |
-| ss | 5.598 | 5.603 | 1.762 | 1.812 | 1 | grows |
-| ff | 8.270 | 8.245 | 3.206 | 3.153 | 1 | grows |
+| tt | 6.850 | 6.842 | 2.403 | 2.399 | 1 | grows |
+| ss | 5.625 | 5.632 | 1.762 | 1.812 | 1 | grows |
+| ff | 8.322 | 8.300 | 3.207 | 3.156 | 1 | grows |
 
-The halved resistor moves f0 by less than 0.3 % at 0 V and by 3 % at the slow end, and fails no row: `f0_high` holds with 5.598 GHz at `ss`, `f0_low` with 3.206 GHz at `ff`, every step runs and the kick grows at least 55-fold. The fault stays a listed miss.
+The halved resistor moves f0 by less than 0.3 % at 0 V and by 3 % at the slow end, and fails no row: `f0_high` holds with 5.625 GHz at `ss`, `f0_low` with 3.207 GHz at `ff`, every step runs and the kick grows at least 55-fold. The fault stays a listed miss.
 
 ## The stacked layout
 
@@ -358,10 +358,11 @@ Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ri
 | 12 | as 11d with the reset as two 0.5 µm fingers, `n1` on the inner drain and the dummies on `vdd`, and a hold device of 0.3 µm fingers | 28.5, 25.8, 29.2 | 1.124 | 1.222 | 1,986.3 | 5.552 |
 | 13 | as 12 with the supply straps 1 µm apart instead of 2 µm, and allowed to within 0.5 µm of a ring node instead of 1 µm | 28.9, 25.7, 28.9 | 1.111 | 1.222 | 1,986.3 | 5.612 |
 | 14 | as 13 with 8 µm series capacitors again, the upper `vss` rail above their plates from the header's right end | 29.4, 26.2, 29.1 | 1.110 | 1.228 | 1,986.3 | 5.603 |
+| 15 | as 14 with the `vv` decoupling mirrored, so that its tie to the upper `vss` rail rises at its right end and leaves room for stage 2's `vv` straps | 29.4, 26.3, 29.2 | 1.104 | 1.229 | 1,986.3 | 5.632 |
 
-Attempt 14 is kept. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was not, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
+Attempt 15 is kept. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was not, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
 
-One-off runs on the netlist of attempt 11a showed where the rest of the loss lies. Shorting the wire resistors of one net at a time gave 2.9 % for `vss`, 2.6 % for `vv`, 1.5 % for `vdd`, and 1.0 % to 1.7 % for each ring node. Removing the capacitance of one feedback node at a time gave 1.4 % for `r3c`, 1.3 % for `r2c`, 0.9 % for `r2g` and 0.4 % for `r1g`. From the `vss` port, the sources of stage 2's and stage 3's NMOS saw 3.8 Ω and 4.2 Ω and the start switch 2.1 Ω on attempt 12 (effective resistances of the extracted network, every source of an array joined). The denser straps of attempt 13 cut them to 2.7, 3.1 and 1.0 Ω and gave 1.1 % at `ss`. Stage 2's PMOS still reaches the header's drains through 6.6 Ω of `vv` (stage 1's through 3.4 Ω), because its `vv` track has room for only one or two straps between the columns of `n1` and `n2`. The sizes and straps tried on the way are in the next table, from the same deck; none was kept.
+One-off runs on the netlist of attempt 11a showed where the rest of the loss lies. Shorting the wire resistors of one net at a time gave 2.9 % for `vss`, 2.6 % for `vv`, 1.5 % for `vdd`, and 1.0 % to 1.7 % for each ring node. Removing the capacitance of one feedback node at a time gave 1.4 % for `r3c`, 1.3 % for `r2c`, 0.9 % for `r2g` and 0.4 % for `r1g`. From the `vss` port, the sources of stage 2's and stage 3's NMOS saw 3.8 Ω and 4.2 Ω and the start switch 2.1 Ω on attempt 12 (effective resistances of the extracted network, every source of an array joined). The denser straps of attempt 13 cut them to 2.7, 3.1 and 1.0 Ω and gave 1.1 % at `ss`. Stage 2's PMOS still reached the header's drains through 6.6 Ω of `vv` (stage 1's through 3.4 Ω), because the decoupling's tie to the upper `vss` rail blocked its `vv` straps. Mirroring the decoupling (attempt 15) cut that to 4.4 Ω and gave 0.5 %. The sizes and straps tried on the way are in the next table, from the same deck; none was kept.
 
 | Base | Change | `n1`, `n2`, `mon` | R shorted | C removed | Area (µm²) | f0 at `ss` |
 |---|---|---|---|---|---|---|
@@ -394,19 +395,19 @@ A wider start switch and a wider header each gave 0.5 % to 1 %, but the ring the
 
 ### The kept ring in sign-off
 
-`signoff sim signoff/uwb_pg.toml tune ring startup --corner tt,ss,ff --samples 0` on attempt 14 prints the figures below, in GHz.
+`signoff sim signoff/uwb_pg.toml tune startup --corner tt,ss,ff --samples 0` on attempt 15 prints the figures below, in GHz.
 
 | `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.803 | 6.787 | 6.763 | 6.725 | 6.666 | 6.568 | 6.342 | 5.180 | 3.095 | 2.511 | 2.441 | 2.418 | 2.398 |
-| ss | 5.603 | 5.584 | 5.554 | 5.511 | 5.443 | 5.313 | 4.853 | 2.882 | 1.976 | 1.870 | 1.849 | 1.831 | 1.812 |
-| ff | 8.245 | 8.234 | 8.215 | 8.183 | 8.130 | 8.043 | 7.878 | 7.378 | 5.147 | 3.538 | 3.221 | 3.175 | 3.153 |
+| tt | 6.842 | 6.826 | 6.801 | 6.763 | 6.703 | 6.603 | 6.373 | 5.192 | 3.097 | 2.512 | 2.441 | 2.418 | 2.399 |
+| ss | 5.632 | 5.612 | 5.582 | 5.538 | 5.469 | 5.337 | 4.869 | 2.885 | 1.976 | 1.870 | 1.849 | 1.831 | 1.812 |
+| ff | 8.300 | 8.289 | 8.269 | 8.236 | 8.182 | 8.093 | 7.926 | 7.413 | 5.158 | 3.542 | 3.224 | 3.177 | 3.155 |
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| `f0_high` | 5.603 GHz at `ss` (6.803 at `tt`, 8.245 at `ff`) | at least 5.5 GHz | met by 1.9 % |
-| `f0_low` | 3.153 GHz at `ff` | at most 4.5 GHz | met |
+| `f0_high` | 5.632 GHz at `ss` (6.842 at `tt`, 8.300 at `ff`) | at least 5.5 GHz | met by 2.4 % |
+| `f0_low` | 3.156 GHz at `ff` | at most 4.5 GHz | met |
 | `f0_continuous` | 1 at every corner | 1 | met |
 | `startup` (the project's own) | growth of at least 56.8 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
-The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench now holds `vctrl` at 0.707 V, where the tune deck of `scripts/ring_cost.py` gives 5.010 GHz at `tt` (5.083 GHz at 0.704 V and 4.960 GHz at 0.709 V). There `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0` gives the first two periods after `start` rises 1.0037, 1.0142 and 0.9925 times the settled f0 at `tt`, `ss` and `ff` (5.010, 2.762 and 7.299 GHz settled), as close to one as attempt 8 with three fingers on `vv`. `f0_sigma` is judged in `signoff run` at that point.
+The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench now holds `vctrl` at 0.708 V, where the tune deck of `scripts/ring_cost.py` gives 4.995 GHz at `tt` (5.020 GHz at 0.707 V and 4.945 GHz at 0.710 V). There `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0` gives the first two periods after `start` rises 1.0049, 1.0148 and 0.9929 times the settled f0 at `tt`, `ss` and `ff` (4.995, 2.748 and 7.320 GHz settled), as close to one as attempt 8 with three fingers on `vv`. `f0_sigma` is judged in `signoff run` at that point.
