@@ -285,8 +285,8 @@ unless a row cites a document of the project.
      - The ``pulse`` bench prints ``cal_margin_db``, the least line margin
        of ``out`` under the mask with ``cal`` held high after the trim, and
        the project's ``cal_mask`` row requires at least 0 dB. On the
-       schematic of ``uwb_pg`` it reads 32.29, 30.11 and 35.04 dB at
-       ``tt``, ``ss`` and ``ff``, and at least 28.9 dB at every crossing
+       schematic of ``uwb_pg`` it reads 33.29, 31.01 and 36.12 dB at
+       ``tt``, ``ss`` and ``ff``, and at least 29.8 dB at every crossing
        (``doc/crossings.md``). The chain on the drawn upstream cells reads
        31.76, 29.59 and 34.30 dB (``doc/spectrum_study.md``, "Cal mode").
        The row waits in ``signoff/pending`` for the layout of ``uwb_pg``.

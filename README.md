@@ -55,4 +55,4 @@ The output stage is judged on the bursts of the drawn cells with the study's cha
 
 `doc/spectrum_study.md` gives the ladder of the design and every option. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
 
-While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed.
+While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed. `pg_ring` holds the output buffer's first stage, so the ring benches load its output `monb` with the buffer's second stage only, and `pg_buffer` starts from `monb`.

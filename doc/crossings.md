@@ -46,22 +46,22 @@ Every step of every crossing oscillates with full swing, and f0 falls at every s
 
 ## Pulse generator
 
-`pulse` runs on the schematic of `uwb_pg`, because the top cell has no layout yet. It trims `vctrl` in `cal` mode at each crossing, runs 12 ns in `cal` mode at the trim, and then runs eight periods at each code. The figures below were printed by `signoff sim signoff/crossings.toml pulse --samples 0 -j 2 --out build/signoff/cross_pulse` (15 min 3 s on two cores) on the balanced output stage of `doc/spectrum_study.md`. Margin is the least over the four codes, with its code and line, the peak is the highest in-band line, `cal` is the least line margin of `out` with `cal` high, and balance is the largest magnitude over the codes.
+`pulse` runs on the schematic of `uwb_pg`, because the top cell has no layout yet. It trims `vctrl` in `cal` mode at each crossing, runs 12 ns in `cal` mode at the trim, and then runs eight periods at each code. The figures below were printed by `signoff sim signoff/crossings.toml pulse --samples 0 -j 4 --out build/signoff/cross_pulse` (13 min on four cores) on the balanced output stage of `doc/spectrum_study.md`, with its first stage drawn in `pg_ring` (attempt 15 of the ring study). Margin is the least over the four codes, with its code and line, the peak is the highest in-band line, `cal` is the least line margin of `out` with `cal` high, and balance is the largest magnitude over the codes.
 
 | Corner or crossing | Trim | Margin (dB) | Peak (dBm/MHz) | bw10 (MHz) | Energy (pJ) | Periodic error | Code-3 burst (GHz) | `cal` (dB) | Balance (ps·V) |
 |---|---|---|---|---|---|---|---|---|---|
-| `tt` | 0.741 V, 5.012 GHz | 3.16 (code 2, 1.0 GHz) | −48.79 | 2,093 | 4.74 | 0.06 % | 5.016 (0.33 %) | 32.3 | 89 |
-| `ss` | 0.643 V, 4.986 GHz | 6.22 (code 2, 1.6 GHz) | −47.65 | 1,639 | 5.37 | 0.26 % | 4.913 (1.73 %) | 30.1 | 196 |
-| `ff` | 0.844 V, 4.991 GHz | 1.91 (code 1, 1.0 GHz) | −51.35 | 2,854 | 4.86 | 0.04 % | 5.122 (2.43 %) | 35.0 | 63 |
-| `ss_hot_low` | 0.607 V, 4.993 GHz | 6.08 (code 1, 1.0 GHz) | −48.54 | 1,311 | 5.53 | 0.30 % | 4.936 (1.27 %) | 29.6 | 257 |
-| `ss_cold_low` | 0.529 V, 4.993 GHz | 7.08 (code 1, 1.0 GHz) | −49.60 | 1,602 | 4.93 | 0.30 % | 4.919 (1.61 %) | 28.9 | 300 |
-| `ff_cold_high` | 0.866 V, 5.001 GHz | 1.71 (code 1, 1.0 GHz) | −50.95 | 3,325 | 4.58 | 0.04 % | 5.367 (7.34 %) | 35.4 | 62 |
-| `ff_hot_low` | 0.822 V, 5.005 GHz | 2.86 (code 1, 1.0 GHz) | −52.18 | 2,581 | 4.40 | 0.03 % | 5.102 (2.03 %) | 34.9 | 70 |
-| `ss_fast_passives` | 0.643 V, 4.989 GHz | 0.89 (code 3, 1.0 GHz) | −51.28 | 1,704 | 5.12 | 0.06 % | 4.940 (1.21 %) | 31.8 | 174 |
-| `ff_slow_passives` | 0.841 V, 5.011 GHz | 4.39 (code 3, 1.6 GHz) | −47.65 | 2,749 | 4.81 | 0.10 % | 5.123 (2.46 %) | 32.9 | 70 |
-| `sf` | 0.779 V, 4.995 GHz | 3.92 (code 1, 1.0 GHz) | −49.73 | 2,393 | 4.71 | 0.08 % | 4.983 (0.34 %) | 33.1 | 106 |
-| `fs` | 0.701 V, 4.993 GHz | 3.73 (code 2, 1.0 GHz) | −47.98 | 1,843 | 5.48 | 0.08 % | 4.987 (0.27 %) | 31.8 | 111 |
+| `tt` | 0.741 V, 5.013 GHz | 2.97 (code 3, 1.0 GHz) | −48.81 | 2,102 | 4.77 | 0.06 % | 5.020 (0.39 %) | 33.3 | 83 |
+| `ss` | 0.643 V, 4.993 GHz | 6.22 (code 2, 1.6 GHz) | −47.66 | 1,640 | 5.40 | 0.26 % | 4.920 (1.59 %) | 31.0 | 191 |
+| `ff` | 0.844 V, 4.998 GHz | 2.07 (code 1, 1.0 GHz) | −51.39 | 2,860 | 4.90 | 0.03 % | 5.128 (2.56 %) | 36.1 | 62 |
+| `ss_hot_low` | 0.607 V, 5.005 GHz | 6.06 (code 1, 1.0 GHz) | −48.66 | 1,326 | 5.56 | 0.30 % | 4.948 (1.04 %) | 30.4 | 255 |
+| `ss_cold_low` | 0.529 V, 5.003 GHz | 7.06 (code 1, 1.0 GHz) | −49.61 | 1,598 | 4.95 | 0.30 % | 4.929 (1.41 %) | 29.8 | 298 |
+| `ff_cold_high` | 0.866 V, 5.010 GHz | 1.74 (code 1, 1.0 GHz) | −50.99 | 3,344 | 4.61 | 0.04 % | 5.372 (7.44 %) | 36.5 | 62 |
+| `ff_hot_low` | 0.823 V, 4.990 GHz | 3.10 (code 1, 1.0 GHz) | −52.31 | 2,609 | 4.43 | 0.03 % | 5.088 (1.76 %) | 36.0 | 67 |
+| `ss_fast_passives` | 0.643 V, 4.985 GHz | 0.73 (code 3, 1.0 GHz) | −51.31 | 1,710 | 5.19 | 0.06 % | 4.936 (1.29 %) | 32.8 | 167 |
+| `ff_slow_passives` | 0.843 V, 5.002 GHz | 4.32 (code 3, 1.6 GHz) | −47.75 | 2,766 | 4.84 | 0.09 % | 5.116 (2.32 %) | 34.0 | 67 |
+| `sf` | 0.779 V, 4.996 GHz | 4.18 (code 1, 1.0 GHz) | −49.84 | 2,428 | 4.74 | 0.08 % | 4.986 (0.27 %) | 34.1 | 103 |
+| `fs` | 0.701 V, 4.995 GHz | 3.81 (code 2, 1.0 GHz) | −48.06 | 1,860 | 5.51 | 0.08 % | 4.991 (0.17 %) | 32.8 | 109 |
 
-`psd_mask`, `cal_mask`, `energy`, `bw10` and the periodic error hold at every crossing. The least mask margin is 0.89 dB at `ss_fast_passives` (code 3, 1.0 GHz), where the fast passives move the notch up while the slow transistors keep the burst long. `psd_peak` misses at `ff` and at three crossings, worst −52.18 dBm/MHz at `ff_hot_low`. Every one of them is a fast-transistor or fast-passive point whose schematic bursts are the shortest, and the chain on the drawn cells reads the peak 3.2 dB higher than the schematic at `ff`. The burst's own frequency is more than 2 % off the trim at four fast points, up to 7.34 % at `ff_cold_high`. These misses are listed in `signoff/pending`, and they are judged again once `uwb_pg` is drawn and the bench runs on its extraction.
+`psd_mask`, `cal_mask`, `energy`, `bw10` and the periodic error hold at every crossing. The least mask margin is 0.73 dB at `ss_fast_passives` (code 3, 1.0 GHz), where the fast passives move the notch up while the slow transistors keep the burst long. `psd_peak` misses at `ff` and at three crossings, worst −52.31 dBm/MHz at `ff_hot_low`. Every one of them is a fast-transistor or fast-passive point whose schematic bursts are the shortest, and the chain on the drawn cells read the peak 3.2 dB higher than the schematic at `ff`. The burst's own frequency is more than 2 % off the trim at three fast points, up to 7.44 % at `ff_cold_high`. These misses are listed in `signoff/pending`, and they are judged again once `uwb_pg` is drawn and the bench runs on its extraction. Before the first stage moved into `pg_ring`, the same command had given a least margin of 0.89 dB, missed `psd_peak` at four points and the burst offset at four.
 
 With the earlier stage (`buffer_q` and the 6.67 pF ladder) the same command had missed `psd_mask` at six of the eleven points, worst −2.98 dB at `ff_slow_passives`, and `psd_peak` at ten.

@@ -35,7 +35,7 @@ The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give sho
 | `cal_mask` | 32.29 dB | 30.11 dB | 35.04 dB |
 | balance, largest magnitude | 89 ps·V | 196 ps·V | 63 ps·V |
 
-The two disagree on `psd_peak` at `ff`, which the schematic misses by 1.35 dB because the schematic glitch cells give shorter bursts than the drawn ones. The chain on the drawn cells decides the design, and `psd_peak/schematic` stays in `signoff/pending` until `uwb_pg` is drawn and the bench runs on its extraction.
+With the first stage drawn in `pg_ring` (attempt 15 of the ring study) the same command prints a mask margin of 2.97, 6.22 and 2.07 dB, a peak of −48.81, −47.66 and −51.39 dBm/MHz, `bw10` of 2,102, 1,640 and 2,860 MHz, 4.77, 5.40 and 4.90 pJ, a burst offset of 0.39 %, 1.59 % and 2.56 % and a `cal` margin of 33.29, 31.01 and 36.12 dB at `tt`, `ss` and `ff` (the three signed-off corners of `signoff sim signoff/crossings.toml pulse`, `doc/crossings.md`). The two disagree on `psd_peak` at `ff`, which the schematic misses by 1.35 dB because the schematic glitch cells give shorter bursts than the drawn ones. The chain on the drawn cells decides the design, and `psd_peak/schematic` stays in `signoff/pending` until `uwb_pg` is drawn and the bench runs on its extraction.
 
 ### Buffer
 
