@@ -31,20 +31,22 @@ At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.45 GHz, above the 1.3 G
 
 ## Glitch generator
 
-`glitch` runs on the extracted `pg_glitch`, `pg_bank` and `pg_start` with the ring's start input as load. The figures below were printed by `signoff sim signoff/crossings.toml glitch --samples 0`, which runs every crossing and the three signed-off corners in one call, on the layout with 6.5 µm bank units (`--out build/signoff/cross_glitch`). Widths are the steady-state widths in ps at VDD/2 on `start`, and energy is per pulse at code 3 with both `din` edges.
+`glitch` runs on the extracted `pg_glitch`, `pg_bank` and `pg_start` with the ring's start input as load. The figures below were printed by `signoff sim signoff/crossings.toml glitch --samples 0 -j 3 --out build/signoff/cross_glitch`, which runs every crossing and the three signed-off corners in one call (55 s on three cores), on the layout with one tie ring a logic row and 6.5 µm bank units. Widths are the steady-state widths in ps at VDD/2 on `start`, and energy is per pulse at code 3 with both `din` edges.
 
 | Crossing | Code 0 | Code 1 | Code 2 | Code 3 | Span | DNL (LSB) | Monotonic | Energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| `ss_hot_low` | 373.6 | 745.2 | 1108.3 | 1451.7 | 1078.1 | 0.095 | 1 | 0.644 |
-| `ss_cold_low` | 372.9 | 698.0 | 1011.1 | 1304.1 | 931.2 | 0.083 | 1 | 0.620 |
-| `ff_cold_high` | 182.0 | 355.5 | 518.8 | 670.7 | 488.7 | 0.072 | 1 | 0.784 |
-| `ff_hot_low` | 224.6 | 444.1 | 655.7 | 851.6 | 627.0 | 0.075 | 1 | 0.667 |
-| `ss_fast_passives` | 328.2 | 619.5 | 897.2 | 1151.0 | 822.8 | 0.090 | 1 | 0.679 |
-| `ff_slow_passives` | 199.4 | 421.8 | 642.0 | 847.2 | 647.8 | 0.061 | 1 | 0.760 |
-| `sf` | 265.5 | 487.3 | 702.7 | 902.5 | 637.0 | 0.072 | 1 | 0.707 |
-| `fs` | 248.0 | 548.5 | 836.5 | 1102.6 | 854.5 | 0.079 | 1 | 0.724 |
+| `ss_hot_low` | 392.5 | 754.6 | 1116.5 | 1458.3 | 1065.8 | 0.091 | 1 | 0.637 |
+| `ss_cold_low` | 389.4 | 705.8 | 1016.6 | 1305.8 | 916.5 | 0.083 | 1 | 0.614 |
+| `ff_cold_high` | 191.9 | 357.0 | 518.8 | 669.0 | 477.1 | 0.064 | 1 | 0.776 |
+| `ff_hot_low` | 237.3 | 448.3 | 658.5 | 852.3 | 615.0 | 0.069 | 1 | 0.660 |
+| `ss_fast_passives` | 344.9 | 627.5 | 903.1 | 1155.0 | 810.1 | 0.084 | 1 | 0.672 |
+| `ff_slow_passives` | 210.8 | 425.3 | 642.9 | 846.0 | 635.2 | 0.050 | 1 | 0.752 |
+| `sf` | 277.2 | 492.0 | 704.8 | 902.6 | 625.4 | 0.065 | 1 | 0.699 |
+| `fs` | 263.3 | 555.1 | 841.0 | 1105.0 | 841.7 | 0.071 | 1 | 0.717 |
 
-`width_monotonic`, `width_dnl` and `width_span` hold at every crossing. The smallest span is 488.7 ps at `ff_cold_high` and the largest step error is 0.095 LSB at `ss_hot_low`. The first pulse after 50 ns with `din` high stays within 3.8 ps of the steady-state width at every crossing (the largest at `ss_hot_low`). The first pulse after a code change is shorter than the steady state at code 3 by up to 25.1 ps at `ss_hot_low` (10.5 ps at `ss_cold_low`, at most 5.3 ps elsewhere), and is still wider than code 2, so every code stays monotonic in every stimulus case. No code bit raised while `din` is low and no rising `din` edge sent a pulse. On the 4.5 µm bank the two other cases stayed within 4.2 ps of the steady state at every crossing.
+`width_monotonic`, `width_dnl` and `width_span` hold at every crossing, so no glitch row is missed. The smallest span is 477.1 ps at `ff_cold_high` (at least 200 ps is asked) and the largest step error is 0.091 LSB at `ss_hot_low` (at most 0.5 LSB). The first pulse after 50 ns with `din` high stays within 2.0 ps of the steady-state width at every crossing (the largest at `ss_hot_low`). The first pulse after a code change is shorter than the steady state at code 3 by up to 26.0 ps at `ss_hot_low` (11.4 ps at `ss_cold_low`, at most 5.7 ps elsewhere), and is still wider than code 2, so every code stays monotonic in every stimulus case. No code bit raised while `din` is low and no rising `din` edge sent a pulse.
+
+With a tie ring around every array the same command gave a smallest span of 488.7 ps and a largest step error of 0.095 LSB, at the same crossings. Code 0 is 10 to 19 ps wider on the shared rings at every crossing, and code 3 moves by less than 7 ps.
 
 ## Pulse generator
 
