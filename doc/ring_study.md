@@ -340,7 +340,7 @@ At the trim point the burst ran up to 7 % faster than the settled ring at `ss`, 
 
 ## The first buffer stage in the ring
 
-The output buffer's first stage is drawn inside `pg_ring`, so that the ring's extraction carries the real load on `mon` and the top cell adds no wire to it. It is the inverter of the balanced output stage (`doc/spectrum_study.md`), an NMOS of 1.2 µm and a PMOS of 1.8 µm, with the 20 µm PMOS header and the 0.6 µm hold device that `cal` uses to cut its pull-up and hold `monb` low. The inverter stands right of stage 3, its PMOS in the PMOS row and its NMOS under it, gate over gate. One 400 nm Metal2 strap joins the two gates and crosses the row gap to `mon`'s column at stage 3's output. The hold device lies under the NMOS, the header in the corner beside the bleed, and one Metal3 column joins the three drains on `monb`. `cal` runs up a Metal5 trunk at the right edge. `tune`, `ring` and `startup` load `monb` with the buffer's second stage (2/4 µm) on a supply of its own, with `cal` high in `tune` and `ring` and low in `startup`.
+The output buffer's first stage is drawn inside `pg_ring`, so that the ring's extraction carries the real load on `mon` and the top cell adds no wire to it. It is the inverter of the balanced output stage (`doc/spectrum_study.md`), an NMOS of 1.2 µm and a PMOS of 1.8 µm, with the 20 µm PMOS header and the 0.6 µm hold device that `cal` uses to cut its pull-up and hold `monb` low. The inverter stands right of stage 3, its PMOS in the PMOS row and its NMOS under it, gate over gate. A 400 nm Metal2 strap joins the two gates, and a second one crosses the row gap from it to `mon`'s column at stage 3's output. The hold device lies under the NMOS, the header in the corner beside the bleed, and one Metal3 column joins the three drains on `monb`. `cal` runs up a Metal5 trunk at the right edge. `tune`, `ring` and `startup` load `monb` with the buffer's second stage (2/4 µm) on a supply of its own, with `cal` high in `tune` and `ring` and low in `startup`.
 
 Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ring` and run with the deck of `scripts/ring_cost.py` at `ss` and `vctrl` = 0: as extracted, with every wire resistor set to 1 mΩ and with every wire capacitor removed. Attempt 8 is the ring of "Layout in rows" with the first stage on an ideal wire in the bench, and attempt 9 was run on that bench too. The others were run on the bench of this section. Area is the cell's bounding box. f0 is in GHz and wiring in fF.
 
