@@ -22,6 +22,20 @@ with the ladder of the filter below. It trims `vctrl` in `cal` mode on those cel
 
 Both binding rows are met at every corner with at least 1 dB of mask margin and a peak above −49 dBm/MHz, which were the aims, and the filter holds 1.47 pF of MIM. The peak comes from code 3 at every corner.
 
+The table above was made with a tie ring around every logic array. With one tie ring a row in `pg_glitch` and `pg_start` (`doc/glitch.md`, "Layout"), the same command, run with `--cores 1,2,3`, printed the following. It trimmed to the same `vctrl` at every corner, and a rerun on the earlier cells gave the table above again, within 0.01 dB and 0.01 pJ.
+
+| Row | Limit | `tt` | `ss` | `ff` |
+|---|---|---|---|---|
+| `psd_mask` | at least 0 dB | 2.75 dB (code 0, 1.0 GHz) | 1.99 dB (code 0, 1.6 GHz) | 0.86 dB (code 3, 1.0 GHz) |
+| `psd_peak` | at least −50 dBm/MHz | −45.78 | −45.77 | −48.21 |
+| `bw10` | at least 500 MHz | 1,441 MHz | 1,110 MHz | 1,961 MHz |
+| `energy` | at most 10 pJ | 6.45 pJ | 7.74 pJ | 6.14 pJ |
+| `pulse_settled` (project) | at most 1 % | 0.13 % | 0.32 % | 0.04 % |
+| `cal_mask` (project) | at least 0 dB | 31.75 dB (15.0 GHz) | 29.59 dB (15.0 GHz) | 34.28 dB (15.0 GHz) |
+| balance, largest over the codes | | −175 ps·V | −357 ps·V | −76 ps·V |
+
+Every binding row still holds, but the mask margin at `ff` is 0.86 dB, which misses the 1 dB aim by 0.14 dB. Code 3's `start` pulse at `ff` is as wide as before (774.6 against 774.5 ps), and code 0's is 11.3 ps wider (211.8 against 200.5 ps). The filter was not searched again for the new cells.
+
 The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following on the same buffer and filter.
 
 | Row | `tt` | `ss` | `ff` |
