@@ -410,4 +410,4 @@ A wider start switch and a wider header each gave 0.5 % to 1 %, but the ring the
 | `f0_continuous` | 1 at every corner | 1 | met |
 | `startup` (the project's own) | growth of at least 56.8 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
-The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench now holds `vctrl` at 0.708 V, where the tune deck of `scripts/ring_cost.py` gives 4.995 GHz at `tt` (5.020 GHz at 0.707 V and 4.945 GHz at 0.710 V). There `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0` gives the first two periods after `start` rises 1.0049, 1.0148 and 0.9929 times the settled f0 at `tt`, `ss` and `ff` (4.995, 2.748 and 7.320 GHz settled), as close to one as attempt 8 with three fingers on `vv`. `f0_sigma` is judged in `signoff run` at that point.
+The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench now holds `vctrl` at 0.708 V, where the tune deck of `scripts/ring_cost.py` gives 4.995 GHz at `tt` (5.020 GHz at 0.707 V and 4.945 GHz at 0.710 V). There `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0` gives the first two periods after `start` rises 1.0049, 1.0148 and 0.9929 times the settled f0 at `tt`, `ss` and `ff` (4.995, 2.748 and 7.320 GHz settled), as close to one as attempt 8 with three fingers on `vv`. `signoff run` judges `f0_sigma` at that point: 0.0025 over the 40 mismatch samples at `tt` (limit 0.02), and `f0_high` 5.6316 GHz at `ss`, in a `.ci/run` on a clean clone of the commit that merged the shared logic rings.
