@@ -207,7 +207,7 @@ The twin-T notch sits between `bo` and the first ladder capacitor. Its centre, 1
 | Series capacitors, `bo` side first | 0.70, 1.06, 1.36, 0.919, 2.0 pF |
 | Shunt resistors after capacitors 1 to 4 | 513, 1,990, 2,050, 1,370 Ω |
 
-The filter holds 6.67 pF of MIM (about 4,450 µm² before dummies and spacing), and the mid-rail capacitor another 1,300 µm². In the schematic each capacitor sits in the tiler's ring of eight dummy units of its own size, which the layout has to revisit: with those rings the filter's plates alone would cover about 40,000 µm², and the mid-rail capacitor's another 11,700 µm², against the 20,000 µm² limit. Without them the plates and the cells drawn so far (ring 1,965 µm², glitch generator 949 µm², bank 2,233 µm², start logic 204 µm²) add up to about 11,100 µm² before the buffer and the routing.
+The filter holds 6.67 pF of MIM (about 4,450 µm² before dummies and spacing), and the mid-rail capacitor another 1,300 µm². In the schematic each capacitor sits in the tiler's ring of eight dummy units of its own size, which the layout has to revisit: with those rings the filter's plates alone would cover about 40,000 µm², and the mid-rail capacitor's another 11,700 µm², against the 20,000 µm² limit. Without them the plates and the cells drawn at that time (ring 1,965 µm², glitch generator 949 µm², bank 2,233 µm², start logic 204 µm²) add up to about 11,100 µm² before the buffer and the routing.
 
 ## Running the study
 
