@@ -318,7 +318,11 @@ unless a row cites a document of the project.
        (``doc/ring_study.md``, "The first buffer stage in the ring"). The
        two slow crossings at 1.14 V still miss (5.012 and 5.043 GHz,
        ``doc/crossings.md``), and the row is judged again on the extracted
-       top cell.
+       top cell. The move costs the spectrum on the drawn cells: the chain
+       misses ``psd_mask`` by up to 2.71 dB at ``ff`` and ``psd_peak`` at
+       ``ss``, because the drawn stage changes the duty on ``bo``
+       (``doc/spectrum_study.md``, "With the first stage in the ring").
+       That miss is listed in ``signoff/pending``.
    * - R20
      - The schematic of ``uwb_pg`` uses the schematic glitch generator and
        bank, whose ``start`` widths at ``tt`` are 113, 350, 554 and 753 ps.

@@ -36,6 +36,36 @@ The table above was made with a tie ring around every logic array. With one tie 
 
 Every binding row still holds, but the mask margin at `ff` is 0.86 dB, which misses the 1 dB aim by 0.14 dB. Code 3's `start` pulse at `ff` is as wide as before (774.6 against 774.5 ps), and code 0's is 11.3 ps wider (211.8 against 200.5 ps). The filter was not searched again for the new cells.
 
+### With the first stage in the ring
+
+The first buffer stage has since moved into `pg_ring` (`doc/ring_study.md`, "The first buffer stage in the ring", attempt 15), and `pg_buffer` starts from `monb`. On the extracted cells of that commit, with one tie ring a logic row, `python3 benches/study/chain.py s8_ring_stage build/spice/pg_buffer.spice 'LADDER' 8 --cells build/extracted --trim --cal --cores 0,1,2,3,6,7` printed the following. It trimmed to 0.7078, 0.5871 and 0.8062 V.
+
+| Row | Limit | `tt` | `ss` | `ff` |
+|---|---|---|---|---|
+| `psd_mask` | at least 0 dB | −2.32 dB (code 1, 1.0 GHz) | −1.41 dB (code 0, 1.6 GHz) | −2.71 dB (code 3, 1.0 GHz) |
+| `psd_peak` | at least −50 dBm/MHz | −47.97 | −51.99 | −49.41 |
+| `bw10` | at least 500 MHz | 1,479 MHz | 1,019 MHz | 2,100 MHz |
+| `energy` | at most 10 pJ | 6.56 pJ | 7.57 pJ | 6.17 pJ |
+| `cal_mask` (project) | at least 0 dB | 32.50 dB | 30.39 dB | 35.05 dB |
+| balance, largest over the codes | | −289 ps·V | −482 ps·V | −142 ps·V |
+
+`psd_mask` is missed at every corner and `psd_peak` at `ss`. The `start` widths are within 6 ps of the run before the move, and the trims within 17 mV, so the bursts are as long as before. What changed is the duty on `bo`. The balance at code 3 went from −175, −357 and −76 ps·V to −289, −482 and −142 ps·V, and at `tt` `mid` fell from 0.546 V to 0.504 V and the swing of `bo` from 0.62 V to 0.54 V. The drawn first stage drives 3.9 fF of wiring on `monb` and pulls up through its header and a Metal5 strap, so `monb` rises later than on the schematic and `bo` is held low longer. This is the duty sensitivity that the choice of the stage had found.
+
+A sweep of the first stage's PMOS and the second stage's PMOS, at 4 periods with `vctrl` fixed at those trims (`--vctrl tt=0.7078,ss=0.5871,ff=0.8062`), gave the figures below. Each first-stage width was drawn and extracted in `pg_ring` on its own. Margin is the least over the codes, in dB.
+
+| First stage PMOS | Second stage PMOS | `tt` | `ss` | `ff` | Balance, largest (ps·V) | f0 at `ss` |
+|---|---|---|---|---|---|---|
+| 1.8 µm (as drawn) | 4 µm | −2.42 | −1.52 | −2.71 | −503 | 5.632 GHz |
+| 1.8 µm | 3.2 µm | 0.09 | −0.18 | −2.66 | −414 | |
+| 1.8 µm, second stage NMOS 2.6 µm | 4 µm | −0.86 | −1.24 | −3.33 | −451 | |
+| 2.4 µm | 4 µm | 0.43 | 0.52 | −1.26 | −211 | 5.628 GHz |
+| 2.4 µm | 3.2 µm | −0.94 | −0.50 | −2.15 | +157 | |
+| 3.0 µm | 4 µm | −0.33 | −0.80 | −1.14 | +225 | 5.624 GHz |
+| 3.0 µm | 3.2 µm | −1.81 | −0.41 | −2.58 | +352 | |
+| 3.6 µm | 4 µm | −1.23 | −0.77 | −1.58 | +354 | 5.620 GHz |
+
+A wider first-stage PMOS restores part of the margin, and 2.4 µm is the best of these at `tt` and `ss`, but no point meets the mask at `ff`, where code 3 puts its worst line at 1.0 GHz even with the balance within 60 ps·V of zero. So the duty is not the whole loss, and the ring's changes in the same work (the start switch, the stage-1 feedback switch in stage 3's array, the denser straps) are not separated from it yet. The drawn stage stays at 1.8 µm, as the ring study characterised it, and the miss is listed in `signoff/pending`. It is the first thing for the buffer's layout to mend, with the extracted buffer and filter in the chain.
+
 The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following on the same buffer and filter.
 
 | Row | `tt` | `ss` | `ff` |
