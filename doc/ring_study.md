@@ -360,7 +360,7 @@ Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ri
 | 14 | as 13 with 8 µm series capacitors again, the upper `vss` rail above their plates from the header's right end | 29.4, 26.2, 29.1 | 1.110 | 1.228 | 1,986.3 | 5.603 |
 | 15 | as 14 with the `vv` decoupling mirrored, so that its tie to the upper `vss` rail rises at its right end and leaves room for stage 2's `vv` straps | 29.4, 26.3, 29.2 | 1.104 | 1.229 | 1,986.3 | 5.632 |
 
-Attempt 15 is kept. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was not, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
+Attempt 15 is kept. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was dropped, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
 
 One-off runs on the netlist of attempt 11a showed where the rest of the loss lies. Shorting the wire resistors of one net at a time gave 2.9 % for `vss`, 2.6 % for `vv`, 1.5 % for `vdd`, and 1.0 % to 1.7 % for each ring node. Removing the capacitance of one feedback node at a time gave 1.4 % for `r3c`, 1.3 % for `r2c`, 0.9 % for `r2g` and 0.4 % for `r1g`. From the `vss` port, the sources of stage 2's and stage 3's NMOS saw 3.8 Ω and 4.2 Ω and the start switch 2.1 Ω on attempt 12 (effective resistances of the extracted network, every source of an array joined). The denser straps of attempt 13 cut them to 2.7, 3.1 and 1.0 Ω and gave 1.1 % at `ss`. Stage 2's PMOS still reached the header's drains through 6.6 Ω of `vv` (stage 1's through 3.4 Ω), because the decoupling's tie to the upper `vss` rail blocked its `vv` straps. Mirroring the decoupling (attempt 15) cut that to 4.4 Ω and gave 0.5 %. The sizes and straps tried on the way are in the next table, from the same deck; none was kept.
 
