@@ -64,9 +64,9 @@ fn build(out: &Path) -> Result<()> {
     let bank = write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
     let start = write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
 
-    // Write the output stage and the top cell as schematics until they are drawn
-    let buffer = Rc::new(pg_buffer(tech.as_ref(), &BufferDesign::default())?);
-    write_schematic(spice::flat(&buffer, tech.as_ref(), GENERATOR)?, &buffer.name, out)?;
+    let buffer = write_views(pg_buffer(tech.as_ref(), &BufferDesign::default())?, out)?;
+
+    // Write the filter and the top cell as schematics until they are drawn
     let filter = Rc::new(pg_filter(tech.as_ref(), &FilterDesign::default())?);
     write_schematic(spice::flat(&filter, tech.as_ref(), GENERATOR)?, &filter.name, out)?;
     let top = Rc::new(uwb_pg(&[&generator, &bank, &start, &ring, &buffer, &filter])?);
