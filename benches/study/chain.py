@@ -31,6 +31,8 @@ PERIOD_S = 10e-9
 VDD = 1.2
 SIGNED_OFF = ["pg_ring", "pg_glitch", "pg_bank", "pg_start"]
 CELLS = ROOT / "views"
+# A drawn filter's netlist in place of the ladder's, or None
+FILTER = None
 COLUMNS = ["out", "mid", "mon", "start", "bo", "supply", "din", "din_current"]
 
 # Buffer sections and the supply each is counted against in a split run
@@ -114,6 +116,21 @@ def notch_lines(notch):
             mim_line("xtc2", "tb", "t0", capacitance), rppd_line("xtr3", "tb", "vss", resistance / 2)]
 
 
+def filter_netlist(path):
+    """A drawn filter's netlist for the chain, which must hold .subckt pg_filter bo out vss."""
+    file = Path(path)
+    if not file.is_file():
+        raise ChainError(f"no filter netlist {path}")
+    text = file.read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "pg_filter":
+            if words[2:] != ["bo", "out", "vss"]:
+                raise ChainError(f"pg_filter in {path} has ports {' '.join(words[2:])}, not bo out vss")
+            return f".include {file.resolve()}"
+    raise ChainError(f"no .subckt pg_filter in {path}")
+
+
 def buffer_ports(text):
     """Port names of the buffer's subcircuit, in order."""
     for line in text.splitlines():
@@ -193,7 +210,7 @@ def deck(corner, code, buffer_path, ladder, periods, split=False, vctrl=None, tr
     lines += [f".include {CELLS / cell}.spice" for cell in SIGNED_OFF]
     buffer_text = Path(buffer_path).read_text()
     lines.append(split_buffer(buffer_text) if split else f".include {Path(buffer_path).resolve()}")
-    lines.append(filter_text(ladder))
+    lines.append(filter_netlist(FILTER) if FILTER else filter_text(ladder))
     rails = {name: ("vdd" if not split else name) for name in SPLIT_SUPPLIES}
     d0 = "{vdd}" if code & 1 else "0"
     d1 = "{vdd}" if code & 2 else "0"
@@ -441,6 +458,7 @@ def main(arguments):
     parser.add_argument("periods", nargs="?", type=int, default=3)
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--cells", help="folder of the ring, glitch, bank and start netlists (default views/)")
+    parser.add_argument("--filter", help="netlist of pg_filter in place of the ladder's (the ladder still names the run)")
     parser.add_argument("--split", action="store_true", help="one supply a sub-block")
     parser.add_argument("--reuse", action="store_true", help="measure finished runs of the same deck again")
     parser.add_argument("--cores", help="comma-separated CPUs, one ngspice run each (default 3,4,6,7)")
@@ -448,9 +466,10 @@ def main(arguments):
     parser.add_argument("--trim", action="store_true", help="trim vctrl in cal mode on these cells first")
     parser.add_argument("--cal", action="store_true", help="also judge out's lines in cal mode at the trim")
     options = parser.parse_args(arguments)
-    global CELLS, CORES
+    global CELLS, CORES, FILTER
     if options.cells:
         CELLS = Path(options.cells).resolve()
+    FILTER = options.filter
     try:
         if options.cores:
             CORES = [int(core) for core in options.cores.split(",")]

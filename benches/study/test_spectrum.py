@@ -288,6 +288,23 @@ class ChainPiecesTest(unittest.TestCase):
         self.assertIn("xr1 n1 vss vss rppd w=1u l=1.000u b=0", text)
         self.assertIn("xc2 n1 out cap_cmim w=31.623u l=31.623u", text)
 
+    def test_drawn_filter_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good = Path(folder) / "pg_filter.spice"
+            good.write_text("* drawn\n.subckt pg_filter bo out vss\nc1 bo out 1p\n.ends pg_filter\n")
+            line = chain.filter_netlist(good)
+            print("drawn filter: " + line)
+            self.assertEqual(line, f".include {good.resolve()}")
+
+            # A missing file, another subcircuit and ports in another order are refused
+            swapped = Path(folder) / "swapped.spice"
+            swapped.write_text(".subckt pg_filter out bo vss\n.ends\n")
+            other = Path(folder) / "other.spice"
+            other.write_text(".subckt pg_buffer monb start cal bo mid vdd vss\n.ends\n")
+            for path in [Path(folder) / "missing.spice", swapped, other]:
+                with self.assertRaises(chain.ChainError):
+                    chain.filter_netlist(path)
+
     def test_resistor_below_the_end_resistance_raises(self):
         with self.assertRaises(chain.ChainError):
             chain.filter_text({"series": [0.6e-12, 1.5e-12], "shunt": [60.0]})

@@ -192,12 +192,12 @@ fn buffer_rows(design: &BufferDesign) -> Result<Rows> {
     let retn = array("retn", N, switch_n.width, &[("n", "bo", "enb", "mid")], &"A".repeat(switch_n.count));
 
     let columns = vec![
-        column(Some(&calp), Some(&caln)),
-        column(Some(&nandp), Some(&nandn)),
-        column(Some(&enp), Some(&enn)),
         column(Some(&i2p), Some(&i2n)),
         column(Some(&outp), Some(&outn)),
         column(Some(&retp), Some(&retn)),
+        column(Some(&enp), Some(&enn)),
+        column(Some(&nandp), Some(&nandn)),
+        column(Some(&calp), Some(&caln)),
     ];
     let ports = BUFFER_PORTS
         .iter()
@@ -285,12 +285,26 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
         return Err(Error::Invalid(format!("pg_buffer: no room to feed the divider from vdd ({})", plan.refused.clone().unwrap_or_default())));
     }
 
-    // Run mid up a Metal3 column under the plate's tab, from the rows' track through both divider ends
+    // Take each net off its track on a Metal4 wire over a row, where nothing else runs on Metal4:
+    // mid over the PMOS row to a column under the plate's tab, bo on its own track or over the
+    // PMOS row to the filter's side, monb over the NMOS row to the ring's side and the enables
+    // over the NMOS row to the filter's side
+    let (left, right) = (plan.extent().x0, plan.extent().x1);
     let column_x = snap(tab.rect.centre().x);
-    let track = plan.pin("rows", "mid")?;
-    let stub = Rect::new(track.rect.x1 - STRAP, track.rect.y0, column_x + STRAP / 2, track.rect.y1);
-    plan.rect("mid", M4, stub)?;
-    let mut ends = vec![plan.drawn_pin("mid", M4, stub), tab.clone()];
+    let nmos_row = |index: i64| vss_rail.rect.y1 + INPUT_FIRST + index * INPUT_PITCH;
+    let pmos_row = |index: i64| vdd_rail.rect.y0 - INPUT_FIRST - index * INPUT_PITCH;
+    let mid = escape(&mut plan, "mid", &[pmos_row(0), pmos_row(1)], column_x + STRAP / 2)?;
+    let bo_track = plan.pin("rows", "bo")?;
+    let bo = escape(&mut plan, "bo", &[bo_track.rect.centre().y, pmos_row(2), pmos_row(3)], right)?;
+    plan.port("bo", M4, Rect::new(right - EDGE_PIN, bo.rect.y0, right, bo.rect.y1))?;
+    for (index, (net, end)) in [("monb", left), ("start", right), ("cal", right)].into_iter().enumerate() {
+        let wire = escape(&mut plan, net, &[nmos_row(index as i64)], end)?;
+        let edge = if end == left { left } else { right - EDGE_PIN };
+        plan.port(net, M4, Rect::new(edge, wire.rect.y0, edge + EDGE_PIN, wire.rect.y1))?;
+    }
+
+    // Run mid up the column from its wire through both divider ends to the plate's tab
+    let mut ends = vec![mid.clone(), tab.clone()];
     for name in ["rdu", "rdl"] {
         let pin = widest(&plan, name, "mid")?;
         let bar = Rect::new(pin.rect.x1 - STRAP, pin.rect.y0, column_x + STRAP / 2, pin.rect.y1);
@@ -298,37 +312,7 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
         ends.push(plan.drawn_pin("mid", M2, bar));
     }
     plan.run("mid", M3, STRAP, Along::X(column_x), &ends)?;
-    plan.port("mid", M4, stub)?;
-
-    // Carry bo to the right edge on its own track
-    let bo = plan.pin("rows", "bo")?;
-    let right = plan.extent().x1;
-    let bo_run = Rect::new(bo.rect.x1 - STRAP, bo.rect.y0, right, bo.rect.y1);
-    plan.rect("bo", M4, bo_run)?;
-    plan.port("bo", M4, Rect::new(right - EDGE_PIN, bo_run.y0, right, bo_run.y1))?;
-
-    // Bring the inputs in from the left edge over the NMOS row, each down from its track at a free place
-    let left = plan.extent().x0;
-    for (index, net) in ["monb", "start", "cal"].into_iter().enumerate() {
-        let track = plan.pin("rows", net)?;
-        let y = vss_rail.rect.y1 + INPUT_FIRST + index as i64 * INPUT_PITCH;
-        let mut done = false;
-        for x in (0..).map(|i| snap(track.rect.x0 + STRAP / 2 + 50 + i * 100)).take_while(|&x| x + STRAP / 2 + 50 <= track.rect.x1) {
-            let mark = plan.mark();
-            let wire = Rect::new(left, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2);
-            let wire_pin = plan.drawn_pin(net, M4, wire);
-            let drawn = plan.rect(net, M4, wire).is_ok() && plan.run(net, M3, STRAP, Along::X(x), &[wire_pin.clone(), track.clone()]).is_ok();
-            if drawn && plan.clash_since(mark).is_none() {
-                plan.port(net, M4, Rect::new(left, wire.y0, left + EDGE_PIN, wire.y1))?;
-                done = true;
-                break;
-            }
-            plan.rollback(mark);
-        }
-        if !done {
-            return Err(Error::Invalid(format!("pg_buffer: no free way from the left edge to the {net} track")));
-        }
-    }
+    plan.port("mid", M4, mid.rect)?;
 
     // Reach both rails at the left edge, clear of the plate, for the supply landings above
     for rail in [&vss_rail, &vdd_rail] {
@@ -343,6 +327,38 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
         cell.set_direction(net, direction)?;
     }
     Ok(cell)
+}
+
+/// A Metal4 wire from a net's track in the rows to `end`, at the first of `heights` where it
+/// finds room, joined to the track by a Metal3 strap at the free place nearest `end`, or running
+/// on from the track where the height is the track's own. Returns the wire.
+fn escape(plan: &mut Floorplan, net: &str, heights: &[i64], end: i64) -> Result<PartPin> {
+    let grid = plan.grid();
+    let track = plan.pin("rows", net)?;
+    let (low, high) = (track.rect.x0 + STRAP / 2 + 50, track.rect.x1 - STRAP / 2 - 50);
+    let mut places: Vec<i64> = (0..).map(|i| (low + i * 100).div_euclid(grid) * grid).take_while(|&x| x <= high).collect();
+    places.sort_by_key(|&x| (x - end).abs());
+    let mut reason = String::from("the track is too short for a strap");
+    for &y in heights {
+        let own = y == track.rect.centre().y;
+        for &x in &places {
+            let mark = plan.mark();
+            let (y0, y1) = if own { (track.rect.y0, track.rect.y1) } else { (y - STRAP / 2, y + STRAP / 2) };
+            let wire = Rect::new(end.min(x - STRAP / 2), y0, end.max(x + STRAP / 2), y1);
+            let wire_pin = plan.drawn_pin(net, M4, wire);
+            let drawn = plan.rect(net, M4, wire).is_ok() && (own || plan.run(net, M3, STRAP, Along::X(x), &[wire_pin.clone(), track.clone()]).is_ok());
+            let clash = if drawn { plan.clash_since(mark) } else { Some("a strap could not be drawn".to_string()) };
+            match clash {
+                None => return Ok(wire_pin),
+                Some(why) => reason = why,
+            }
+            plan.rollback(mark);
+            if own {
+                break;
+            }
+        }
+    }
+    Err(Error::Invalid(format!("pg_buffer: no free way from the {net} track to {end} ({reason})")))
 }
 
 /// The widest pin of `net` on a part, such as a resistor's landing rather than its end cap.
@@ -515,12 +531,12 @@ mod tests {
         println!("pg_buffer is {bbox}, {area:.1} um2");
         assert!(area < 1700.0, "{area:.1} um2");
 
-        // Inputs and supplies at the left edge, bo at the right edge
+        // monb and the supplies at the ring's side, bo and the enables at the filter's side
         for pin in &cell.pins {
             let left = pin.rect.x0 == bbox.x0;
             let right = pin.rect.x1 == bbox.x1;
             match pin.name.as_str() {
-                "bo" => assert!(right, "bo at {}", pin.rect),
+                "bo" | "start" | "cal" => assert!(right, "{} at {}", pin.name, pin.rect),
                 "mid" => {}
                 _ => assert!(left, "{} at {}", pin.name, pin.rect),
             }
