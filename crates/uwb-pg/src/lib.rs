@@ -1,5 +1,6 @@
 //! IR-UWB pulse generator
 
+pub mod filter;
 pub mod glitch;
 pub mod output;
 pub mod ring;

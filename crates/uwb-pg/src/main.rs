@@ -9,7 +9,8 @@ use enamel_grid::tech::by_name;
 use enamel_grid::write::{gds, lef, spice};
 use enamel_grid::{Cell, Error, Result};
 use uwb_pg::glitch::{pg_bank, pg_glitch, pg_start, GlitchDesign};
-use uwb_pg::output::{pg_buffer, pg_filter, uwb_pg, BufferDesign, FilterDesign};
+use uwb_pg::filter::{pg_filter, FilterDesign};
+use uwb_pg::output::{pg_buffer, uwb_pg, BufferDesign};
 use uwb_pg::ring::{pg_ring, RingDesign};
 
 const GENERATOR: &str = "uwb-pg (crates/uwb-pg)";
@@ -64,11 +65,11 @@ fn build(out: &Path) -> Result<()> {
     let bank = write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
     let start = write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
 
-    // Write the output stage and the top cell as schematics until they are drawn
+    let filter = write_views(pg_filter(tech.as_ref(), &FilterDesign::default())?, out)?;
+
+    // Write the buffer and the top cell as schematics until they are drawn
     let buffer = Rc::new(pg_buffer(tech.as_ref(), &BufferDesign::default())?);
     write_schematic(spice::flat(&buffer, tech.as_ref(), GENERATOR)?, &buffer.name, out)?;
-    let filter = Rc::new(pg_filter(tech.as_ref(), &FilterDesign::default())?);
-    write_schematic(spice::flat(&filter, tech.as_ref(), GENERATOR)?, &filter.name, out)?;
     let top = Rc::new(uwb_pg(&[&generator, &bank, &start, &ring, &buffer, &filter])?);
     write_schematic(spice::hierarchical(&top, tech.as_ref(), GENERATOR)?, &top.name, out)?;
     Ok(())

@@ -1,4 +1,4 @@
-//! Output buffer, high-pass filter and the generator's top schematic
+//! Output buffer and the generator's top schematic
 
 use std::rc::Rc;
 
@@ -10,11 +10,11 @@ use enamel_grid::tech::MosKind::{self, N, P};
 use enamel_grid::tech::Tech;
 use enamel_grid::{Cell, Error, Result};
 
+pub use crate::filter::FILTER_PORTS;
 use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
 use crate::ring::PORTS as RING_PORTS;
 
 pub const BUFFER_PORTS: [&str; 7] = ["monb", "start", "cal", "bo", "mid", "vdd", "vss"];
-pub const FILTER_PORTS: [&str; 3] = ["bo", "out", "vss"];
 pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
 
 /// Finger width and number of fingers of one device.
@@ -63,56 +63,6 @@ impl Default for BufferDesign {
             decap: (36_000, 1),
         }
     }
-}
-
-/// Values of the high-pass filter: a twin-T notch, then an RC ladder, source side first.
-#[derive(Clone, Debug)]
-pub struct FilterDesign {
-    /// Series capacitors in fF; the last one drives the load.
-    pub series_ff: Vec<f64>,
-    /// Shunt resistors in ohms, from the node after each series capacitor but the last to ground.
-    pub shunt_ohm: Vec<f64>,
-    /// Resistance in ohms and capacitance in fF of the twin-T notch ahead of the ladder.
-    pub notch: Option<(f64, f64)>,
-}
-
-impl Default for FilterDesign {
-    fn default() -> Self {
-        Self {
-            series_ff: vec![340.0, 468.6],
-            shunt_ohm: vec![244.6],
-            notch: Some((660.7, 165.2)),
-        }
-    }
-}
-
-/// Width of every filter resistor, and the kit's sheet and end resistance of rppd at that width.
-const FILTER_RES_WIDTH: i64 = 1000;
-const RPPD_SHEET_OHM: f64 = 260.0;
-const RPPD_ENDS_OHM: f64 = 70.0;
-/// MIM capacitance per square micrometre, without the edge.
-const MIM_FF_PER_UM2: f64 = 1.5;
-
-fn snapped(tech: &dyn Tech, nm: f64) -> i64 {
-    let grid = tech.grid() as f64;
-    ((nm / grid).round() * grid) as i64
-}
-
-/// Side of one square MIM unit of the capacitance.
-pub fn mim_side(tech: &dyn Tech, ff: f64) -> Result<i64> {
-    if !(ff.is_finite() && ff > 0.0) {
-        return Err(Error::Invalid(format!("pg_filter: capacitance {ff} fF must be positive")));
-    }
-    Ok(snapped(tech, (ff / MIM_FF_PER_UM2).sqrt() * 1000.0))
-}
-
-/// Body length of one rppd unit of FILTER_RES_WIDTH with the resistance.
-pub fn rppd_length(tech: &dyn Tech, ohm: f64) -> Result<i64> {
-    let squares = (ohm - RPPD_ENDS_OHM) / RPPD_SHEET_OHM;
-    if !(squares.is_finite() && squares > 0.0) {
-        return Err(Error::Invalid(format!("pg_filter: {ohm} ohm is below rppd's end resistance")));
-    }
-    Ok(snapped(tech, squares * FILTER_RES_WIDTH as f64))
 }
 
 /// Place each primitive at the origin with its ports on the nets of the same names.
@@ -186,51 +136,6 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
     parts.push(decap.build(tech)?.0);
 
     sheet("pg_buffer", &BUFFER_PORTS, parts)
-}
-
-pub fn pg_filter(tech: &dyn Tech, design: &FilterDesign) -> Result<Cell> {
-    let stages = design.series_ff.len();
-    if stages < 2 || design.shunt_ohm.len() + 1 != stages {
-        return Err(Error::Invalid(format!(
-            "pg_filter: {} capacitors need {} shunt resistors, found {}",
-            stages,
-            stages.saturating_sub(1),
-            design.shunt_ohm.len()
-        )));
-    }
-    let mut parts = Vec::new();
-    let capacitor = |name: &str, top: &str, bottom: &str, ff: f64| -> Result<Cell> {
-        let tiler = CapTiler::new(name).side(mim_side(tech, ff)?).bank("c", top, bottom).grid(1, 1).order("A");
-        Ok(tiler.build(tech)?.0)
-    };
-    let resistor = |name: &str, a: &str, b: &str, ohm: f64| -> Result<Cell> {
-        let tiler = ResTiler::new(name, a, b).unit(FILTER_RES_WIDTH, rppd_length(tech, ohm)?).units(1, Joining::Series);
-        Ok(tiler.build(tech)?.0)
-    };
-
-    // Notch the low band ahead of the ladder: R, 2C, R in parallel with C, R/2, C
-    let mut node = "bo".to_string();
-    if let Some((ohm, ff)) = design.notch {
-        parts.push(resistor("nr1", "bo", "na", ohm)?);
-        parts.push(resistor("nr2", "na", "nt", ohm)?);
-        parts.push(capacitor("nc3", "na", "vss", 2.0 * ff)?);
-        parts.push(capacitor("nc1", "bo", "nb", ff)?);
-        parts.push(capacitor("nc2", "nb", "nt", ff)?);
-        parts.push(resistor("nr3", "nb", "vss", ohm / 2.0)?);
-        node = "nt".to_string();
-    }
-
-    // Chain the series capacitors and shunt every inner node to ground
-    for (index, &ff) in design.series_ff.iter().enumerate() {
-        let following = if index + 1 == stages { "out".to_string() } else { format!("f{}", index + 1) };
-        parts.push(capacitor(&format!("c{}", index + 1), &node, &following, ff)?);
-        if let Some(&ohm) = design.shunt_ohm.get(index) {
-            parts.push(resistor(&format!("r{}", index + 1), &following, "vss", ohm)?);
-        }
-        node = following;
-    }
-
-    sheet("pg_filter", &FILTER_PORTS, parts)
 }
 
 /// The whole generator as instances of its blocks, for a hierarchical netlist.
@@ -319,63 +224,6 @@ mod tests {
         let tech = by_name("ihp-sg13g2").unwrap();
         let design = BufferDesign { decap: (26_000, 0), ..BufferDesign::default() };
         assert!(pg_buffer(tech.as_ref(), &design).is_err());
-    }
-
-    #[test]
-    fn filter_chains_capacitors_and_shunts_every_inner_node() {
-        let tech = by_name("ihp-sg13g2").unwrap();
-        let design = FilterDesign { series_ff: vec![150.0, 600.0, 1350.0], shunt_ohm: vec![330.0, 590.0], notch: None };
-        let text = netlist(pg_filter(tech.as_ref(), &design).unwrap());
-
-        // 150 fF is a 10 um square, 600 fF 20 um and 1350 fF 30 um
-        let caps = lines_with(&text, "cap_cmim");
-        assert_eq!(caps.len(), 3);
-        assert!(caps.iter().any(|line| line.contains(" bo f1 cap_cmim w=10u l=10u")));
-        assert!(caps.iter().any(|line| line.contains(" f1 f2 cap_cmim w=20u l=20u")));
-        assert!(caps.iter().any(|line| line.contains(" f2 out cap_cmim w=30u l=30u")));
-
-        // 330 ohm is one square of 1 um rppd past its ends, 590 ohm two
-        let resistors = lines_with(&text, "rppd");
-        assert_eq!(resistors.len(), 2);
-        assert!(resistors.iter().any(|line| line.contains(" f1 vss vss rppd w=1u l=1u ")));
-        assert!(resistors.iter().any(|line| line.contains(" f2 vss vss rppd w=1u l=2u ")));
-        assert!(!resistors.iter().any(|line| line.contains(" out ")), "the load is the last shunt");
-    }
-
-    #[test]
-    fn notch_sits_between_bo_and_the_ladder() {
-        let tech = by_name("ihp-sg13g2").unwrap();
-        let design = FilterDesign { series_ff: vec![150.0, 150.0], shunt_ohm: vec![330.0], notch: Some((590.0, 150.0)) };
-        let text = netlist(pg_filter(tech.as_ref(), &design).unwrap());
-        for line in [
-            " bo na vss rppd w=1u l=2u ",
-            " na nt vss rppd w=1u l=2u ",
-            " nb vss vss rppd w=1u l=0.865u ",
-            " na vss cap_cmim w=14.14u l=14.14u",
-            " bo nb cap_cmim w=10u l=10u",
-            " nb nt cap_cmim w=10u l=10u",
-            " nt f1 cap_cmim w=10u l=10u",
-        ] {
-            assert!(text.contains(line), "missing {line}");
-        }
-    }
-
-    #[test]
-    fn filter_with_mismatched_or_bad_values_is_refused() {
-        let tech = by_name("ihp-sg13g2").unwrap();
-        let cases = [
-            (vec![150.0, 150.0, 150.0], vec![330.0], None),
-            (vec![150.0, 150.0], vec![330.0, 330.0], None),
-            (vec![150.0], vec![], None),
-            (vec![150.0, 0.0], vec![330.0], None),
-            (vec![150.0, 150.0], vec![60.0], None),
-            (vec![150.0, f64::NAN], vec![330.0], None),
-            (vec![150.0, 150.0], vec![330.0], Some((330.0, -1.0))),
-        ];
-        for (series, shunts, notch) in cases {
-            let design = FilterDesign { series_ff: series.clone(), shunt_ohm: shunts.clone(), notch };
-            assert!(pg_filter(tech.as_ref(), &design).is_err(), "{series:?} with {shunts:?} and {notch:?}");
-        }
     }
 
     #[test]

@@ -485,7 +485,8 @@ impl CapTiler {
         cell.rect(Layer::TopMetal1, top_plate);
         let landing = cut + 2 * rules.tm1_over_topvia1;
         let land_x0 = up(plate.x1 + rules.metal_space_huge);
-        let centre = side / 2;
+        // Snap the tab's centre, because half of an odd number of grid steps lies off the grid
+        let centre = (side / 2).div_euclid(grid) * grid;
         let top = Rect::new(land_x0, centre - landing / 2, land_x0 + landing, centre - landing / 2 + landing);
         let tab_height = rules.tm1_width.max(landing);
         let tab = Rect::new(top_plate.x1 - grid, centre - tab_height / 2, top.x1, centre - tab_height / 2 + tab_height);
@@ -631,6 +632,19 @@ mod tests {
         assert_eq!(ports.top.width(), rules.topvia1_size + 2 * rules.tm1_over_topvia1);
         assert!(cell.check_grid(tech.grid()).is_ok());
         assert!(matches!(ratio().build_plates(tech.as_ref()), Err(Error::Invalid(_))));
+    }
+
+    #[test]
+    fn a_bare_unit_of_an_odd_side_stays_on_the_grid() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        for side in [10_495, 15_055] {
+            println!("bare unit of side {side} nm");
+            let (cell, ports) = single().side(side).build_plates(tech.as_ref()).unwrap();
+            assert!(cell.check_grid(tech.grid()).is_ok(), "{side}");
+            for rect in [ports.top, ports.bottom] {
+                assert!([rect.x0, rect.y0, rect.x1, rect.y1].iter().all(|v| v % tech.grid() == 0), "{side}: {rect}");
+            }
+        }
     }
 
     #[test]

@@ -22,10 +22,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | Path | Contents |
 |---|---|
 | `crates/enamel-grid/` | geometry, the SG13G2 technology table, primitives (among them the two-row logic floorplan, `primitives/rows.rs`), netlister and writers |
-| `crates/uwb-pg/` | the pulse generator's cells, the output buffer, filter and top schematic (`output.rs`) and the binary that writes every view into `build/` |
+| `crates/uwb-pg/` | the pulse generator's cells, the drawn high-pass filter (`filter.rs`), the output buffer and top schematic (`output.rs`) and the binary that writes every view into `build/` |
 | `benches/` | ngspice decks and their post-processing, and in `benches/study/` the ring study and the output spectrum study. `glitch.sp` is written by `glitch_stim.py` |
 | `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
-| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run. `pg_buffer`, `pg_filter` and `uwb_pg` have schematics only |
+| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run. `pg_buffer` and `uwb_pg` have schematics only |
 | `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | ring study, glitch generator datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
