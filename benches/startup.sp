@@ -9,8 +9,8 @@ vc vctrl 0 0
 * the output buffer's second stage as load on monb, on its own supply, as in pg_buffer
 * during a burst (cal low)
 vcal cal 0 0
-xbn2 buf2 monb 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xbp2 buf2 monb vbuf vbuf sg13_lv_pmos w=4u l=0.13u ng=2
+xbn2 buf2 monb 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xbp2 buf2 monb vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=4
 vbuf vbuf 0 {vdd}
 
 * charge kick into mon, 12 ps long

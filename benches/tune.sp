@@ -9,8 +9,8 @@ vc vctrl 0 0
 * the output buffer's second stage as load on monb, on its own supply, as in pg_buffer;
 * cal is high, so the first stage in the ring has its pull-up cut and monb held low
 vcal cal 0 {vdd}
-xbn2 buf2 monb 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xbp2 buf2 monb vbuf vbuf sg13_lv_pmos w=4u l=0.13u ng=2
+xbn2 buf2 monb 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xbp2 buf2 monb vbuf vbuf sg13_lv_pmos w=8u l=0.13u ng=4
 vbuf vbuf 0 {vdd}
 
 .control

@@ -1,6 +1,6 @@
 * pg_buffer schematic, written by uwb-pg (crates/uwb-pg)
 .subckt pg_buffer monb start cal bo mid vdd vss
-xrows_i2n_n rows_b2 monb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xrows_i2n_n rows_b2 monb vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xdum_rows_i2n_i2n_left vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdum_rows_i2n_i2n_right vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrows_outn_in bo rows_b2 rows_sn vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -20,7 +20,7 @@ xdum_rows_nandn_nandn_right vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrows_caln_n rows_calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdum_rows_caln_caln_left vss vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdum_rows_caln_caln_right rows_calb vss rows_calb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrows_i2p_p rows_b2 monb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrows_i2p_p rows_b2 monb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xdum_rows_i2p_i2p_left vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdum_rows_i2p_i2p_right vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrows_outp_in bo rows_b2 rows_sp vdd sg13_lv_pmos w=16u l=0.13u ng=4

@@ -32,12 +32,12 @@ xdum_mp3_mp3_right r1g vdd r1g vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xmreset_reset n1 start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xdum_mreset_mreset_left vdd vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xdum_mreset_mreset_right vdd vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xi1n_n monb mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
-xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xi1p_p monb mon vh vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
-xdum_i1p_i1p_left vh vdd vh vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-xdum_i1p_i1p_right vh vdd vh vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+xi1n_n monb mon vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+xdum_i1n_i1n_left vss vss vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xdum_i1n_i1n_right vss vss vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xi1p_p monb mon vh vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xdum_i1p_i1p_left vh vdd vh vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xdum_i1p_i1p_right vh vdd vh vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60
 xdum_mheader_mheader_left vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xdum_mheader_mheader_right vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1

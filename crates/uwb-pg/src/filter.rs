@@ -28,7 +28,7 @@ impl Default for FilterDesign {
         Self {
             series_ff: vec![340.0, 468.6],
             shunt_ohm: vec![244.6],
-            notch: Some((660.7, 165.2)),
+            notch: Some((580.0, 165.2)),
         }
     }
 }
@@ -48,6 +48,8 @@ const TM1: Layer = Layer::TopMetal1;
 
 /// Strap and rail widths.
 const STRAP: i64 = 400;
+/// Space between two resistors' tie rings, above the pSD space of 310 nm.
+const RING_SPACE: i64 = 400;
 const RAIL: i64 = 800;
 
 fn snapped(tech: &dyn Tech, nm: f64) -> i64 {
@@ -69,7 +71,9 @@ pub fn rppd_length(tech: &dyn Tech, ohm: f64) -> Result<i64> {
     if !(squares.is_finite() && squares > 0.0) {
         return Err(Error::Invalid(format!("pg_filter: {ohm} ohm is below rppd's end resistance")));
     }
-    Ok(snapped(tech, squares * FILTER_RES_WIDTH as f64))
+    // Snap to twice the grid, because the tiler centres its contacts on half the body length
+    let step = 2.0 * tech.grid() as f64;
+    Ok(((squares * FILTER_RES_WIDTH as f64 / step).round() * step) as i64)
 }
 
 /// One bare MIM plate, top plate on TopMetal1 and bottom plate on Metal5.
@@ -225,7 +229,8 @@ pub fn pg_filter(tech: &dyn Tech, design: &FilterDesign) -> Result<Cell> {
     // Tuck r1 under the corner of c1 next to the band. There is no room beside c1 for it without a
     // long f1, and the plate over it is f1 itself, so its ring adds little to the node
     let (_, r1_height) = r1.size()?;
-    let r1_box = plan.place_over(r1, Point::new(c1_box.x0 + 100, c1_box.y1 - r1_height - 300))?;
+    // Keep its ring a pSD space clear of nr2's, whose height follows the notch's resistance
+    let r1_box = plan.place_over(r1, Point::new(c1_box.x0.max(nr2_box.x1) + RING_SPACE, c1_box.y1 - r1_height - 300))?;
 
     // Run bo up the left edge from nc1's tab to nr1
     let tab = plan.pin_on("nc1", "bo", TM1)?;
@@ -341,12 +346,12 @@ mod tests {
 
         // Check the notch, then the ladder, with the top plate first
         for line in [
-            "xnr1_r_nr1_0 bo na vss rppd w=1u l=2.27u b=0",
-            "xnr2_r_nr2_0 na nt vss rppd w=1u l=2.27u b=0",
+            "xnr1_r_nr1_0 bo na vss rppd w=1u l=1.96u b=0",
+            "xnr2_r_nr2_0 na nt vss rppd w=1u l=1.96u b=0",
             "xnc3_c_c_0 na vss cap_cmim w=14.84u l=14.84u",
             "xnc1_c_c_0 bo nb cap_cmim w=10.495u l=10.495u",
             "xnc2_c_c_0 nb nt cap_cmim w=10.495u l=10.495u",
-            "xnr3_r_nr3_0 nb vss vss rppd w=1u l=1u b=0",
+            "xnr3_r_nr3_0 nb vss vss rppd w=1u l=0.85u b=0",
             "xc1_c_c_0 nt f1 cap_cmim w=15.055u l=15.055u",
             "xr1_r_r1_0 f1 vss vss rppd w=1u l=0.67u b=0",
             "xc2_c_c_0 f1 out cap_cmim w=17.675u l=17.675u",
@@ -358,6 +363,18 @@ mod tests {
         assert_eq!(text.matches(" cap_cmim ").count(), 5, "no dummy plates");
         assert_eq!(text.matches(" rppd ").count(), 12);
         assert!(text.lines().filter(|line| line.starts_with("xdum")).all(|line| line.contains(" vss vss vss rppd ")));
+    }
+
+    #[test]
+    fn resistor_length_counts_the_ends_on_a_10_nm_step() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        // 580 ohm less 70 ohm of ends is 1.96 squares of 260 ohm
+        assert_eq!(rppd_length(tech.as_ref(), 580.0).unwrap(), 1960);
+        // 295 ohm is 0.8654 squares, which lies between two 10 nm steps
+        assert_eq!(rppd_length(tech.as_ref(), 295.0).unwrap(), 870);
+        for ohm in [70.0, 10.0, f64::NAN] {
+            assert!(rppd_length(tech.as_ref(), ohm).is_err(), "{ohm} ohm");
+        }
     }
 
     #[test]
@@ -378,7 +395,7 @@ mod tests {
         for line in [
             " bo na vss rppd w=1u l=2u ",
             " na nt vss rppd w=1u l=2u ",
-            " nb vss vss rppd w=1u l=0.865u ",
+            " nb vss vss rppd w=1u l=0.87u ",
             " f1 vss vss rppd w=1u l=1u ",
             " na vss cap_cmim w=14.14u l=14.14u",
             " bo nb cap_cmim w=10u l=10u",

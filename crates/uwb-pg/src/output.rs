@@ -57,7 +57,7 @@ pub struct BufferDesign {
 impl Default for BufferDesign {
     fn default() -> Self {
         Self {
-            second: (fingers(1000, 2), fingers(2000, 2)),
+            second: (fingers(1000, 4), fingers(2000, 4)),
             nand: (fingers(2000, 4), fingers(2000, 4)),
             cal: (fingers(1000, 2), (fingers(500, 1), fingers(1000, 1))),
             enable: (fingers(2000, 2), fingers(2000, 4)),
@@ -369,8 +369,8 @@ mod tests {
         }
 
         // One inverter from monb to the last stage
-        assert!(text.contains("xrows_i2n_n rows_b2 monb vss vss sg13_lv_nmos w=2u l=0.13u ng=2"));
-        assert!(text.contains("xrows_i2p_p rows_b2 monb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2"));
+        assert!(text.contains("xrows_i2n_n rows_b2 monb vss vss sg13_lv_nmos w=4u l=0.13u ng=4"));
+        assert!(text.contains("xrows_i2p_p rows_b2 monb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4"));
         assert!(!text.contains(" mon "), "the first stage is drawn in pg_ring");
 
         // Every dummy sits on a rail, or on mid at the return switch and calb at the cal inverter

@@ -78,7 +78,7 @@ impl Default for RingDesign {
             feedback_unit: (500, 2000),
             feedback_units: [2, 2, 2],
             cap_side: 8000,
-            first: (fingers(600, 2), fingers(900, 2)),
+            first: (fingers(1200, 2), fingers(3000, 2)),
             first_off: (fingers(5000, 4), fingers(300, 2)),
         }
     }
@@ -739,8 +739,8 @@ mod tests {
             "xmreset_reset n1 start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2",
             "xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60",
             "xcf2_c_cf2_0 n1 r2c cap_cmim w=8u l=8u",
-            "xi1n_n monb mon vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2",
-            "xi1p_p monb mon vh vdd sg13_lv_pmos w=1.8u l=0.13u ng=2",
+            "xi1n_n monb mon vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2",
+            "xi1p_p monb mon vh vdd sg13_lv_pmos w=6u l=0.13u ng=2",
             "xi1h_h vh cal vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4",
             "xi1c_c monb cal vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2",
         ] {
