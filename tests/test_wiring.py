@@ -275,7 +275,7 @@ class DeckTest(unittest.TestCase):
     def test_bench_parts_kept(self):
         text = ring_cost.deck_text(self.bench, "ring.spice", "as_extracted", "ss", 0.0, "/kits")
         for line in ("xdut start vctrl cal mon monb vdd 0 pg_ring", "vst start 0 pwl 0 0 0.2n 0 0.21n {vdd}",
-                     "vcal cal 0 {vdd}", "xbn2 buf2 monb 0 0 sg13_lv_nmos w=2u l=0.13u ng=2", "vbuf vbuf 0 {vdd}"):
+                     "vcal cal 0 {vdd}", "xbn2 buf2 monb 0 0 sg13_lv_nmos w=4u l=0.13u ng=4", "vbuf vbuf 0 {vdd}"):
             with self.subTest(line=line):
                 self.assertIn(line, self.bench_circuit_lines())
                 self.assertIn(line, text.splitlines())
