@@ -322,7 +322,13 @@ unless a row cites a document of the project.
        misses ``psd_mask`` by up to 2.71 dB at ``ff`` and ``psd_peak`` at
        ``ss``, because the drawn stage changes the duty on ``bo``
        (``doc/spectrum_study.md``, "With the first stage in the ring").
-       That miss is listed in ``signoff/pending``.
+       With the buffer and filter drawn, their wiring on ``monb`` and ``b2``
+       cost up to 12 dB of peak more. The first stage was widened to
+       2.4/6 µm and the second to 4/8 µm (ring attempt 16), which gives
+       ``f0_high`` of 5.592 GHz at ``ss`` on the extracted ring
+       (``signoff sim signoff/uwb_pg.toml tune --corner tt,ss,ff
+       --samples 0``), and the chain on every drawn cell is recorded in
+       ``doc/spectrum_study.md``, "With the buffer and filter drawn".
    * - R20
      - The schematic of ``uwb_pg`` uses the schematic glitch generator and
        bank, whose ``start`` widths at ``tt`` are 113, 350, 554 and 753 ps.
@@ -358,10 +364,13 @@ unless a row cites a document of the project.
      - Each filter and decoupling capacitor is one plain ``cap_cmim`` plate
        of its own size with no dummy units (about 1,060 µm² for 0.94 pF).
        Only the bank keeps dummies, because its units must match.
-     - Not done. ``pg_filter`` is a schematic only. The work item "Output
-       buffer and high-pass filter through layout and sign-off" draws the
-       capacitors as single plates. The area of ``pg_filter`` and the
-       ``area`` row cover the finding once the cells are drawn.
+     - Done in the work item "Output buffer and high-pass filter through
+       layout and sign-off". Each of the filter's five capacitors is one
+       plain plate of its own side (10.495 µm to 17.675 µm), and the
+       mid-rail decoupling one 36 µm plate over the buffer's rows. In
+       ``signoff run`` ``pg_filter`` measures 1,841.2 µm² and ``pg_buffer``
+       1,529.1 µm², 3,370.3 µm² together (``doc/output.md``). The ``area``
+       row is judged once ``uwb_pg`` is drawn.
    * - R22
      - ``.ci/run`` on a clean clone took 41 min 58 s on two cores (README,
        "Sign-off time"), and 37 min 44 s in the review's own run. Both came

@@ -28,7 +28,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run. `uwb_pg` has a schematic only |
 | `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | ring study, glitch generator datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
+| `doc/` | ring study, glitch generator datasheet, output buffer and filter datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
 
 ## Sign-off time
 
@@ -48,11 +48,11 @@ The `pulse` bench runs on the schematic of `uwb_pg` whether or not `--schematic`
 
 and the whole sign-off with `make signoff` (a few minutes).
 
-The output stage is judged on the bursts of the drawn cells with the study's chain. Extract the upstream cells, then run the chain on the buffer and filter that `make` wrote, with `vctrl` trimmed in `cal` mode on those cells (about 25 minutes on six cores):
+The output stage is judged on the bursts of the drawn cells with the study's chain. Extract every cell, then run the chain on the extracted buffer and filter, with `vctrl` trimmed in `cal` mode on those cells (about 25 minutes on six cores):
 
-    signoff extract signoff/uwb_pg.toml pg_ring pg_glitch pg_bank pg_start
-    python3 benches/study/chain.py NAME build/spice/pg_buffer.spice 'LADDER' 8 --cells build/extracted --trim --cal --cores 2,3,4,5,6,7
+    signoff extract signoff/uwb_pg.toml pg_ring pg_glitch pg_bank pg_start pg_buffer pg_filter
+    python3 benches/study/chain.py NAME build/extracted/pg_buffer.spice 'LADDER' 8 --cells build/extracted --filter build/extracted/pg_filter.spice --trim --cal --cores 2,3,4,5,6,7
 
-`doc/spectrum_study.md` gives the ladder of the design and every option. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
+`--filter` puts a drawn filter in place of the ladder's, which then only names the run. `doc/spectrum_study.md` gives the ladder of the design and every option, and `doc/output.md` the layout of the buffer and filter. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
 
 While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed. `pg_ring` holds the output buffer's first stage, so the ring benches load its output `monb` with the buffer's second stage only, and `pg_buffer` starts from `monb`.

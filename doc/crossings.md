@@ -10,22 +10,22 @@ signoff sim signoff/crossings.toml tune --corner CROSSING -j 1 --out build/signo
 
 ## Ring oscillator
 
-The figures below were printed on the ring with its first buffer stage (layout attempt 15 of the ring study) by `signoff sim signoff/crossings.toml tune -j 2 --out build/signoff/cross_tune`, which runs every crossing and the three signed-off corners in one call. f0 is in GHz and the stop current in µA.
+The figures below were printed on the ring with its widened first buffer stage (layout attempt 16 of the ring study) by `signoff sim signoff/crossings.toml tune -j 2 --out build/signoff/cross_tune`, which runs every crossing and the three signed-off corners in one call. f0 is in GHz and the stop current in µA.
 
 | Crossing | MOS | Passives | VDD | Temperature | f0 at 0 V | f0 at 1.2 V | Monotonic | Stop current | f0_high (at least 5.5) | f0_low (at most 4.5) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 5.012 | 1.67 | 1 | 0.017 | missed | met |
-| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 5.043 | 1.44 | 1 | 0.004 | missed | met |
-| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 9.092 | 3.35 | 1 | 0.088 | met | met |
-| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 7.586 | 3.01 | 1 | 0.485 | met | met |
-| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 5.630 | 1.77 | 1 | 0.009 | met | met |
-| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 8.280 | 3.16 | 1 | 0.152 | met | met |
-| `sf` | sf | typ | 1.20 V | 27 °C | 6.969 | 2.56 | 1 | 0.035 | met | met |
-| `fs` | fs | typ | 1.20 V | 27 °C | 6.715 | 2.25 | 1 | 0.059 | met | met |
+| `ss_hot_low` | ss | wcs | 1.14 V | 85 °C | 4.977 | 1.66 | 1 | 0.017 | missed | met |
+| `ss_cold_low` | ss | wcs | 1.14 V | −40 °C | 5.008 | 1.43 | 1 | 0.004 | missed | met |
+| `ff_cold_high` | ff | bcs | 1.26 V | −40 °C | 9.030 | 3.33 | 1 | 0.088 | met | met |
+| `ff_hot_low` | ff | bcs | 1.14 V | 85 °C | 7.534 | 2.99 | 1 | 0.491 | met | met |
+| `ss_fast_passives` | ss | bcs | 1.20 V | 27 °C | 5.590 | 1.76 | 1 | 0.009 | met | met |
+| `ff_slow_passives` | ff | wcs | 1.20 V | 27 °C | 8.224 | 3.14 | 1 | 0.153 | met | met |
+| `sf` | sf | typ | 1.20 V | 27 °C | 6.922 | 2.54 | 1 | 0.035 | met | met |
+| `fs` | fs | typ | 1.20 V | 27 °C | 6.668 | 2.24 | 1 | 0.059 | met | met |
 
-Every step of every crossing oscillates with full swing, and f0 falls at every step, so `f0_continuous` holds across the whole range. The stop current is leakage only. At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.44 GHz, above the 1.3 GHz that the 7.5 ns sweep of `tune` can measure.
+Every step of every crossing oscillates with full swing, and f0 falls at every step, so `f0_continuous` holds across the whole range. The stop current is leakage only. At `ss_cold_low` with `vctrl` = 1.2 V the ring runs at 1.43 GHz, above the 1.3 GHz that the 7.5 ns sweep of `tune` can measure.
 
-`ss_fast_passives` now meets the top of the range with 2.4 % (5.492 GHz on attempt 8). The two slow crossings at 1.14 V still miss it, by 8.9 % and 8.3 %. The ring study's attempts raised them from 4.904 and 4.922 GHz, but against `ss` the lower supply and the temperature cost the slow ring 10.5 % to 11 % of its speed, more than four times its 2.4 % margin at `ss`. Both misses are listed in `signoff/pending` with these figures. At those two crossings the ring's fastest point lies only 0.2 % and 0.9 % above the 5.0 GHz trim target, so the trim there has almost no range left.
+`ss_fast_passives` meets the top of the range with 1.6 %. The two slow crossings at 1.14 V miss it by 9.5 % and 8.9 % (5.012 and 5.043 GHz on attempt 15, 4.904 and 4.922 GHz on attempt 8). Against `ss` the lower supply and the temperature cost the slow ring 10.4 % to 11 % of its speed, far more than its 1.7 % margin at `ss`, and the wider first stage of attempt 16 took 0.7 % more. Both misses are listed in `signoff/pending` with these figures. At those two crossings the ring's fastest point lies 0.5 % below and 0.2 % above the 5.0 GHz trim target, so at `ss_hot_low` the trim can't reach 5.0 GHz.
 
 ## Glitch generator
 

@@ -340,7 +340,7 @@ At the trim point the burst ran up to 7 % faster than the settled ring at `ss`, 
 
 ## The first buffer stage in the ring
 
-The output buffer's first stage is drawn inside `pg_ring`, so that the ring's extraction carries the real load on `mon` and the top cell adds no wire to it. It is the inverter of the balanced output stage (`doc/spectrum_study.md`), an NMOS of 1.2 µm and a PMOS of 1.8 µm, with the 20 µm PMOS header and the 0.6 µm hold device that `cal` uses to cut its pull-up and hold `monb` low. The inverter stands right of stage 3, its PMOS in the PMOS row and its NMOS under it, gate over gate. A 400 nm Metal2 strap joins the two gates, and a second one crosses the row gap from it to `mon`'s column at stage 3's output. The hold device lies under the NMOS, the header in the corner beside the bleed, and one Metal3 column joins the three drains on `monb`. `cal` runs up a Metal5 trunk at the right edge. `tune`, `ring` and `startup` load `monb` with the buffer's second stage (2/4 µm) on a supply of its own, with `cal` high in `tune` and `ring` and low in `startup`.
+The output buffer's first stage is drawn inside `pg_ring`, so that the ring's extraction carries the real load on `mon` and the top cell adds no wire to it. It is the inverter of the balanced output stage (`doc/spectrum_study.md`), an NMOS of 1.2 µm and a PMOS of 1.8 µm (2.4 µm and 6 µm since attempt 16), with the 20 µm PMOS header and the 0.6 µm hold device that `cal` uses to cut its pull-up and hold `monb` low. The inverter stands right of stage 3, its PMOS in the PMOS row and its NMOS under it, gate over gate. A 400 nm Metal2 strap joins the two gates, and a second one crosses the row gap from it to `mon`'s column at stage 3's output. The hold device lies under the NMOS, the header in the corner beside the bleed, and one Metal3 column joins the three drains on `monb`. `cal` runs up a Metal5 trunk at the right edge. `tune`, `ring` and `startup` load `monb` with the buffer's second stage (2/4 µm, 4/8 µm since attempt 16) on a supply of its own, with `cal` high in `tune` and `ring` and low in `startup`.
 
 Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ring` and run with the deck of `scripts/ring_cost.py` at `ss` and `vctrl` = 0: as extracted, with every wire resistor set to 1 mΩ and with every wire capacitor removed. Attempt 8 is the ring of "Layout in rows" with the first stage on an ideal wire in the bench, and attempt 9 was run on that bench too. The others were run on the bench of this section. Area is the cell's bounding box. f0 is in GHz and wiring in fF.
 
@@ -359,8 +359,9 @@ Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ri
 | 13 | as 12 with the supply straps 1 µm apart instead of 2 µm, and allowed to within 0.5 µm of a ring node instead of 1 µm | 28.9, 25.7, 28.9 | 1.111 | 1.222 | 1,986.3 | 5.612 |
 | 14 | as 13 with 8 µm series capacitors again, the upper `vss` rail above their plates from the header's right end | 29.4, 26.2, 29.1 | 1.110 | 1.228 | 1,986.3 | 5.603 |
 | 15 | as 14 with the `vv` decoupling mirrored, so that its tie to the upper `vss` rail rises at its right end and leaves room for stage 2's `vv` straps | 29.4, 26.3, 29.2 | 1.104 | 1.229 | 1,986.3 | 5.632 |
+| 16 | as 15 with the first stage widened to 2.4/6 µm (two fingers each) and `monb` loaded with the second stage of 4/8 µm, for the drawn output chain | 29.4, 26.3, 29.2 | 1.104 | 1.227 | 1,986.3 | 5.592 |
 
-Attempt 15 is kept. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was dropped, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
+Attempt 16 is kept. Its first stage is sized for the drawn buffer and filter, whose wiring on `monb` and `b2` cost the chain up to 12 dB of peak with the 1.2/1.8 µm stage (`doc/spectrum_study.md`, "With the buffer and filter drawn"). It costs 0.7 % at `ss` against attempt 15, through the larger gate on `mon`, and the ring keeps 1.7 % over the limit. Attempt 15 was kept before it. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was dropped, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
 
 One-off runs on the netlist of attempt 11a showed where the rest of the loss lies. Shorting the wire resistors of one net at a time gave 2.9 % for `vss`, 2.6 % for `vv`, 1.5 % for `vdd`, and 1.0 % to 1.7 % for each ring node. Removing the capacitance of one feedback node at a time gave 1.4 % for `r3c`, 1.3 % for `r2c`, 0.9 % for `r2g` and 0.4 % for `r1g`. From the `vss` port, the sources of stage 2's and stage 3's NMOS saw 3.8 Ω and 4.2 Ω and the start switch 2.1 Ω on attempt 12 (effective resistances of the extracted network, every source of an array joined). The denser straps of attempt 13 cut them to 2.7, 3.1 and 1.0 Ω and gave 1.1 % at `ss`. Stage 2's PMOS still reached the header's drains through 6.6 Ω of `vv` (stage 1's through 3.4 Ω), because the decoupling's tie to the upper `vss` rail blocked its `vv` straps. Mirroring the decoupling (attempt 15) cut that to 4.4 Ω and gave 0.5 %. The sizes and straps tried on the way are in the next table, from the same deck; none was kept.
 
@@ -395,19 +396,19 @@ A wider start switch and a wider header each gave 0.5 % to 1 %, but the ring the
 
 ### The kept ring in sign-off
 
-`signoff sim signoff/uwb_pg.toml tune startup --corner tt,ss,ff --samples 0` on attempt 15 prints the figures below, in GHz.
+`signoff sim signoff/uwb_pg.toml tune startup ring --corner tt,ss,ff --samples 0` on attempt 16 prints the figures below, in GHz.
 
 | `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.842 | 6.826 | 6.801 | 6.763 | 6.703 | 6.603 | 6.373 | 5.192 | 3.097 | 2.512 | 2.441 | 2.418 | 2.399 |
-| ss | 5.632 | 5.612 | 5.582 | 5.538 | 5.469 | 5.337 | 4.869 | 2.885 | 1.976 | 1.870 | 1.849 | 1.831 | 1.812 |
-| ff | 8.300 | 8.289 | 8.269 | 8.236 | 8.182 | 8.093 | 7.926 | 7.413 | 5.158 | 3.542 | 3.224 | 3.177 | 3.155 |
+| tt | 6.794 | 6.778 | 6.753 | 6.715 | 6.656 | 6.556 | 6.330 | 5.166 | 3.079 | 2.497 | 2.426 | 2.404 | 2.384 |
+| ss | 5.592 | 5.572 | 5.543 | 5.498 | 5.430 | 5.300 | 4.839 | 2.871 | 1.965 | 1.860 | 1.838 | 1.820 | 1.802 |
+| ff | 8.243 | 8.231 | 8.211 | 8.178 | 8.125 | 8.037 | 7.871 | 7.367 | 5.131 | 3.519 | 3.204 | 3.158 | 3.136 |
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| `f0_high` | 5.632 GHz at `ss` (6.842 at `tt`, 8.300 at `ff`) | at least 5.5 GHz | met by 2.4 % |
-| `f0_low` | 3.156 GHz at `ff` | at most 4.5 GHz | met |
+| `f0_high` | 5.592 GHz at `ss` (6.794 at `tt`, 8.243 at `ff`) | at least 5.5 GHz | met by 1.7 % |
+| `f0_low` | 3.136 GHz at `ff` | at most 4.5 GHz | met |
 | `f0_continuous` | 1 at every corner | 1 | met |
-| `startup` (the project's own) | growth of at least 56.8 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
+| `startup` (the project's own) | growth of at least 56.6 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
-The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench now holds `vctrl` at 0.708 V, where the tune deck of `scripts/ring_cost.py` gives 4.995 GHz at `tt` (5.020 GHz at 0.707 V and 4.945 GHz at 0.710 V). There `signoff sim signoff/uwb_pg.toml ring --corner tt,ss,ff --samples 0` gives the first two periods after `start` rises 1.0049, 1.0148 and 0.9929 times the settled f0 at `tt`, `ss` and `ff` (4.995, 2.748 and 7.320 GHz settled), as close to one as attempt 8 with three fingers on `vv`. `signoff run` judges `f0_sigma` at that point: 0.0025 over the 40 mismatch samples at `tt` (limit 0.02), and `f0_high` 5.6316 GHz at `ss`, in a `.ci/run` on a clean clone of the commit that merged the shared logic rings.
+The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench holds `vctrl` at 0.708 V. There the first two periods after `start` rises are 1.0044, 1.0143 and 0.9928 times the settled f0 at `tt`, `ss` and `ff` (4.971, 2.734 and 7.275 GHz settled). Attempt 15 gave 5.632, 6.842 and 8.300 GHz at `vctrl` = 0, and in `signoff run` on a clean clone `f0_sigma` of 0.0025 over the 40 mismatch samples at `tt` (limit 0.02).

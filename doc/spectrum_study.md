@@ -66,7 +66,48 @@ A sweep of the first stage's PMOS and the second stage's PMOS, at 4 periods with
 
 A wider first-stage PMOS restores part of the margin, and 2.4 µm is the best of these at `tt` and `ss`, but no point meets the mask at `ff`, where code 3 puts its worst line at 1.0 GHz even with the balance within 60 ps·V of zero. So the duty is not the whole loss, and the ring's changes in the same work (the start switch, the stage-1 feedback switch in stage 3's array, the denser straps) are not separated from it yet. The drawn stage stays at 1.8 µm, as the ring study characterised it, and the miss is listed in `signoff/pending`. It is the first thing for the buffer's layout to mend, with the extracted buffer and filter in the chain.
 
-The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following on the same buffer and filter.
+### With the buffer and filter drawn
+
+`pg_buffer` and `pg_filter` are drawn (`doc/output.md`), and the chain now runs on every drawn cell: the upstream cells, the buffer and the filter as `signoff extract` writes them. The command of the kept design is
+
+    python3 benches/study/chain.py s8_drawn build/extracted/pg_buffer.spice 'LADDER' 8 --cells build/extracted --filter build/extracted/pg_filter.spice --trim --cal --cores 2,3,4,5,6,7
+
+It trimmed to 0.7078, 0.5824 and 0.8051 V (4.986, 5.001 and 5.011 GHz) and printed the following.
+
+| Row | Limit | `tt` | `ss` | `ff` |
+|---|---|---|---|---|
+| `psd_mask` | at least 0 dB | 4.04 dB (code 3, 1.0 GHz) | 3.76 dB (code 3, 1.0 GHz) | 5.26 dB (code 3, 1.0 GHz) |
+| `psd_peak` | at least −50 dBm/MHz | −47.17 | −46.23 | −50.02 |
+| `bw10` | at least 500 MHz | 1,503 MHz | 1,231 MHz | 2,094 MHz |
+| `energy` | at most 10 pJ | 6.86 pJ | 8.23 pJ | 6.54 pJ |
+| `pulse_settled` (project) | at most 1 % | 0.10 % | 0.29 % | 0.03 % |
+| `cal_mask` (project) | at least 0 dB | 26.91 dB (15.0 GHz) | 24.99 dB (15.0 GHz) | 29.31 dB (15.0 GHz) |
+| balance, largest over the codes | | −79 ps·V | −231 ps·V | −37 ps·V |
+
+The mask is met by at least 3.76 dB at every corner, and `psd_peak` at `tt` and `ss`. At `ff` the highest line is 0.02 dB under the limit, and that miss is listed in `signoff/pending`. The rows are judged again on the extracted top cell, whose wiring between the blocks is not in this run.
+
+The drawn buffer and filter first cost far more. The runs below took the sizes of the design above step by step. Runs named `p4` ran 4 periods with `vctrl` held at 0.7078, 0.5871 and 0.8062 V, the others 8 periods. Margin and peak are the least and the highest line over the codes at each corner, in dB and dBm/MHz.
+
+| Run | First stage (in `pg_ring`) | Second stage | Buffer | Filter | Margin `tt`, `ss`, `ff` | Peak `tt`, `ss`, `ff` |
+|---|---|---|---|---|---|---|
+| `s8_buffer_sch` | 1.2/1.8 µm | 2/4 µm | schematic of the drawn buffer | ladder, R = 660.7 Ω | −2.39, −1.55, −2.84 | −47.99, −52.00, −49.48 |
+| `s8_buffer_drawn` | 1.2/1.8 µm | 2/4 µm | extracted, second stage in the middle of the row | ladder | −4.70, −1.68, −5.82 | −59.86, −64.48, −55.82 |
+| `s8_drawn2` | 1.2/1.8 µm | 2/4 µm | extracted, second stage at the ring's side | extracted | −2.68, −4.09, −4.28 | −56.70, −63.24, −54.33 |
+| `p4_candA` | 1.2/1.8 µm | 4/8 µm | extracted | extracted | −3.27, −4.51, −5.66 | −60.11, −64.51, −55.83 |
+| `p4_candB` | 1.2/2.4 µm | 4/8 µm | extracted | extracted | −3.81, −4.29, −6.54 | −50.77, −52.71, −52.40 |
+| `p4_candC` | 1.2/2.4 µm | 6/12 µm | extracted | extracted | −3.32, −4.54, −7.67 | −51.93, −55.07, −53.55 |
+| `p4_candD` | 2.4/3.6 µm | 4/8 µm | extracted | extracted | −0.52, −3.41, −0.56 | −50.11, −56.65, −50.76 |
+| `p4_candE` | 2.4/4.8 µm | 4/8 µm | extracted | extracted | 4.96, −1.06, 3.98 | −46.90, −47.08, −49.45 |
+| `p4_candF` | 2.4/6.0 µm | 4/8 µm | extracted | extracted | 5.04, −0.68, 5.08 | −46.68, −45.64, −49.38 |
+| `s8_drawn` | 2.4/6.0 µm, two fingers | 4/8 µm | extracted | extracted, R = 580 Ω | 4.04, 3.76, 5.26 | −47.17, −46.23, −50.02 |
+
+Moving the dummies of the last stage's stacks off `sn` and `sp` onto the rails changed nothing (`s8_buffer_sch` against the run before the layout). The wiring did. A transient of the extracted buffer alone at `tt`, driven on `monb` by a 5 GHz square with 30 ps edges into the ladder, 50 Ω and 150 fF (a one-off deck, not kept), gave 29.9 mV peak to peak on `out` against 40.7 mV for its schematic. Removing the wiring capacitors of one net at a time gave 37.6 mV for `b2`, 33.5 mV for `bo`, 30.9 mV for `monb` and 30.4 mV for `sn` and `sp` together, and removing all of them 40.7 mV. Shorting every wire resistor gave 33.3 mV. So the 11.9 fF on `b2` slowed the 2/4 µm second stage, and the 1.2/1.8 µm first stage, which pulls up through its `cal` header, was slowed in turn by the 4/8 µm stage that mends `b2`. Only both together (`p4_candE`, `p4_candF`) brought back the peak and most of the mask margin.
+
+The last loss was the drawn filter's. `p4_candE` with the ideal ladder in place of the extracted filter gave 1.58 dB at `ss` code 0 (1.6 GHz) against −1.06 dB. AC runs of the extracted filter alone, from 30 Ω into 50 Ω and 150 fF, put its notch at 1.35 GHz at `tt` instead of 1.45 GHz and its line at 1.6 GHz 2.5 dB higher at `ss`. With the notch's R lowered to 580 Ω the extracted filter is within 1 dB of the ideal one at 1.0 GHz and 1.6 GHz at `ss`, and the mask's worst line moved to 1.0 GHz at every corner. The first stage was drawn with two fingers of 1.2/3 µm, because four fingers put `pg_ring` at 2,019 µm², over its 2,000 µm².
+
+With these sizes, `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0 -j 2` on the schematic of `uwb_pg` prints a mask margin of 6.73, 4.93 and 7.28 dB, a peak of −48.32, −46.23 and −51.26 dBm/MHz, `bw10` of 2,080, 1,639 and 2,791 MHz, 5.04, 5.76 and 5.13 pJ, a burst offset of 0.53 %, 1.78 % and 2.30 % and a `cal` margin of 26.06, 23.89 and 28.99 dB at `tt`, `ss` and `ff`.
+
+The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. Before the buffer and filter were drawn, `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following with the 1.2/1.8 µm first stage.
 
 | Row | `tt` | `ss` | `ff` |
 |---|---|---|---|
@@ -83,13 +124,13 @@ With the first stage drawn in `pg_ring` (attempt 15 of the ring study) the same 
 
 ### Buffer
 
-All transistors are `sg13_lv` devices with l = 0.13 µm. Each array of the generated `pg_buffer` has a dummy finger at each end, on a rail or on the array's own inner node, and none on `b1` or `b2`.
+All transistors are `sg13_lv` devices with l = 0.13 µm. Each array of the drawn `pg_buffer` has a dummy finger at each end, on `vdd`, `vss`, `mid` or `calb`. The sizes of the first two stages and the notch's R are those of the drawn chain ("With the buffer and filter drawn"), and the layout is in `doc/output.md`.
 
 | Part | Devices | Function |
 |---|---|---|
-| First stage | inverter `mon` → `b1`, NMOS 1.2 µm and PMOS 1.8 µm, two fingers each | the ring's only load in the buffer, with the 3 µm input gate of the earlier stage |
+| First stage | inverter `mon` → `b1`, NMOS 2.4 µm and PMOS 6 µm, two fingers each, drawn in `pg_ring` | the ring's only load in the buffer |
 | Cal cut | a 20 µm PMOS header in the first stage's pull-up and a 0.5 µm NMOS that holds `b1` low, both gated by `cal` | `b1` and `b2` stay still in `cal` mode |
-| Second stage | inverter `b1` → `b2`, NMOS 2 µm and PMOS 4 µm, two fingers each | fast edges into the last stage |
+| Second stage | inverter `b1` → `b2`, NMOS 4 µm and PMOS 8 µm, four fingers each | fast edges into the last stage |
 | Enable | `calb` from a 0.5/1 µm inverter, `enb` = NAND(`start`, `calb`) with 8 µm NMOS in series and an 8 µm PMOS on `start`, `en` from a 4/8 µm inverter | the last stage drives only in a burst, never in `cal` mode (R18) |
 | Last stage | tristate inverter `b2` → `bo`, NMOS 8 µm and PMOS 16 µm with stacked enable devices of the same size | drives the filter while enabled |
 | Return switch | transmission gate `bo` – `mid`, NMOS 8 µm (gate `enb`), PMOS 16 µm (gate `en`) | holds `bo` at `mid` outside the burst |
@@ -99,7 +140,7 @@ All transistors are `sg13_lv` devices with l = 0.13 µm. Each array of the gener
 
 | Element | Value | Drawn as |
 |---|---|---|
-| Twin-T notch | R = 660.7 Ω, C = 165.2 fF, centre 1.46 GHz at `tt` | `rppd` 1 µm wide, `cap_cmim` squares |
+| Twin-T notch | R = 580 Ω (660.7 Ω in the study's ideal ladder), C = 165.2 fF, centre 1.46 GHz at `tt` as drawn | `rppd` 1 µm wide, `cap_cmim` squares |
 | First series capacitor | 340.0 fF | 15.06 µm square |
 | Shunt resistor | 244.6 Ω | `rppd` 1 µm × 0.67 µm |
 | Second series capacitor, to `out` | 468.6 fF | 17.68 µm square |
@@ -253,6 +294,7 @@ Ladder JSON is `{"series": [C1..Cn in F], "shunt": [R1..R(n-1) in ohm]}`, with a
 | `--trim` | trims `vctrl` in `cal` mode on those cells first, by a 10-step bisection for 5 GHz |
 | `--vctrl tt=V,ss=V,ff=V` | `vctrl` of each corner in place of the recorded trims |
 | `--cal` | runs 12 ns with `cal` high at the trim and prints the least line margin of `out` under the mask |
+| `--filter NETLIST` | puts the netlist's `pg_filter` (ports `bo out vss`), such as the extracted one, in place of the ladder's filter |
 | `--cores LIST` | the CPUs to use, one ngspice run each (default 3, 4, 6 and 7) |
 | `--corners LIST` | fewer corners |
 | `--split` | feeds the ring, the glitch generator with the bank and start logic, the first stage with the enable, the last stage with the return switch, and the mid-rail source from separate supplies, and prints each one's energy and the average current of the return switch into `mid`. The buffer needs the section comments of the files in `benches/study/candidates/` |
