@@ -71,7 +71,7 @@ pub fn rppd_length(tech: &dyn Tech, ohm: f64) -> Result<i64> {
     if !(squares.is_finite() && squares > 0.0) {
         return Err(Error::Invalid(format!("pg_filter: {ohm} ohm is below rppd's end resistance")));
     }
-    // Snap to twice the grid, because the tiler centres its contacts on half the body length
+    // Round to 10 nm, the step on which the drawn filter was simulated in the chain
     let step = 2.0 * tech.grid() as f64;
     Ok(((squares * FILTER_RES_WIDTH as f64 / step).round() * step) as i64)
 }

@@ -195,7 +195,8 @@ impl ResTiler {
         let rail = if self.ring { Some(guard::rail_landing(&mut cell, tech, outer)) } else { None };
         if self.ring {
             for (index, strap) in dummy_straps.iter().enumerate() {
-                let y = strap.centre().y;
+                // Snap the tie to the grid, because a body of an odd number of grid steps centres it off the grid
+                let y = snap(strap.centre().y);
                 let half = rules.m1_width;
                 let bar = if index == 0 {
                     Rect::new(inner.x0 - rules.tie_m1_inset, y - half, strap.x0 + rules.m1_width, y + half)
@@ -270,6 +271,16 @@ mod tests {
         assert_eq!(units[0].terminals[..2], ["x".to_string(), "rf_1".to_string()]);
         assert_eq!(units[2].terminals[..2], ["rf_2".to_string(), "y".to_string()]);
         assert!(cell.check_grid(tech.grid()).is_ok());
+    }
+
+    #[test]
+    fn unit_of_an_odd_number_of_grid_steps_stays_on_the_grid() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        for length in [845, 1965] {
+            println!("rppd unit of {length} nm");
+            let (cell, _) = ResTiler::new("r", "a", "b").unit(1000, length).build(tech.as_ref()).unwrap();
+            assert!(cell.check_grid(tech.grid()).is_ok(), "{length} nm");
+        }
     }
 
     #[test]
