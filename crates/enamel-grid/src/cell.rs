@@ -23,13 +23,15 @@ pub enum Layer {
     Via(u8),
     TopVia1,
     TopMetal1,
+    TopVia2,
+    TopMetal2,
     Mim,
     Vmim,
 }
 
 impl Layer {
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal(_) | Layer::TopMetal1)
+        matches!(self, Layer::Metal(_) | Layer::TopMetal1 | Layer::TopMetal2)
     }
 }
 
@@ -110,6 +112,8 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     pub devices: Vec<Device>,
     pub arrays: Vec<ArrayRecord>,
+    /// Text labels that name inner nets and are no ports.
+    pub tags: Vec<Pin>,
     /// Ports without an entry are inout.
     directions: BTreeMap<String, Direction>,
 }
@@ -140,6 +144,11 @@ impl Cell {
     pub fn label(&mut self, name: &str, layer: Layer, rect: Rect) {
         self.port(name);
         self.pins.push(Pin { name: name.to_string(), layer, rect });
+    }
+
+    /// Name an inner net by a text label on its metal, without making it a port.
+    pub fn tag(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.tags.push(Pin { name: name.to_string(), layer, rect });
     }
 
     /// Record the direction of an existing port.
@@ -204,7 +213,7 @@ impl Cell {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.translate(dx, dy);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.tags.iter_mut()) {
             pin.rect = pin.rect.translate(dx, dy);
         }
         for instance in &mut self.instances {
@@ -218,6 +227,31 @@ impl Cell {
     pub fn bbox(&self) -> Option<Rect> {
         let shapes = self.flat_shapes();
         Rect::bounding(shapes.iter().map(|s| &s.rect))
+    }
+
+    /// Fail when two different cells of the hierarchy share a name, because a GDS library
+    /// keeps one structure a name and would draw the second one as the first.
+    pub fn check_names(self: &Rc<Self>) -> Result<()> {
+        let mut found: BTreeMap<&str, &Rc<Cell>> = BTreeMap::new();
+        let mut stack = vec![self];
+        let mut clash = None;
+        while let Some(cell) = stack.pop() {
+            match found.get(cell.name.as_str()) {
+                Some(other) if !Rc::ptr_eq(other, cell) && !same_drawing(other, cell) => {
+                    clash = Some(cell.name.clone());
+                    break;
+                }
+                Some(_) => continue,
+                None => {
+                    found.insert(&cell.name, cell);
+                }
+            }
+            stack.extend(cell.instances.iter().map(|i| &i.cell));
+        }
+        match clash {
+            Some(name) => Err(Error::Invalid(format!("{}: two different cells are named {name}", self.name))),
+            None => Ok(()),
+        }
     }
 
     /// Every cell of the hierarchy, children before parents, each once.
@@ -243,6 +277,16 @@ impl Cell {
         }
         Ok(())
     }
+}
+
+/// Two cells draw the same shapes, instances and labels.
+fn same_drawing(a: &Cell, b: &Cell) -> bool {
+    a.shapes == b.shapes
+        && a.pins == b.pins
+        && a.instances.len() == b.instances.len()
+        && a.instances.iter().zip(&b.instances).all(|(x, y)| {
+            x.name == y.name && x.transform == y.transform && (Rc::ptr_eq(&x.cell, &y.cell) || same_drawing(&x.cell, &y.cell))
+        })
 }
 
 fn collect(cell: &Rc<Cell>, seen: &mut BTreeSet<String>, out: &mut Vec<Rc<Cell>>) {

@@ -161,8 +161,8 @@ pub fn pg_bank(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
 
 pub fn pg_start(tech: &dyn Tech, design: &GlitchDesign) -> Result<Cell> {
     let (wn, wp) = design.start_nor;
-    let nor_p = array("norp", P, wp, &[("a", "nm", "pulse", "vdd"), ("b", "sn", "cal", "nm")], "ABBA").inner_gate("pulse");
-    let nor_n = array("norn", N, wn, &[("a", "sn", "pulse", "vss"), ("b", "sn", "cal", "vss")], "ABBA").inner_gate("pulse");
+    let nor_p = array("orp", P, wp, &[("a", "nm", "pulse", "vdd"), ("b", "sn", "cal", "nm")], "ABBA").inner_gate("pulse");
+    let nor_n = array("orn", N, wn, &[("a", "sn", "pulse", "vss"), ("b", "sn", "cal", "vss")], "ABBA").inner_gate("pulse");
     let (wn, wp) = design.driver;
     let driver_p = array("drvp", P, wp, &[("p", "start", "sn", "vdd")], "AAAA");
     let driver_n = array("drvn", N, wn, &[("n", "start", "sn", "vss")], "AAAA");
@@ -271,10 +271,10 @@ mod tests {
         assert_eq!(cell.ports, START_PORTS);
         let text = netlist(cell);
         for line in [
-            "xnorn_a sn pulse vss vss sg13_lv_nmos w=2u l=0.13u ng=2",
-            "xnorn_b sn cal vss vss sg13_lv_nmos w=2u l=0.13u ng=2",
-            "xnorp_a nm pulse vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2",
-            "xnorp_b sn cal nm vdd sg13_lv_pmos w=4u l=0.13u ng=2",
+            "xorn_a sn pulse vss vss sg13_lv_nmos w=2u l=0.13u ng=2",
+            "xorn_b sn cal vss vss sg13_lv_nmos w=2u l=0.13u ng=2",
+            "xorp_a nm pulse vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2",
+            "xorp_b sn cal nm vdd sg13_lv_pmos w=4u l=0.13u ng=2",
             "xdrvn_n start sn vss vss sg13_lv_nmos w=4u l=0.13u ng=4",
             "xdrvp_p start sn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
         ] {

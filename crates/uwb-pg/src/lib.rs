@@ -5,3 +5,4 @@ pub mod glitch;
 pub mod output;
 pub mod ring;
 pub mod rows;
+pub mod top;

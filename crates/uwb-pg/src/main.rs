@@ -10,7 +10,8 @@ use enamel_grid::write::{gds, lef, spice};
 use enamel_grid::{Cell, Error, Result};
 use uwb_pg::glitch::{pg_bank, pg_glitch, pg_start, GlitchDesign};
 use uwb_pg::filter::{pg_filter, FilterDesign};
-use uwb_pg::output::{pg_buffer, uwb_pg, BufferDesign};
+use uwb_pg::output::{pg_buffer, BufferDesign};
+use uwb_pg::top::uwb_pg;
 use uwb_pg::ring::{pg_ring, RingDesign};
 
 const GENERATOR: &str = "uwb-pg (crates/uwb-pg)";
@@ -26,7 +27,14 @@ fn write_file(path: &Path, contents: &[u8]) -> Result<()> {
     std::fs::write(path, contents).map_err(|e| io_error("write", path, e))
 }
 
-fn write_views(cell: Cell, out: &Path) -> Result<Rc<Cell>> {
+/// How a cell's netlist is written: flat for a block, with subcircuit calls for the top.
+#[derive(Clone, Copy, PartialEq)]
+enum Netlist {
+    Flat,
+    Calls,
+}
+
+fn write_views(cell: Cell, out: &Path, netlist: Netlist) -> Result<Rc<Cell>> {
     let tech = by_name("ihp-sg13g2")?;
     let cell = Rc::new(cell.moved_to_origin());
     for folder in ["gds", "spice", "lef"] {
@@ -35,7 +43,10 @@ fn write_views(cell: Cell, out: &Path) -> Result<Rc<Cell>> {
     }
 
     // Render every view before writing any of them
-    let netlist = spice::flat(&cell, tech.as_ref(), GENERATOR)?;
+    let netlist = match netlist {
+        Netlist::Flat => spice::flat(&cell, tech.as_ref(), GENERATOR)?,
+        Netlist::Calls => spice::hierarchical(&cell, tech.as_ref(), GENERATOR)?,
+    };
     let abstract_view = lef::to_string(&cell, tech.as_ref(), GENERATOR)?;
     let library = gds::library(&cell, tech.as_ref())?;
 
@@ -49,28 +60,19 @@ fn write_views(cell: Cell, out: &Path) -> Result<Rc<Cell>> {
     Ok(cell)
 }
 
-/// Write the netlist of a cell that has no layout yet, so that no GDS or LEF stands for it.
-fn write_schematic(netlist: String, name: &str, out: &Path) -> Result<()> {
-    let path = out.join("spice");
-    std::fs::create_dir_all(&path).map_err(|e| io_error("create", &path, e))?;
-    println!("writing {name} (schematic only)");
-    write_file(&path.join(format!("{name}.spice")), netlist.as_bytes())
-}
-
 fn build(out: &Path) -> Result<()> {
     let tech = by_name("ihp-sg13g2")?;
-    let ring = write_views(pg_ring(tech.as_ref(), &RingDesign::default())?, out)?;
+    let ring = write_views(pg_ring(tech.as_ref(), &RingDesign::default())?, out, Netlist::Flat)?;
     let glitch = GlitchDesign::default();
-    let generator = write_views(pg_glitch(tech.as_ref(), &glitch)?, out)?;
-    let bank = write_views(pg_bank(tech.as_ref(), &glitch)?, out)?;
-    let start = write_views(pg_start(tech.as_ref(), &glitch)?, out)?;
+    let generator = write_views(pg_glitch(tech.as_ref(), &glitch)?, out, Netlist::Flat)?;
+    let bank = write_views(pg_bank(tech.as_ref(), &glitch)?, out, Netlist::Flat)?;
+    let start = write_views(pg_start(tech.as_ref(), &glitch)?, out, Netlist::Flat)?;
 
-    let buffer = write_views(pg_buffer(tech.as_ref(), &BufferDesign::default())?, out)?;
-    let filter = write_views(pg_filter(tech.as_ref(), &FilterDesign::default())?, out)?;
+    let buffer = write_views(pg_buffer(tech.as_ref(), &BufferDesign::default())?, out, Netlist::Flat)?;
+    let filter = write_views(pg_filter(tech.as_ref(), &FilterDesign::default())?, out, Netlist::Flat)?;
 
-    // Write the top cell as a schematic until it is drawn
-    let top = Rc::new(uwb_pg(&[&generator, &bank, &start, &ring, &buffer, &filter])?);
-    write_schematic(spice::hierarchical(&top, tech.as_ref(), GENERATOR)?, &top.name, out)?;
+    let blocks = [&generator, &bank, &start, &ring, &buffer, &filter];
+    write_views(uwb_pg(tech.as_ref(), &blocks)?, out, Netlist::Calls)?;
     Ok(())
 }
 

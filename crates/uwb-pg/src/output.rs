@@ -1,10 +1,7 @@
-//! Output buffer and the generator's top schematic
-
-use std::rc::Rc;
+//! Output buffer
 
 use enamel_grid::cell::Direction::{Inout, Input, Output};
 use enamel_grid::cell::Layer;
-use enamel_grid::geom::Transform;
 use enamel_grid::geom::{Orientation, Point, Rect};
 use enamel_grid::primitives::cap::CapTiler;
 use enamel_grid::primitives::floorplan::{Along, Floorplan, PartPin, Piece};
@@ -14,9 +11,6 @@ use enamel_grid::tech::MosKind::{N, P};
 use enamel_grid::tech::Tech;
 use enamel_grid::{Cell, Error, Result};
 
-pub use crate::filter::FILTER_PORTS;
-use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
-use crate::ring::PORTS as RING_PORTS;
 
 pub const BUFFER_PORTS: [&str; 7] = ["monb", "start", "cal", "bo", "mid", "vdd", "vss"];
 pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
@@ -306,36 +300,10 @@ fn intersection(a: &Rect, b: &Rect) -> Rect {
 }
 
 /// The whole generator as instances of its blocks, for a hierarchical netlist.
-pub fn uwb_pg(blocks: &[&Rc<Cell>]) -> Result<Cell> {
-    let find = |name: &str| -> Result<&Rc<Cell>> {
-        blocks.iter().copied().find(|cell| cell.name == name).ok_or_else(|| Error::Invalid(format!("uwb_pg: no block {name}")))
-    };
-    let mut top = Cell::new("uwb_pg");
-    for port in TOP_PORTS {
-        top.port(port);
-    }
-    // Every block's ports land on top-level nets of the same names
-    let instances: [(&str, &str, &[&str]); 6] = [
-        ("xglitch", "pg_glitch", &GLITCH_PORTS),
-        ("xbank", "pg_bank", &BANK_PORTS),
-        ("xstart", "pg_start", &START_PORTS),
-        ("xring", "pg_ring", &RING_PORTS),
-        ("xbuffer", "pg_buffer", &BUFFER_PORTS),
-        ("xfilter", "pg_filter", &FILTER_PORTS),
-    ];
-    for (name, block, ports) in instances {
-        let cell = find(block)?;
-        if !cell.ports.iter().map(String::as_str).eq(ports.iter().copied()) {
-            return Err(Error::Invalid(format!("uwb_pg: {block} has ports {}, not {}", cell.ports.join(" "), ports.join(" "))));
-        }
-        top.place(name, cell, Transform::default(), ports)?;
-    }
-    Ok(top)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::rc::Rc;
     use enamel_grid::tech::by_name;
     use enamel_grid::write::spice;
 
@@ -448,44 +416,5 @@ mod tests {
         let tech = by_name("ihp-sg13g2").unwrap();
         let design = BufferDesign { decap: (26_000, 0), ..BufferDesign::default() };
         assert!(pg_buffer(tech.as_ref(), &design).is_err());
-    }
-
-    #[test]
-    fn top_calls_every_block_on_shared_nets() {
-        let tech = by_name("ihp-sg13g2").unwrap();
-        let block = |name: &str, ports: &[&str]| {
-            let mut cell = Cell::new(name);
-            for port in ports {
-                cell.port(port);
-            }
-            Rc::new(cell)
-        };
-        let blocks = [
-            block("pg_glitch", &GLITCH_PORTS),
-            block("pg_bank", &BANK_PORTS),
-            block("pg_start", &START_PORTS),
-            block("pg_ring", &RING_PORTS),
-            block("pg_buffer", &BUFFER_PORTS),
-            block("pg_filter", &FILTER_PORTS),
-        ];
-        let references: Vec<&Rc<Cell>> = blocks.iter().collect();
-        let top = Rc::new(uwb_pg(&references).unwrap());
-        let text = spice::hierarchical(&top, tech.as_ref(), "test").unwrap();
-        println!("{text}");
-        assert!(text.contains(".subckt uwb_pg din d0 d1 vctrl cal out vdd vss\n"));
-        assert!(text.contains("xring start vctrl cal mon monb vdd vss pg_ring\n"));
-        assert!(text.contains("xbuffer monb start cal bo mid vdd vss pg_buffer\n"));
-        assert!(text.contains("xfilter bo out vss pg_filter\n"));
-        assert!(text.contains("xstart pulse cal start vdd vss pg_start\n"));
-
-        // A block with other ports than the top expects is refused
-        let mut wrong = references.clone();
-        let odd = block("pg_filter", &["bo", "out"]);
-        wrong[5] = &odd;
-        assert!(uwb_pg(&wrong).is_err());
-        let swapped = block("pg_filter", &["out", "bo", "vss"]);
-        wrong[5] = &swapped;
-        assert!(uwb_pg(&wrong).is_err(), "ports in another order are refused");
-        assert!(uwb_pg(&references[..5]).is_err(), "a missing block is refused");
     }
 }

@@ -106,13 +106,14 @@ pub struct Floorplan<'t> {
     parts: Vec<Part>,
     drawn: Vec<Drawn>,
     ports: Vec<(String, Layer, Rect)>,
+    tags: Vec<(String, Layer, Rect)>,
     /// Why the last `try_run` drew nothing.
     pub refused: Option<String>,
 }
 
 impl<'t> Floorplan<'t> {
     pub fn new(name: &str, tech: &'t dyn Tech) -> Self {
-        Self { name: name.to_string(), tech, parts: Vec::new(), drawn: Vec::new(), ports: Vec::new(), refused: None }
+        Self { name: name.to_string(), tech, parts: Vec::new(), drawn: Vec::new(), ports: Vec::new(), tags: Vec::new(), refused: None }
     }
 
     fn on_grid(&self, what: &str, point: Point) -> Result<()> {
@@ -170,7 +171,7 @@ impl<'t> Floorplan<'t> {
             .cell
             .flat_shapes()
             .into_iter()
-            .filter(|s| s.layer.is_metal() || matches!(s.layer, Layer::Via(_) | Layer::TopVia1))
+            .filter(|s| s.layer.is_metal() || matches!(s.layer, Layer::Via(_) | Layer::TopVia1 | Layer::TopVia2))
             .map(|s| (s.layer, transform.apply_rect(&s.rect)))
             .collect::<Vec<(Layer, Rect)>>();
 
@@ -342,11 +343,13 @@ impl<'t> Floorplan<'t> {
             let (cut, size, space, wide_space) = match level {
                 1 => (Layer::Via(1), rules.via1_size, rules.via1_space, rules.via_array_space),
                 5 => (Layer::TopVia1, rules.topvia1_size, rules.topvia1_size, rules.topvia1_size),
+                6 => (Layer::TopVia2, rules.topvia2_size, rules.topvia2_space, rules.topvia2_space),
                 n => (Layer::Via(n), rules.vian_size, rules.vian_space, rules.via_array_space),
             };
             // Keep the end cap on all four sides where the area allows, else on the long sides only
             let (end, side) = match level {
                 5 => (rules.tm1_over_topvia1, rules.tm1_over_topvia1),
+                6 => (rules.tm1_over_topvia2.max(rules.tm2_over_topvia2), rules.tm1_over_topvia2.max(rules.tm2_over_topvia2)),
                 1 => (rules.via1_endcap, rules.via1_in_m1),
                 _ => (rules.vian_endcap, rules.vian_in_metal),
             };
@@ -387,6 +390,10 @@ impl<'t> Floorplan<'t> {
             if level != from && level != to {
                 let least = if level == 1 { rules.m1_min_area } else { rules.metal_min_area };
                 while pad.area() < least {
+                    pad = pad.grow(grid);
+                }
+                let narrowest = if level == 6 { rules.tm1_width } else { 0 };
+                while pad.width().min(pad.height()) < narrowest {
                     pad = pad.grow(grid);
                 }
             }
@@ -447,6 +454,16 @@ impl<'t> Floorplan<'t> {
         Ok(())
     }
 
+    /// Name an inner net by a text label on metal that the floorplan drew.
+    pub fn tag(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<()> {
+        let covered = self.drawn.iter().any(|d| d.net == net && d.layer == layer && d.rect.contains(&rect));
+        if !covered {
+            return Err(Error::Invalid(format!("{}: label {net} at {rect} lies on no {net} metal of the floorplan", self.name)));
+        }
+        self.tags.push((net.to_string(), layer, rect));
+        Ok(())
+    }
+
     /// Check the floorplan and turn it into a cell.
     pub fn build(self) -> Result<Cell> {
         let nets: BTreeSet<&str> = self.parts.iter().flat_map(|p| p.pins.iter().map(|pin| pin.net.as_str())).collect();
@@ -472,13 +489,16 @@ impl<'t> Floorplan<'t> {
         for (net, layer, rect) in &self.ports {
             cell.label(net, *layer, *rect);
         }
+        for (net, layer, rect) in &self.tags {
+            cell.tag(net, *layer, *rect);
+        }
         Ok(cell)
     }
 
     /// Why a drawn shape clashes with another net's drawn shape or a part's shape, if it does.
     fn clash(&self, index: usize) -> Option<String> {
         let drawn = &self.drawn[index];
-        let is_cut = matches!(drawn.layer, Layer::Via(_) | Layer::TopVia1);
+        let is_cut = matches!(drawn.layer, Layer::Via(_) | Layer::TopVia1 | Layer::TopVia2);
         for (other_index, other) in self.drawn.iter().enumerate() {
             if other_index == index || other.layer != drawn.layer {
                 continue;
@@ -634,6 +654,7 @@ fn touches(a: &Drawn, b: &Drawn) -> bool {
     let joined = |cut: Layer, metal: Layer| match (cut, metal) {
         (Layer::Via(n), Layer::Metal(m)) => m == n || m == n + 1,
         (Layer::TopVia1, Layer::Metal(5)) | (Layer::TopVia1, Layer::TopMetal1) => true,
+        (Layer::TopVia2, Layer::TopMetal1) | (Layer::TopVia2, Layer::TopMetal2) => true,
         _ => false,
     };
     joined(a.layer, b.layer) || joined(b.layer, a.layer)
@@ -652,12 +673,15 @@ fn metal_level(layer: Layer) -> Result<u8> {
     match layer {
         Layer::Metal(n) if (1..=5).contains(&n) => Ok(n),
         Layer::TopMetal1 => Ok(6),
+        Layer::TopMetal2 => Ok(7),
         other => Err(Error::Invalid(format!("{other:?} is not a routing metal"))),
     }
 }
 
 fn metal_layer(level: u8) -> Layer {
-    if level == 6 {
+    if level == 7 {
+        Layer::TopMetal2
+    } else if level == 6 {
         Layer::TopMetal1
     } else {
         Layer::Metal(level)
@@ -678,6 +702,9 @@ pub fn space_between(tech: &dyn Tech, layer: Layer, a: &Rect, b: &Rect) -> i64 {
         Layer::Metal(_) if width > rules.metal_wide_width && run > rules.wide_run => rules.metal_space_wide,
         Layer::Metal(_) => rules.metal_space,
         Layer::TopMetal1 => rules.tm1_space,
+        Layer::TopMetal2 if width > rules.tm2_wide_width && run > rules.tm2_wide_run => rules.tm2_space_wide,
+        Layer::TopMetal2 => rules.tm2_space,
+        Layer::TopVia2 => rules.topvia2_space,
         Layer::Via(1) => rules.via1_space,
         Layer::Via(_) => rules.vian_space,
         Layer::TopVia1 => rules.topvia1_size,

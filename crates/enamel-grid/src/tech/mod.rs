@@ -116,6 +116,17 @@ pub struct Rules {
     pub tm1_over_topvia1: i64,
     pub tm1_width: i64,
     pub tm1_space: i64,
+    pub topvia2_size: i64,
+    pub topvia2_space: i64,
+    pub tm1_over_topvia2: i64,
+    pub tm2_over_topvia2: i64,
+    pub tm2_width: i64,
+    pub tm2_space: i64,
+    /// Width above which TM2.bR applies.
+    pub tm2_wide_width: i64,
+    /// Parallel run above which TM2.bR applies.
+    pub tm2_wide_run: i64,
+    pub tm2_space_wide: i64,
     pub mim_space: i64,
     pub m5_over_mim: i64,
     pub mim_over_topvia1: i64,

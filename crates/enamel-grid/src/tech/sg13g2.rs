@@ -70,6 +70,15 @@ const RULES: Rules = Rules {
     tm1_over_topvia1: 420,       // TV1.d
     tm1_width: 1640,             // TM1.a
     tm1_space: 1640,             // TM1.b
+    topvia2_size: 900,           // TV2.a
+    topvia2_space: 1060,         // TV2.b
+    tm1_over_topvia2: 500,       // TV2.c
+    tm2_over_topvia2: 500,       // TV2.d
+    tm2_width: 2000,             // TM2.a
+    tm2_space: 2000,             // TM2.b
+    tm2_wide_width: 5000,        // TM2.bR, width above which it applies
+    tm2_wide_run: 50_000,        // TM2.bR, parallel run
+    tm2_space_wide: 5000,        // TM2.bR
     mim_space: 600,              // MIM.b
     m5_over_mim: 600,            // MIM.c
     mim_over_topvia1: 360,       // MIM.d
@@ -123,6 +132,8 @@ impl Tech for Sg13g2 {
             Layer::TopVia1 => 125,
             Layer::TopMetal1 => 126,
             Layer::PolyRes => 128,
+            Layer::TopVia2 => 133,
+            Layer::TopMetal2 => 134,
             Layer::Vmim => 129,
             Layer::Metal(_) | Layer::Via(_) => return None,
         };
@@ -142,6 +153,7 @@ impl Tech for Sg13g2 {
             Layer::Metal(4) => Some("Metal4"),
             Layer::Metal(5) => Some("Metal5"),
             Layer::TopMetal1 => Some("TopMetal1"),
+            Layer::TopMetal2 => Some("TopMetal2"),
             _ => None,
         }
     }

@@ -16,6 +16,7 @@ use crate::tech::Tech;
 /// Build the GDS library of `top` and every cell below it.
 pub fn library(top: &Rc<Cell>, tech: &dyn Tech) -> Result<GdsLibrary> {
     top.check_grid(tech.grid())?;
+    top.check_names()?;
 
     let mut library = GdsLibrary::new(top.name.clone());
     library.units = GdsUnits::new(1e-3, 1e-9);
@@ -69,6 +70,17 @@ fn structure(cell: &Cell, tech: &dyn Tech, top: bool) -> Result<GdsStruct> {
     // Label pins in the top cell only, so that a child's port names never
     // reach the extracted netlist of the block.
     if top {
+        for tag in &cell.tags {
+            let (layer, texttype) = layer_of(tech, tag.layer, Purpose::Text)?;
+            let centre = tag.rect.centre();
+            out.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: tag.name.clone(),
+                layer,
+                texttype,
+                xy: point(centre.x, centre.y)?,
+                ..Default::default()
+            }));
+        }
         for pin in &cell.pins {
             let (layer, datatype) = layer_of(tech, pin.layer, Purpose::Pin)?;
             out.elems.push(boundary(layer, datatype, &pin.rect)?);
@@ -123,6 +135,26 @@ mod tests {
         let result = write(&Rc::new(cell), tech.as_ref(), &path);
         assert!(matches!(result, Err(Error::OffGrid { .. })), "{result:?}");
         assert!(!path.exists());
+    }
+
+    #[test]
+    fn two_different_cells_of_one_name_write_nothing() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let child = |width: i64| {
+            let mut cell = Cell::new("unit");
+            cell.rect(Layer::Metal(1), Rect::new(0, 0, width, 500));
+            Rc::new(cell)
+        };
+        let place = |first: &Rc<Cell>, second: &Rc<Cell>| {
+            let mut top = Cell::new("top");
+            top.place("a", first, crate::geom::Transform::translate(0, 0), &[]).unwrap();
+            top.place("b", second, crate::geom::Transform::translate(2000, 0), &[]).unwrap();
+            library(&Rc::new(top), tech.as_ref())
+        };
+        let (narrow, wide) = (child(500), child(1000));
+        assert!(place(&narrow, &child(500)).is_ok(), "equal cells of one name are one structure");
+        assert!(matches!(place(&narrow, &wide), Err(Error::Invalid(_))));
+        assert!(matches!(place(&wide, &narrow), Err(Error::Invalid(_))));
     }
 
     #[test]
