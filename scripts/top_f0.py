@@ -64,7 +64,10 @@ def f0_from(output):
     for line in output.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() in ("f0_ghz", "low", "high"):
-            values[parts[0].strip()] = float(parts[1].split()[0])
+            words = parts[1].split()
+            if not words:
+                raise ValueError(f"no value in {line.strip()!r}")
+            values[parts[0].strip()] = float(words[0])
     if set(values) != {"f0_ghz", "low", "high"}:
         raise ValueError("ngspice printed no f0, so the ring did not give five crossings")
     if values["low"] > 0.24 or values["high"] < 0.96:
