@@ -38,7 +38,7 @@ const FILTER_RISE: i64 = 3000;
 const WIRE: i64 = 400;
 const NARROW: i64 = 300;
 const STACK: i64 = 2000;
-const STRAP: i64 = 3000;
+const STRAP: i64 = 5000;
 const PIN_LENGTH: i64 = 800;
 
 // Columns of the glitch generator's escapes, from its left edge
@@ -114,10 +114,10 @@ fn point(x: i64, y: i64) -> Point {
 
 /// A supply stack from a Metal4 rail up to TopMetal2: vias onto the rail over `rail_area`,
 /// then a square stack beside it on Metal5, which keeps the Metal4 pad inside the rail.
-fn rail_stack(plan: &mut Floorplan, net: &str, rail_area: Rect) -> Result<Rect> {
+fn rail_stack(plan: &mut Floorplan, net: &str, rail_area: Rect, side: i64) -> Result<Rect> {
     plan.vias(net, rail_area, M4, M5)?;
     let centre = rail_area.centre();
-    let square = Rect::centred(centre.x, centre.y, STACK, STACK);
+    let square = Rect::centred(centre.x, centre.y, side, side);
     plan.vias(net, square, M5, TM2)?;
     Ok(square)
 }
@@ -278,7 +278,7 @@ pub fn uwb_pg(tech: &dyn Tech, blocks: &[&Rc<Cell>]) -> Result<Cell> {
         ("xbank", "vss", bank_box.x0 + BANK_STACK_X),
     ] {
         let pin = plan.pin_on(part, net, M4)?.rect;
-        let square = rail_stack(&mut plan, net, Rect::new(column, pin.y0, column + STACK, pin.y1))?;
+        let square = rail_stack(&mut plan, net, Rect::new(column, pin.y0, column + STACK, pin.y1), STACK)?;
         spur(&mut plan, net, square, if net == "vdd" { vdd_strap } else { vss_strap })?;
     }
 
@@ -295,6 +295,30 @@ pub fn uwb_pg(tech: &dyn Tech, blocks: &[&Rc<Cell>]) -> Result<Cell> {
             spur(&mut plan, net, square, if net == "vdd" { vdd_strap } else { vss_strap })?;
         }
     }
+
+    // Wider stacks along each ring rail, in the gaps of the ring's Metal5: with stacks at the
+    // rail ends alone the ring ran on 22 mV less supply and 2.3 % slower at ss. The vdd stacks
+    // grow a square on Metal5, and the vss ones keep to the rail beside the start strap.
+    let label_x = best(&plan, "xring", "vdd", M4, |r| -r.width())?.x0 + 200 - ring_box.x0;
+    for (net, offset, side) in [
+        ("vdd", 4000, 2 * STACK),
+        ("vdd", label_x, 2 * STACK),
+        ("vdd", 52000, 2 * STACK),
+        ("vss", 5000, 0),
+        ("vss", label_x, 2 * STACK),
+        ("vss", 52000, 0),
+    ] {
+        let rail = widest(&plan, "xring", net, M4)?;
+        let area = Rect::new(ring_box.x0 + offset, rail.y0, ring_box.x0 + offset + 2 * STACK, rail.y1);
+        let square = if side > 0 {
+            rail_stack(&mut plan, net, area, side)?
+        } else {
+            plan.vias(net, area, M4, TM2)?;
+            area
+        };
+        spur(&mut plan, net, square, if net == "vdd" { vdd_strap } else { vss_strap })?;
+    }
+
     let vdd_buffer = leftmost(&plan, "xbuffer", "vdd", M4)?;
     let ring_vdd = widest(&plan, "xring", "vdd", M4)?;
     plan.rect("vdd", M4, Rect::new(ring_vdd.x1 - 500, ring_vdd.y0.max(vdd_buffer.y0), vdd_buffer.x0 + 500, ring_vdd.y1.min(vdd_buffer.y1)))?;
