@@ -1,0 +1,86 @@
+# Top cell
+
+`uwb_pg` places the six drawn blocks in one row over a channel of Metal4 tracks, from the data input on the left to the antenna port on the right: the capacitor bank, the glitch generator with the start logic above it, the ring, the output buffer and the filter. Supplies arrive on two TopMetal2 straps along the lower and upper edges, and reach every block's rails through via stacks, so that Metal5 and TopMetal1 stay free for the MIM plates. The cell is written by `crates/uwb-pg/src/top.rs` with the library's `Floorplan`, which refuses a wire that crowds another net or a block's shape.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| `din`, `d0`, `d1` | Metal5 | lower edge, under the glitch generator |
+| `cal` | Metal5 | lower edge, under the glitch generator |
+| `vctrl` | Metal5 | lower edge, under the ring's left edge |
+| `out` | Metal5 | the filter's last plate at the right edge |
+| `vss` | TopMetal2 | 5 µm strap along the lower edge |
+| `vdd` | TopMetal2 | 5 µm strap along the upper edge |
+
+Every net that a bench probes carries a text label in the top cell without being a port: `start`, `mon`, `monb`, `x`, `b0`, `b1`, `pulse`, `bo` and `mid`. Under a layout fault these are the nets that `signoff` still reaches.
+
+## Floorplan
+
+The bank sits at the left so that the glitch generator's `x` pin, at its left edge, meets the bank's `x` pin on one straight Metal4 wire. The glitch generator is raised 0.59 µm to put both pins on one line. The start logic sits on the glitch generator, its `pulse` input directly above the generator's `pulse` output. The ring's inputs `vctrl`, `start` and `cal` all enter from below on Metal5, and the buffer is raised 2 µm so that `monb` runs straight across from the ring's Metal3 pin. `start` and `cal` reach the buffer's right edge on Metal3 risers between the buffer and the filter, where `bo` crosses to the filter on Metal4.
+
+| Net | Route |
+|---|---|
+| `x` | Metal4 from the bank's pin through the 1 µm gap into the glitch generator |
+| `b0`, `b1` | Metal5 down from the glitch generator's right edge, back along channel tracks, Metal5 up into the bank |
+| `pulse` | Metal5 straight up into the start logic |
+| `start` | from the start logic down to the channel, up into the ring's start strap, and along the channel to a riser beside the buffer |
+| `cal` | from its pin up into the start logic, along the channel to the ring's `cal` strap and to a riser beside the buffer |
+| `monb` | 7 µm of Metal4 from the ring to the buffer |
+| `bo` | Metal4 from the buffer across to the filter's Metal3 input |
+
+The cell is 238.73 µm × 52.11 µm. `signoff run` measures 12,440.2 µm², against 20,000 µm² in the specification and a plan of 14,000 µm². The blocks take 8,334 µm² of it.
+
+## Supplies
+
+The `vss` strap lies over the channel and the `vdd` strap over the top of the bank, the buffer and the filter. Every stack is drawn outside a block or where the block has no Metal5, with a TopMetal2 spur to its strap.
+
+| Block | Stacks |
+|---|---|
+| glitch generator, start logic | one on each rail, 2 µm |
+| bank | one on its `vss` rail, 2 µm |
+| ring | on each rail at both ends (2 µm), and 4 µm stacks along the rails in the gaps of the ring's Metal5: three on `vdd` and three on `vss` |
+| buffer | its `vdd` pin joined to the ring's rail across the gap, a 2 µm stack on its `vss` pin |
+| filter | its `vss` rail across to a riser and a 2 µm stack under the filter |
+
+The first layout had stacks only at the ends of the ring's rails. The ring then ran on 22 mV less supply than at its ports (a device's `vdd` at 1.188 V and `vss` at 10 mV, 3.8 mA in all) and 2.3 % slower. A stack at the middle of each rail and wider straps recovered most of it, and the stacks along the rails the rest:
+
+| Attempt | Supply stacks on the ring | f0 at `ss`, `vctrl` = 0 |
+|---|---|---|
+| 1 | rail ends only, 3 µm straps | 5.4679 GHz |
+| 2 | and one 4 µm × 2 µm stack at the middle of each rail | 5.5530 GHz |
+| 3 | middle stacks on 4 µm squares of Metal5, 5 µm straps | 5.5695 GHz |
+| 4 | and two more 4 µm stacks along each rail (kept) | 5.5859 GHz |
+| | the ring alone, ideal supply at its ports | 5.5981 GHz |
+
+## The ring on the top
+
+`scripts/top_f0.py` runs the extracted top in `cal` mode with `din` high and `vctrl` held, and measures f0 on `mon` over eight rising crossings from 5 ns. With `--ring` it runs the extracted `pg_ring` alone in the same window, with `start` tied to `cal` and `monb` loaded by the buffer's second stage as in `tune`. The top keeps the ring within 0.2 % of the ring alone, and above the 5.5 GHz of `f0_high` at `ss`.
+
+| Corner | `uwb_pg` | `pg_ring` alone |
+|---|---|---|
+| `ss` | 5.5859 GHz | 5.5981 GHz |
+| `tt` | 6.7932 GHz | 6.8064 GHz |
+| `ff` | 8.2458 GHz | 8.2618 GHz |
+
+These come from `signoff extract signoff/uwb_pg.toml uwb_pg` and `python3 scripts/top_f0.py NETLIST --corner C --window 5e-9 --cycles 8`, with `--ring` on the extracted ring. In that run `monb` stays within 66 mV of ground and `bo` at `mid`, so the buffer does not load the ring in `cal` mode.
+
+## Wiring
+
+The top adds wiring to the nets that join blocks. The table compares the top's extraction with the sum of the blocks' own, from `python3 scripts/wiring.py --nets NETS NETLIST`, which counts a coupling capacitor on both of its nets:
+
+| Net | In the blocks | In the top | Added by the top |
+|---|---|---|---|
+| `x` | 16.32 fF | 20.84 fF | 4.52 fF |
+| `b0` | 10.15 fF | 26.31 fF | 16.16 fF |
+| `b1` | 9.21 fF | 23.03 fF | 13.81 fF |
+| `pulse` | 9.41 fF | 11.10 fF | 1.69 fF |
+| `start` | 27.21 fF | 57.55 fF | 30.34 fF |
+| `cal` | 17.69 fF | 53.01 fF | 35.32 fF |
+| `monb` | 11.12 fF | 11.70 fF | 0.58 fF |
+| `mon` | 29.21 fF | 29.44 fF | 0.23 fF |
+| `bo` | 26.62 fF | 27.23 fF | 0.60 fF |
+| `mid` | 29.75 fF | 32.40 fF | 2.64 fF |
+| `out` | 6.58 fF | 6.75 fF | 0.17 fF |
+
+`start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF, more than the 57.6 fF of wiring that `start` carries in the top with the gates it drives. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.73 fF).
