@@ -41,9 +41,9 @@ xdum_i1p_i1p_right vh vdd vh vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xmheader_header vv vctrl vdd vdd sg13_lv_pmos w=600u l=0.13u ng=60
 xdum_mheader_mheader_left vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xdum_mheader_mheader_right vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xmdecap_decap vss vv vss vss sg13_lv_nmos w=24u l=2u ng=3
-xdum_mdecap_mdecap_left vss vss vss vss sg13_lv_nmos w=8u l=2u ng=1
-xdum_mdecap_mdecap_right vss vss vss vss sg13_lv_nmos w=8u l=2u ng=1
+xmdecap_decap vss vv vss vss sg13_lv_nmos w=16.2u l=2u ng=3
+xdum_mdecap_mdecap_left vss vss vss vss sg13_lv_nmos w=5.4u l=2u ng=1
+xdum_mdecap_mdecap_right vss vss vss vss sg13_lv_nmos w=5.4u l=2u ng=1
 xmbleed_bleed vdd vss vv vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xdum_mbleed_mbleed_left vv vdd vv vdd sg13_lv_pmos w=2.25u l=0.13u ng=1
 xdum_mbleed_mbleed_right vv vdd vv vdd sg13_lv_pmos w=2.25u l=0.13u ng=1

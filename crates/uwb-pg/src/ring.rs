@@ -70,7 +70,7 @@ impl Default for RingDesign {
             switch: fingers(1000, 2),
             header: fingers(10000, 60),
             bleed: fingers(2250, 2),
-            decap: Some(fingers(8000, 3)),
+            decap: Some(fingers(5400, 3)),
             decap_length: 2000,
             shunt: fingers(500, 1),
             shunt_length: 1000,

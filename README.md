@@ -22,13 +22,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 | Path | Contents |
 |---|---|
 | `crates/enamel-grid/` | geometry, the SG13G2 technology table, primitives (among them the two-row logic floorplan, `primitives/rows.rs`), netlister and writers |
-| `crates/uwb-pg/` | the pulse generator's cells, the high-pass filter (`filter.rs`), the output buffer and the top schematic (`output.rs`) and the binary that writes every view into `build/` |
+| `crates/uwb-pg/` | the pulse generator's cells, the high-pass filter (`filter.rs`), the output buffer (`output.rs`), the top cell (`top.rs`) and the binary that writes every view into `build/` |
 | `benches/` | ngspice decks and their post-processing, and in `benches/study/` the ring study and the output spectrum study. `glitch.sp` is written by `glitch_stim.py` |
 | `signoff/` | `uwb_pg.toml`, the locked `uwb_pg.limits.toml` and `pending` |
-| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run. `uwb_pg` has a schematic only |
-| `scripts/` | the ring's per-node wiring (`wiring.py`) and the cost of that wiring in f0 (`ring_cost.py`) |
+| `views/` | committed LEF and schematic netlists, compared with fresh ones in every sign-off run |
+| `scripts/` | the per-net wiring of an extracted netlist (`wiring.py`), the cost of the ring's wiring in f0 (`ring_cost.py`) and the ring's `cal`-mode f0 on the extracted top (`top_f0.py`) |
 | `tests/` | the measures' tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | ring study, glitch generator datasheet, output buffer and filter datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
+| `doc/` | top cell datasheet (`top.md`), ring study, glitch generator datasheet, output buffer and filter datasheet, output spectrum study, the dissertation's figures recomputed (`study.md`), design review table and crossing study |
 
 ## Sign-off time
 
@@ -42,17 +42,23 @@ Build the views with `make`, then run one bench on the schematic while you desig
 
     signoff sim signoff/uwb_pg.toml tune --corner ss --schematic
 
-The `pulse` bench runs on the schematic of `uwb_pg` whether or not `--schematic` is given, because the top cell has no layout yet, so its glitch cells give shorter bursts than the drawn ones. One corner takes about 3 minutes:
+The `pulse` bench runs on the extracted `uwb_pg`. One corner takes about 10 minutes on one core:
 
     signoff sim signoff/uwb_pg.toml pulse --corner ff --samples 0
 
-and the whole sign-off with `make signoff` (a few minutes).
+and the whole sign-off with `make signoff` (about 40 minutes on two cores).
 
-The output stage is judged on the bursts of the drawn cells with the study's chain. Extract every cell, then run the chain on the extracted buffer and filter, with `vctrl` trimmed in `cal` mode on those cells (about 25 minutes on six cores):
+The output stage was chosen on the bursts of the drawn cells with the study's chain, before the top cell was drawn. Extract every cell, then run the chain on the extracted buffer and filter, with `vctrl` trimmed in `cal` mode on those cells (about 25 minutes on six cores):
 
     signoff extract signoff/uwb_pg.toml pg_ring pg_glitch pg_bank pg_start pg_buffer pg_filter
     python3 benches/study/chain.py NAME build/extracted/pg_buffer.spice 'LADDER' 8 --cells build/extracted --filter build/extracted/pg_filter.spice --trim --cal --cores 2,3,4,5,6,7
 
-`--filter` puts a drawn filter in place of the ladder's, which then only names the run. `doc/spectrum_study.md` gives the ladder of the design and every option, and `doc/output.md` the layout of the buffer and filter. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
+`--filter` puts a drawn filter in place of the ladder's, which then only names the run. `doc/spectrum_study.md` gives the ladder of the design and every option, `doc/output.md` the layout of the buffer and filter, and `doc/top.md` the top cell. Each run leaves its report in `build/signoff/uwb_pg/report.json`.
+
+To see what the top cell does to the ring, extract it and measure f0 in `cal` mode on the top and on the ring alone, in one window:
+
+    signoff extract signoff/uwb_pg.toml uwb_pg pg_ring
+    python3 scripts/top_f0.py build/extracted/uwb_pg.spice --corner ss --window 5e-9 --cycles 8
+    python3 scripts/top_f0.py build/extracted/pg_ring.spice --ring --corner ss --window 5e-9 --cycles 8
 
 While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed. `pg_ring` holds the output buffer's first stage, so the ring benches load its output `monb` with the buffer's second stage only, and `pg_buffer` starts from `monb`.
