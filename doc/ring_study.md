@@ -360,8 +360,11 @@ Each attempt below was extracted with `signoff extract signoff/uwb_pg.toml pg_ri
 | 14 | as 13 with 8 µm series capacitors again, the upper `vss` rail above their plates from the header's right end | 29.4, 26.2, 29.1 | 1.110 | 1.228 | 1,986.3 | 5.603 |
 | 15 | as 14 with the `vv` decoupling mirrored, so that its tie to the upper `vss` rail rises at its right end and leaves room for stage 2's `vv` straps | 29.4, 26.3, 29.2 | 1.104 | 1.229 | 1,986.3 | 5.632 |
 | 16 | as 15 with the first stage widened to 2.4/6 µm (two fingers each) and `monb` loaded with the second stage of 4/8 µm, for the drawn output chain | 29.4, 26.3, 29.2 | 1.104 | 1.227 | 1,986.3 | 5.592 |
+| 17 | as 16 with the `vv` decoupling's fingers 5.4 µm wide instead of 8 µm, for the burst offset on the extracted top | 29.4, 26.3, 29.2 | 1.104 | 1.227 | 1,986.3 | 5.591 |
 
-Attempt 16 is kept. Its first stage is sized for the drawn buffer and filter, whose wiring on `monb` and `b2` cost the chain up to 12 dB of peak with the 1.2/1.8 µm stage (`doc/spectrum_study.md`, "With the buffer and filter drawn"). It costs 0.7 % at `ss` against attempt 15, through the larger gate on `mon`, and the ring keeps 1.7 % over the limit. Attempt 15 was kept before it. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was dropped, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
+Attempt 17 is kept. On the extracted top cell the code-3 burst ran 2.37 % above the `cal`-mode trim at `ff` with attempt 16, over the project's 2 %. Two fingers of 8 µm left no room to tie the decoupling to `vv`, and neither did three fingers 1.3 µm long, so the three fingers were narrowed to 5.4 µm, which keeps the layout and cuts the capacitance by a third. The burst then runs 1.46 % above the trim at `ff`, 0.76 % at `tt` and 0.69 % at `ss` (`signoff sim signoff/uwb_pg.toml pulse --samples 0` on the extracted top, `doc/top.md`), and `f0_high` loses 1 MHz at `ss`.
+
+Attempt 16 was kept before it. Its first stage is sized for the drawn buffer and filter, whose wiring on `monb` and `b2` cost the chain up to 12 dB of peak with the 1.2/1.8 µm stage (`doc/spectrum_study.md`, "With the buffer and filter drawn"). It costs 0.7 % at `ss` against attempt 15, through the larger gate on `mon`, and the ring keeps 1.7 % over the limit. Attempt 15 was kept before it. The 6 µm capacitors of attempts 11a to 13 doubled the code-3 burst's offset from the `cal`-mode trim on the schematic of `uwb_pg` (4.78 % at `ff` and 1.85 % at `tt`, against 2.56 % at `ff` with 8 µm and 3.55 % with 7 µm, `signoff sim signoff/uwb_pg.toml pulse` on project copies with only the capacitors changed), and the 9 MHz that they gave at `ss` are not worth it. Attempt 9 was dropped, because an array without dummies fails `pSD.c`, `Cnt.f` and `Act.b` at its ends; attempt 12 keeps the reset's dummies and moves them onto `vdd`. The hold device grew from 0.25 µm to 0.3 µm fingers, because 0.25 µm of diffusion does not enclose a contact (`Cnt.c`, `M1.c1`). The first stage's wiring costs 0.6 % (attempts 9 and 10), and the stage-1 switch in stage 3's array took back its area.
 
 One-off runs on the netlist of attempt 11a showed where the rest of the loss lies. Shorting the wire resistors of one net at a time gave 2.9 % for `vss`, 2.6 % for `vv`, 1.5 % for `vdd`, and 1.0 % to 1.7 % for each ring node. Removing the capacitance of one feedback node at a time gave 1.4 % for `r3c`, 1.3 % for `r2c`, 0.9 % for `r2g` and 0.4 % for `r1g`. From the `vss` port, the sources of stage 2's and stage 3's NMOS saw 3.8 Ω and 4.2 Ω and the start switch 2.1 Ω on attempt 12 (effective resistances of the extracted network, every source of an array joined). The denser straps of attempt 13 cut them to 2.7, 3.1 and 1.0 Ω and gave 1.1 % at `ss`. Stage 2's PMOS still reached the header's drains through 6.6 Ω of `vv` (stage 1's through 3.4 Ω), because the decoupling's tie to the upper `vss` rail blocked its `vv` straps. Mirroring the decoupling (attempt 15) cut that to 4.4 Ω and gave 0.5 %. The sizes and straps tried on the way are in the next table, from the same deck; none was kept.
 
@@ -396,19 +399,19 @@ A wider start switch and a wider header each gave 0.5 % to 1 %, but the ring the
 
 ### The kept ring in sign-off
 
-`signoff sim signoff/uwb_pg.toml tune startup ring --corner tt,ss,ff --samples 0` on attempt 16 prints the figures below, in GHz.
+`signoff sim signoff/uwb_pg.toml tune ring startup --corner tt,ss,ff --samples 0 -j 2` on attempt 17 prints the figures below, in GHz.
 
 | `vctrl` (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.794 | 6.778 | 6.753 | 6.715 | 6.656 | 6.556 | 6.330 | 5.166 | 3.079 | 2.497 | 2.426 | 2.404 | 2.384 |
-| ss | 5.592 | 5.572 | 5.543 | 5.498 | 5.430 | 5.300 | 4.839 | 2.871 | 1.965 | 1.860 | 1.838 | 1.820 | 1.802 |
-| ff | 8.243 | 8.231 | 8.211 | 8.178 | 8.125 | 8.037 | 7.871 | 7.367 | 5.131 | 3.519 | 3.204 | 3.158 | 3.136 |
+| tt | 6.792 | 6.776 | 6.751 | 6.712 | 6.652 | 6.551 | 6.321 | 5.170 | 3.081 | 2.501 | 2.431 | 2.408 | 2.389 |
+| ss | 5.591 | 5.571 | 5.541 | 5.496 | 5.427 | 5.293 | 4.832 | 2.870 | 1.963 | 1.857 | 1.835 | 1.817 | 1.798 |
+| ff | 8.242 | 8.229 | 8.209 | 8.175 | 8.121 | 8.031 | 7.865 | 7.364 | 5.135 | 3.526 | 3.216 | 3.171 | 3.150 |
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| `f0_high` | 5.592 GHz at `ss` (6.794 at `tt`, 8.243 at `ff`) | at least 5.5 GHz | met by 1.7 % |
-| `f0_low` | 3.136 GHz at `ff` | at most 4.5 GHz | met |
+| `f0_high` | 5.591 GHz at `ss` (6.792 at `tt`, 8.242 at `ff`) | at least 5.5 GHz | met by 1.7 % |
+| `f0_low` | 3.150 GHz at `ff` | at most 4.5 GHz | met |
 | `f0_continuous` | 1 at every corner | 1 | met |
 | `startup` (the project's own) | growth of at least 56.6 from a 10 mV kick, at `vctrl` 0 and 1.2 V | at least tenfold within 2 ns | met |
 
-The stop-state current is 0.038 µA at `tt`, 0.009 µA at `ss` and 0.15 µA at `ff`. The ring bench holds `vctrl` at 0.708 V. There the first two periods after `start` rises are 1.0044, 1.0143 and 0.9928 times the settled f0 at `tt`, `ss` and `ff` (4.971, 2.734 and 7.275 GHz settled). Attempt 15 gave 5.632, 6.842 and 8.300 GHz at `vctrl` = 0, and in `signoff run` on a clean clone `f0_sigma` of 0.0025 over the 40 mismatch samples at `tt` (limit 0.02).
+The stop-state current is 0.031 µA at `tt`, 0.008 µA at `ss` and 0.13 µA at `ff`. The ring bench holds `vctrl` at 0.708 V. There the first two periods after `start` rises are 0.9945, 0.9930 and 0.9915 times the settled f0 at `tt`, `ss` and `ff` (4.974, 2.734 and 7.273 GHz settled). Attempt 16 gave 5.592, 6.794 and 8.243 GHz at `vctrl` = 0 and first-period ratios of 1.0044, 1.0143 and 0.9928. Attempt 15 gave 5.632, 6.842 and 8.300 GHz at `vctrl` = 0, and in `signoff run` on a clean clone `f0_sigma` of 0.0025 over the 40 mismatch samples at `tt` (limit 0.02).
