@@ -7,13 +7,26 @@ CARGO ?= cargo
 PYTHON ?= python3
 CONFIG := signoff/uwb_pg.toml
 
-.PHONY: all views update-views test unit signoff pending ring-cost clean
+.PHONY: all views fault-views update-views test unit signoff pending ring-cost clean
 
 all: views
 
 # Build every view from the Rust description
 views:
 	$(CARGO) run --quiet --release -p uwb-pg -- build
+
+# Build a planted fault's views in its own cargo target folder
+# Seed the folder afresh from target/ at every build, because a folder shared
+# between faults once handed a fault a stale build. Keep every path relative,
+# since signoff runs the build in its own copy of the project.
+fault-views:
+	@case "$(FAULT)" in ""|*[!A-Za-z0-9_-]*) echo "fault-views: FAULT must name the fault, not '$(FAULT)'"; exit 1;; esac
+	@command -v $(CARGO) >/dev/null || { echo "fault-views: $(CARGO) is missing"; exit 1; }
+	@start=$$(date +%s); folder=build/cargo/$(FAULT); \
+	rm -rf $$folder && mkdir -p $$folder || exit 1; \
+	if [ -d target ]; then cp -a target/. $$folder/ || exit 1; else echo "fault-views: no target/ to seed from"; fi; \
+	status=0; CARGO_TARGET_DIR=$$folder $(CARGO) run --quiet --release -p uwb-pg -- build || status=$$?; \
+	echo "fault build $(FAULT): $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Copy fresh views over the committed ones after a deliberate change
 update-views: views
