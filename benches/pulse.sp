@@ -36,21 +36,29 @@ set best_ghz = 0
 set best_error = 1e9
 
 * Bisect vctrl in cal mode over ten steps; a point that does not swing
-* rail to rail counts as too slow, so the search stays where the ring runs
+* rail to rail counts as too slow, so the search stays where the ring runs.
+* Each step ends at 4.5 ns, which holds five rising crossings after 1.5 ns for
+* a ring down to about 1.7 GHz. The slowest point, vctrl = VDD at ss, runs at
+* 2.23 GHz on the schematic, and the extracted ring alone at 1.80 GHz. A point
+* with fewer crossings keeps first and fifth at 0 and counts as too slow.
 set step = 0
 repeat 10
   let trial = ($low + $high) / 2
   set trial = "$&trial"
   alterparam vctrl_v = $trial
   reset
-  tran 2p 7n 0 5p
-  meas tran mon_low min v(xdut.mon) from=1.5n to=7n
-  meas tran mon_high max v(xdut.mon) from=1.5n to=7n
+  tran 2p 4.5n 0 5p
+  meas tran mon_low min v(xdut.mon) from=1.5n to=4.5n
+  meas tran mon_high max v(xdut.mon) from=1.5n to=4.5n
   let f0_ghz = 0
   if (mon_low < 0.2 * $vsup) & (mon_high > 0.8 * $vsup)
+    let first = 0
+    let fifth = 0
     meas tran first when v(xdut.mon)=$half rise=1 td=1.5n
     meas tran fifth when v(xdut.mon)=$half rise=5 td=1.5n
-    let f0_ghz = 4e-9 / (fifth - first)
+    if fifth > first
+      let f0_ghz = 4e-9 / (fifth - first)
+    end
   end
   echo "pulse: trim step $step vctrl $trial V f0 $&f0_ghz GHz"
   let miss = abs(f0_ghz - $target_ghz)
