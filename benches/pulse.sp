@@ -86,9 +86,10 @@ reset
 tran 1p 12n 0 5p
 wrdata calmode.txt v(out) v(xdut.mon)
 
-* Run eight periods of din at each code with cal low. Steps of at most 5 ps:
-* at ff a 20 ps bound read the least mask margin 0.58 dB low against a 2 ps
-* bound, and 5 ps read it within 0.02 dB of the 2 ps run
+* Run eight periods of din at each code with cal low, because mid settles over
+* several periods (doc/spectrum_study.md, "Periods of the pulse bench"). Steps
+* of at most 5 ps: at ff a 20 ps bound read the least mask margin 0.58 dB low
+* against a 2 ps bound, and 5 ps read it within 0.02 dB of the 2 ps run
 alterparam cal_v = 0
 alterparam din_low = 0
 

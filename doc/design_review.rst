@@ -382,15 +382,19 @@ unless a row cites a document of the project.
      - One cargo target folder a patch, seeded from a copy of the clean
        build, and trim transients that end as soon as their cycles are
        counted.
-     - In place today: the README records the time of ``.ci/run`` on a
-       clean clone under ``taskset -c 0,1``, and ``.ci/run`` prints the
-       time of ``make test`` as a whole. Every ``[[fault]]`` entry in
-       ``signoff/uwb_pg.toml`` rebuilds with ``make views``, and neither
-       that file, the ``Makefile`` nor ``.ci/run`` gives a fault build a
-       cargo target folder of its own or prints its time. The trim in
-       ``pulse`` still runs a fixed 7 ns transient at each step. The rest
-       is left to the work item "Top cell uwb_pg through layout and
-       sign-off", which times CI on two cores.
+     - The README records the time of ``.ci/run`` on a clean clone under
+       ``taskset -c 0,1``, and ``.ci/run`` prints the time of ``make test``
+       as a whole. Every ``[[fault]]`` entry in ``signoff/uwb_pg.toml``
+       builds with ``make fault-views FAULT=NAME`` in a cargo target folder
+       of its own under ``build/cargo/``, seeded from a copy of ``target/``,
+       and prints the build's time. In a project copy with the
+       ``bank_unit_open`` patch the seeded build took 6 s and one from an
+       empty folder 41 s, on two cores. Each trim step of ``pulse`` ends at
+       4.5 ns, which saves 20 s to 26 s of about 3 min 15 s a corner on the
+       schematic top, with every figure unchanged. The 8 periods at each
+       code stay (``doc/spectrum_study.md``, "Periods of the pulse bench").
+       The time of CI on two cores is left to the work item "Top cell
+       uwb_pg through layout and sign-off".
 
 Cases from the second reading
 -----------------------------

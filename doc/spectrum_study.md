@@ -507,6 +507,21 @@ With 12.5 kΩ and 1.9 pF the time constant of `mid` is about 24 ns, so the chain
 
 In three periods, code 0 at `ss` shows up to 17.9 % of periodic error on `out`. Its output peak is about 3 mV, against 7 mV to 13 mV for the other codes, and `bo` and the ladder are still settling from the operating point. With 6 periods (`e_N1_split6`) every code and corner is below 0.2 %, with the same margin and peak within 0.01 dB. Judge the periodic error on a run of 6 periods or more, and 8 with the 12.5 kΩ divider.
 
+### Periods of the pulse bench
+
+The `pulse` bench runs 8 periods at each code, because `mid` settles through its divider and plate over several periods. On the schematic of `uwb_pg` the step of `mid` from one period to the next halves about every period, a time constant near 15 ns. The table gives the bench's 8-period runs at `tt`, `ss` and `ff` cut after fewer periods and judged on their last. Every other figure of `pulsemeas.py` stays within 0.05 dB or 1 % of the 8-period run.
+
+| Periods | `periodic_error` at `tt` / `ss` / `ff` | Figures more than 1 % off |
+|---|---|---|
+| 8 | 0.022 % / 0.089 % / 0.010 % | none |
+| 7 | 0.044 % / 0.148 % / 0.023 % | none |
+| 6 | 0.085 % / 0.245 % / 0.050 % | `balance0_psv` at every corner (1.0 % to 1.6 %), `balance3_psv` at `ss` (2.5 %) |
+| 4 | 0.330 % / 0.667 % / 0.239 % | `balance0_psv` at every corner (4.5 % to 6.4 %), `balance1_psv` at `tt` (2.1 %), `balance3_psv` at `ss` (10.2 %) |
+
+Starting `mid` at its settled level does not save these periods. The `cal`-mode run leaves `mid` at the divider's 0.600 V, where the operating point already puts it, and a `.nodeset` only guides the operating point to that same level. The settled level of one code can lie further from the previous code's than from 0.600 V (at `ss` code 1 settles at 0.572 V, 28 mV from the start and 32 mV from the 0.604 V of code 0), so the previous code is no reliable start. Even an `.ic` on `xdut.mid` at the level that each code reaches after 8 periods left `balance0_psv` and `balance3_psv` at `ss` 1.4 % and 4.6 % off after 4 periods, and `periodic_error` 10 % to 160 % away from its 8-period figure.
+
+ngspice takes one step bound for the whole of a transient, so the 5 ps bound can't be kept to the bursts. A train of breakpoints can't stand in for it, because after every breakpoint ngspice drops to first-order integration and cuts the next step to a tenth of the gap to the next breakpoint.
+
 ## Next steps of the earlier point
 
 The earlier point missed `psd_mask` by 0.46 dB at `ss` and 0.55 dB at `ff` and `psd_peak` at every corner on the schematic. Its next steps (the stacks' dummies, a retuned ladder and the drawn widths) were taken up by the balanced output stage at the top of this document.
