@@ -55,13 +55,13 @@ The first layout had stacks only at the ends of the ring's rails. The ring then 
 
 ## The ring on the top
 
-`scripts/top_f0.py` runs the extracted top in `cal` mode with `din` high and `vctrl` held, and measures f0 on `mon` over eight rising crossings from 5 ns. With `--ring` it runs the extracted `pg_ring` alone in the same window, with `start` tied to `cal` and `monb` loaded by the buffer's second stage as in `tune`. The top keeps the ring within 0.2 % of the ring alone, and above the 5.5 GHz of `f0_high` at `ss`.
+`scripts/top_f0.py` runs the extracted top in `cal` mode with `din` high and `vctrl` held, and measures f0 on `mon` over eight rising crossings from 5 ns. With `--ring` it runs the extracted `pg_ring` alone in the same window, with `start` tied to `cal` and `monb` loaded by the buffer's second stage as in `tune`. The top keeps the ring within 0.22 % of the ring alone, and above the 5.5 GHz of `f0_high` at `ss`. The table is for the kept ring (attempt 17 of `doc/ring_study.md`), and the attempts on the supply below were run with attempt 16.
 
 | Corner | `uwb_pg` | `pg_ring` alone |
 |---|---|---|
-| `ss` | 5.5859 GHz | 5.5981 GHz |
-| `tt` | 6.7932 GHz | 6.8064 GHz |
-| `ff` | 8.2458 GHz | 8.2618 GHz |
+| `ss` | 5.5846 GHz | 5.5966 GHz |
+| `tt` | 6.7907 GHz | 6.8044 GHz |
+| `ff` | 8.2434 GHz | 8.2607 GHz |
 
 These come from `signoff extract signoff/uwb_pg.toml uwb_pg` and `python3 scripts/top_f0.py NETLIST --corner C --window 5e-9 --cycles 8`, with `--ring` on the extracted ring. In that run `monb` stays within 66 mV of ground and `bo` at `mid`, so the buffer does not load the ring in `cal` mode.
 
@@ -83,4 +83,22 @@ The top adds wiring to the nets that join blocks. The table compares the top's e
 | `mid` | 29.75 fF | 32.40 fF | 2.64 fF |
 | `out` | 6.58 fF | 6.75 fF | 0.17 fF |
 
-`start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF, more than the 57.6 fF of wiring that `start` carries in the top with the gates it drives. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.73 fF).
+`start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF, more than the 57.6 fF of wiring that `start` carries in the top with the gates it drives. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.70 fF).
+
+## Pulse rows
+
+`signoff sim signoff/uwb_pg.toml pulse --samples 0` runs the `pulse` bench on the extracted top at the three signed-off corners, about 10 minutes a corner on one core. It trims `vctrl` to 5 GHz in `cal` mode, runs 12 ns in `cal` mode at the trim, then eight periods at each code. Every row is met.
+
+| Row | Limit | `tt` | `ss` | `ff` |
+|---|---|---|---|---|
+| `energy` | at most 10 pJ | 6.94 pJ | 8.32 pJ | 6.46 pJ |
+| `psd_mask` | at least 0 dB | 1.96 dB | 0.40 dB | 3.55 dB |
+| `psd_peak` | at least −50 dBm/MHz | −46.76 | −46.21 | −49.39 |
+| `bw10` | at least 500 MHz | 1,482 MHz | 1,258 MHz | 1,984 MHz |
+| `pulse_settled` | at most 1 % | 0.09 % | 0.29 % | 0.03 % |
+| `cal_mask` | at least 0 dB | 24.58 dB | 22.06 dB | 27.92 dB |
+| `burst_offset` | at most 2 % | 0.76 % | 0.69 % | 1.46 % |
+
+The least mask margin is at 1.0 GHz, code 3, at `ss`, where the notch's skirt meets the −75.3 dBm/MHz band. The peak at `ff` keeps 0.61 dB. The chain of `doc/spectrum_study.md` on the drawn cells without the top's wiring gave 3.76 dB of margin at `ss` and −50.02 dBm/MHz at `ff`, so the top costs 3.4 dB of mask margin at `ss` and gains 0.6 dB of peak at `ff`. Which of the top's wires moves them was not isolated.
+
+Before the ring's decoupling was narrowed (ring attempt 16), the same command gave a burst offset of 2.37 % at `ff`, and with the first supply layout (stacks at the ring's rail ends only, sparse solver) 1.54 %. The other rows moved by less than 0.3 dB and 0.2 pJ between the three runs.
