@@ -117,8 +117,12 @@ the signoff report, each with its command.
      - Every net that a bench probes is a labelled port. The ring's monitor
        is its port ``mon``.
      - The ``half_feedback_resistor`` fault runs on the extracted ring and
-       reads ``mon``, a labelled port of ``pg_ring``. The top cell's labels
-       wait for ``uwb_pg``.
+       reads ``mon``, a labelled port of ``pg_ring``. ``uwb_pg`` labels
+       ``start``, ``mon``, ``monb``, ``x``, ``b0``, ``b1``, ``pulse``,
+       ``bo`` and ``mid`` with text on their metal, none of them a port
+       (``crates/uwb-pg/src/top.rs``, checked in its unit test), and
+       ``pulse`` reads ``xdut.mon``, ``xdut.mid``, ``xdut.start`` and
+       ``xdut.bo`` on the extracted top.
    * - R8
      - ``half_feedback_resistor`` was caught only for some values of R, and a
        halved ring that stopped voided the run.
@@ -215,9 +219,12 @@ After the first layout
        fingers to three, and the first periods of the extracted ring are
        within 1.4 % of the settled f0 at every corner
        (``doc/ring_study.md``). On the schematic chain ``pulse`` prints the
-       ring's own frequency inside the code-3 burst, and the project's
-       ``burst_offset`` row is met at ``tt`` (0.39 %) and ``ss`` (1.07 %)
-       and misses at ``ff`` (2.98 %), so it is listed.
+       ring's own frequency inside the code-3 burst. On the extracted top
+       cell the burst ran 2.37 % above the trim at ``ff``, so the
+       decoupling's three fingers were narrowed from 8 µm to 5.4 µm (ring
+       attempt 17), and ``burst_offset`` is met at 0.76 %, 0.69 % and
+       1.46 % at ``tt``, ``ss`` and ``ff`` (``signoff sim
+       signoff/uwb_pg.toml pulse --samples 0``, ``doc/top.md``).
    * - R15
      - The ring stops with ``mon`` high, so the return switch dumps the
        charge of ``bo`` and the ladder into ``mid`` each period, and a weak
@@ -329,6 +336,13 @@ unless a row cites a document of the project.
        (``signoff sim signoff/uwb_pg.toml tune --corner tt,ss,ff
        --samples 0``), and the chain on every drawn cell is recorded in
        ``doc/spectrum_study.md``, "With the buffer and filter drawn".
+       On the extracted top the ring first ran 2.3 % slower than alone,
+       because stacks at the ends of its rails left it 22 mV short of
+       supply. Stacks along the rails brought the top within 0.22 % of the
+       ring alone: 5.585 GHz at ``ss`` with ``vctrl`` = 0 against 5.597 GHz
+       in the same window (``scripts/top_f0.py``, ``doc/top.md``, "The ring
+       on the top"). ``f0_high`` itself is judged by ``tune`` on the
+       extracted ring, 5.591 GHz at ``ss`` on attempt 17.
    * - R20
      - The schematic of ``uwb_pg`` uses the schematic glitch generator and
        bank, whose ``start`` widths at ``tt`` are 113, 350, 554 and 753 ps.
@@ -369,8 +383,9 @@ unless a row cites a document of the project.
        plain plate of its own side (10.495 µm to 17.675 µm), and the
        mid-rail decoupling one 36 µm plate over the buffer's rows. In
        ``signoff run`` ``pg_filter`` measures 1,841.2 µm² and ``pg_buffer``
-       1,529.1 µm², 3,370.3 µm² together (``doc/output.md``). The ``area``
-       row is judged once ``uwb_pg`` is drawn.
+       1,529.1 µm², 3,370.3 µm² together (``doc/output.md``). The drawn
+       ``uwb_pg`` measures 12,440.2 µm² in ``signoff run``, which meets the
+       ``area`` row (``doc/top.md``).
    * - R22
      - ``.ci/run`` on a clean clone took 41 min 58 s on two cores (README,
        "Sign-off time"), and 37 min 44 s in the review's own run. Both came

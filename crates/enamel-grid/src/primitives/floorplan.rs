@@ -932,4 +932,50 @@ mod tests {
         let pad = cell.shapes.iter().find(|s| s.layer == Layer::Metal(3)).unwrap();
         assert!(pad.rect.area() >= tech.rules().metal_min_area);
     }
+
+    #[test]
+    fn a_stack_to_topmetal2_encloses_its_top_vias_and_widens_topmetal1() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let rules = tech.rules();
+        let mut plan = Floorplan::new("top", tech.as_ref());
+        plan.place(block("pad", &[("a", Rect::new(0, 0, 2000, 2000))]), Point::new(0, 0)).unwrap();
+        let pin = plan.pin("pad", "a").unwrap();
+        plan.vias("a", pin.rect, Layer::Metal(2), Layer::TopMetal2).unwrap();
+        let cell = plan.build().unwrap();
+        let cuts: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::TopVia2).map(|s| s.rect).collect();
+        let top: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::TopMetal1).map(|s| s.rect).collect();
+        println!("TopVia2 {cuts:?}, TopMetal1 {top:?} over the pin {}", pin.rect);
+        assert_eq!(cuts.len(), 1);
+        assert_eq!(cuts[0].width(), rules.topvia2_size);
+        let cut = cuts[0];
+        for plate in top.iter().chain(cell.shapes.iter().filter(|s| s.layer == Layer::TopMetal2).map(|s| &s.rect)) {
+            assert!(plate.grow(-rules.tm1_over_topvia2).contains(&cut), "{plate} does not enclose {cut}");
+        }
+        assert!(top.iter().all(|r| r.width().min(r.height()) >= rules.tm1_width));
+    }
+
+    #[test]
+    fn a_stack_too_small_for_a_top_via_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = pair(tech.as_ref());
+        let pin = plan.pin("left", "a").unwrap();
+        let small = Rect::new(pin.rect.x0, pin.rect.y0, pin.rect.x0 + 1800, pin.rect.y0 + 1800);
+        assert!(plan.vias("a", small, Layer::Metal(2), Layer::TopMetal2).is_err());
+    }
+
+    #[test]
+    fn a_label_must_lie_on_metal_of_its_own_net() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut plan = pair(tech.as_ref());
+        let pin = plan.pin("left", "a").unwrap();
+        let wire = Rect::new(pin.rect.x0, pin.rect.y0, pin.rect.x0 + 400, pin.rect.y1);
+        plan.rect("a", Layer::Metal(2), wire).unwrap();
+        assert!(plan.tag("a", Layer::Metal(2), wire).is_ok());
+        assert!(plan.tag("b", Layer::Metal(2), wire).is_err(), "a label on another net's metal");
+        assert!(plan.tag("a", Layer::Metal(3), wire).is_err(), "a label on a metal the net has no shape on");
+        assert!(plan.tag("a", Layer::Metal(2), wire.translate(10_000, 0)).is_err(), "a label off the metal");
+        let cell = plan.build().unwrap();
+        assert_eq!(cell.tags.len(), 1);
+        assert!(cell.ports.is_empty(), "a label is no port");
+    }
 }

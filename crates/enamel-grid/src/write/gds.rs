@@ -179,4 +179,31 @@ mod tests {
             .collect();
         assert_eq!(texts, vec![("top".to_string(), "b".to_string())]);
     }
+
+    #[test]
+    fn labels_of_inner_nets_are_text_only_and_top_only() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let mut child = Cell::new("child");
+        child.rect(Layer::Metal(4), Rect::new(0, 0, 500, 500));
+        child.tag("inner", Layer::Metal(4), Rect::new(0, 0, 500, 500));
+        let child = Rc::new(child);
+        let mut top = Cell::new("top");
+        top.rect(Layer::Metal(4), Rect::new(0, 1000, 500, 1500));
+        top.tag("probe", Layer::Metal(4), Rect::new(0, 1000, 500, 1500));
+        top.place("x", &child, crate::geom::Transform::translate(1000, 0), &[]).unwrap();
+        let library = library(&Rc::new(top), tech.as_ref()).unwrap();
+        let mut texts = Vec::new();
+        let mut pin_shapes = 0;
+        for structure in &library.structs {
+            for element in &structure.elems {
+                match element {
+                    GdsElement::GdsTextElem(t) => texts.push((structure.name.clone(), t.string.clone(), t.layer, t.texttype)),
+                    GdsElement::GdsBoundary(b) if b.datatype == 2 => pin_shapes += 1,
+                    _ => {}
+                }
+            }
+        }
+        assert_eq!(texts, vec![("top".to_string(), "probe".to_string(), 50, 25)]);
+        assert_eq!(pin_shapes, 0, "a label draws no pin shape");
+    }
 }
