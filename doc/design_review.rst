@@ -76,8 +76,8 @@ the signoff report, each with its command.
        leakage (0.19 µA at ``ff`` after extraction). On the schematic of
        ``uwb_pg`` the ``pulse`` bench gives 4.47, 5.09 and 4.59 pJ a pulse
        at ``tt``, ``ss`` and ``ff`` (code 3, the costliest), within the
-       10 pJ row. The row is judged on the layout, which is not drawn, so
-       it stays listed.
+       10 pJ row. On the extracted top it gives 6.94, 8.32 and 6.46 pJ
+       (``doc/top.md``), which meets the row.
    * - R5
      - A burst whose mean level moves puts as much power near 1 GHz as at
        f0, and no amplitude met both ``psd_mask`` and ``psd_peak`` with a

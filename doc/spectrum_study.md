@@ -107,7 +107,7 @@ The last loss was the drawn filter's. `p4_candE` with the ideal ladder in place 
 
 With these sizes, `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0 -j 2` on the schematic of `uwb_pg` prints a mask margin of 6.73, 4.93 and 7.28 dB, a peak of −48.32, −46.23 and −51.26 dBm/MHz, `bw10` of 2,080, 1,639 and 2,791 MHz, 5.04, 5.76 and 5.13 pJ, a burst offset of 0.53 %, 1.78 % and 2.30 % and a `cal` margin of 26.06, 23.89 and 28.99 dB at `tt`, `ss` and `ff`.
 
-The `pulse` bench runs on the schematic of `uwb_pg`, whose glitch cells give shorter bursts than the drawn ones. Before the buffer and filter were drawn, `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following with the 1.2/1.8 µm first stage.
+These schematic runs came before the top cell was drawn. The `pulse` bench now runs on the extracted `uwb_pg`, and its figures are in `doc/top.md`, "Pulse rows". On the schematic of `uwb_pg` the glitch cells give shorter bursts than the drawn ones. Before the buffer and filter were drawn, `signoff sim signoff/uwb_pg.toml pulse --corner tt,ss,ff --samples 0` printed the following with the 1.2/1.8 µm first stage.
 
 | Row | `tt` | `ss` | `ff` |
 |---|---|---|---|
