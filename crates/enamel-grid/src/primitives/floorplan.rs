@@ -446,20 +446,23 @@ impl<'t> Floorplan<'t> {
 
     /// Label a block pin of `net` on metal that the floorplan drew.
     pub fn port(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<()> {
+        self.on_drawn("pin", net, layer, rect)?;
+        self.ports.push((net.to_string(), layer, rect));
+        Ok(())
+    }
+
+    /// Fail unless metal that the floorplan drew for `net` on `layer` holds `rect` whole.
+    fn on_drawn(&self, what: &str, net: &str, layer: Layer, rect: Rect) -> Result<()> {
         let covered = self.drawn.iter().any(|d| d.net == net && d.layer == layer && d.rect.contains(&rect));
         if !covered {
-            return Err(Error::Invalid(format!("{}: pin {net} at {rect} lies on no {net} metal of the floorplan", self.name)));
+            return Err(Error::Invalid(format!("{}: {what} {net} at {rect} lies on no {net} metal of the floorplan", self.name)));
         }
-        self.ports.push((net.to_string(), layer, rect));
         Ok(())
     }
 
     /// Name an inner net by a text label on metal that the floorplan drew.
     pub fn tag(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<()> {
-        let covered = self.drawn.iter().any(|d| d.net == net && d.layer == layer && d.rect.contains(&rect));
-        if !covered {
-            return Err(Error::Invalid(format!("{}: label {net} at {rect} lies on no {net} metal of the floorplan", self.name)));
-        }
+        self.on_drawn("label", net, layer, rect)?;
         self.tags.push((net.to_string(), layer, rect));
         Ok(())
     }

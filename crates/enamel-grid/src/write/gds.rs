@@ -8,7 +8,7 @@ use gds21::{
     GdsUnits,
 };
 
-use crate::cell::{Cell, Purpose};
+use crate::cell::{Cell, Pin, Purpose};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::tech::Tech;
@@ -71,31 +71,22 @@ fn structure(cell: &Cell, tech: &dyn Tech, top: bool) -> Result<GdsStruct> {
     // reach the extracted netlist of the block.
     if top {
         for tag in &cell.tags {
-            let (layer, texttype) = layer_of(tech, tag.layer, Purpose::Text)?;
-            let centre = tag.rect.centre();
-            out.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: tag.name.clone(),
-                layer,
-                texttype,
-                xy: point(centre.x, centre.y)?,
-                ..Default::default()
-            }));
+            out.elems.push(text(tech, tag)?);
         }
         for pin in &cell.pins {
             let (layer, datatype) = layer_of(tech, pin.layer, Purpose::Pin)?;
             out.elems.push(boundary(layer, datatype, &pin.rect)?);
-            let (layer, texttype) = layer_of(tech, pin.layer, Purpose::Text)?;
-            let centre = pin.rect.centre();
-            out.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: pin.name.clone(),
-                layer,
-                texttype,
-                xy: point(centre.x, centre.y)?,
-                ..Default::default()
-            }));
+            out.elems.push(text(tech, pin)?);
         }
     }
     Ok(out)
+}
+
+/// The name of a pin or label as text at its centre, on its metal's text purpose.
+fn text(tech: &dyn Tech, pin: &Pin) -> Result<GdsElement> {
+    let (layer, texttype) = layer_of(tech, pin.layer, Purpose::Text)?;
+    let centre = pin.rect.centre();
+    Ok(GdsElement::GdsTextElem(GdsTextElem { string: pin.name.clone(), layer, texttype, xy: point(centre.x, centre.y)?, ..Default::default() }))
 }
 
 fn layer_of(tech: &dyn Tech, layer: crate::cell::Layer, purpose: Purpose) -> Result<(i16, i16)> {
