@@ -448,9 +448,10 @@ kept here with the fix that its part must carry.
        With three fingers on ``vv`` ``tune`` misses ``f0_high`` at the two
        slow crossings at 1.14 V and at ``ss_fast_passives`` (5.492 GHz),
        which are listed, and ``glitch`` meets its three rows at every crossing.
-       ``pulse`` has run at every crossing on the schematic of ``uwb_pg``:
-       ``psd_mask`` misses at six of eleven and ``psd_peak`` at ten, both
-       listed in ``signoff/pending``.
+       ``pulse`` has run at every crossing on the extracted ``uwb_pg``:
+       ``psd_mask`` misses at two of eleven (worst −1.87 dB at
+       ``ss_fast_passives``), ``psd_peak`` at four and ``burst_offset`` at
+       one, all listed in ``signoff/pending`` (``doc/crossings.md``).
    * - S3
      - A divider slow enough for the static budget (at least 48 kΩ) can't
        return the buffer output to mid-rail within a period, so the burst's
