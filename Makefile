@@ -7,7 +7,7 @@ CARGO ?= cargo
 PYTHON ?= python3
 CONFIG := signoff/uwb_pg.toml
 
-.PHONY: all views fault-views update-views test unit signoff pending ring-cost clean
+.PHONY: all views fault-views fault-times update-views test unit signoff pending ring-cost clean
 
 all: views
 
@@ -41,7 +41,12 @@ unit:
 # Run the whole sign-off and print the open items whatever its verdict
 signoff: views
 	@status=0; signoff run $(CONFIG) || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory fault-times pending; exit $$status
+
+# Print how long each planted fault's build took in the last sign-off run
+fault-times:
+	@echo "Fault builds:"
+	@grep -h "^fault build" build/signoff/uwb_pg/faults/*/build.log 2>/dev/null || echo "  no fault build log in build/signoff/uwb_pg/faults"
 
 # Extract the ring and print its node wiring and what the wiring costs f0 at ss
 ring-cost: views

@@ -246,8 +246,9 @@ After the first layout
        sample timed first. Entries on the mismatch rows only while CI stays
        within 50 minutes.
      - One ``glitch`` run takes about 18 s on one core, and all four entries
-       are in ``signoff/uwb_pg.toml``. The README records the time of
-       ``.ci/run`` with them.
+       are in ``signoff/uwb_pg.toml``. With ``pulse`` on the extracted top
+       ``.ci/run`` took 43 min 42 s on two cores (README, "Sign-off time"),
+       under the 50 minutes, so the two mismatch entries stay.
    * - R17
      - The plan's ring line of 1.2 pJ is short: about 280 fF switched a
        cycle gives about 1.9 pJ for four cycles.
@@ -408,8 +409,14 @@ unless a row cites a document of the project.
        4.5 ns, which saves 20 s to 26 s of about 3 min 15 s a corner on the
        schematic top, with every figure unchanged. The 8 periods at each
        code stay (``doc/spectrum_study.md``, "Periods of the pulse bench").
-       The time of CI on two cores is left to the work item "Top cell
-       uwb_pg through layout and sign-off".
+       ``make signoff`` prints every fault build's time after the run. With
+       the top cell drawn, ``pulse`` on its extraction and the KLU solver,
+       ``.ci/run`` on a clean clone took 43 min 42 s under ``taskset -c
+       0,1``, the five fault builds 6 s to 9 s each. ngspice holds one step
+       bound for a whole transient, so the bench can't step finely only
+       inside bursts, and ``mid`` started at its settled level still needs
+       the eight periods (``doc/spectrum_study.md``, "Periods of the pulse
+       bench").
 
 Cases from the second reading
 -----------------------------
