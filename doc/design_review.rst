@@ -247,7 +247,7 @@ After the first layout
        within 50 minutes.
      - One ``glitch`` run takes about 18 s on one core, and all four entries
        are in ``signoff/uwb_pg.toml``. With ``pulse`` on the extracted top
-       ``.ci/run`` took 43 min 42 s on two cores (README, "Sign-off time"),
+       ``.ci/run`` took 45 min 8 s on two cores (README, "Sign-off time"),
        under the 50 minutes, so the two mismatch entries stay.
    * - R17
      - The plan's ring line of 1.2 pJ is short: about 280 fF switched a
@@ -411,8 +411,8 @@ unless a row cites a document of the project.
        code stay (``doc/spectrum_study.md``, "Periods of the pulse bench").
        ``make signoff`` prints every fault build's time after the run. With
        the top cell drawn, ``pulse`` on its extraction and the KLU solver,
-       ``.ci/run`` on a clean clone took 43 min 42 s under ``taskset -c
-       0,1``, the five fault builds 6 s to 9 s each. ngspice holds one step
+       ``.ci/run`` on a clean clone took 45 min 8 s under ``taskset -c
+       0,1``, the five fault builds 6 s to 7 s each. ngspice holds one step
        bound for a whole transient, so the bench can't step finely only
        inside bursts, and ``mid`` started at its settled level still needs
        the eight periods (``doc/spectrum_study.md``, "Periods of the pulse

@@ -32,9 +32,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 
 ## Sign-off time
 
-CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 43 min 42 s (`make test` 2,622 s) for the commit that took the pulse rows off the open items with the top cell drawn (7d1fa19), in which `pulse` runs on the extracted `uwb_pg` at three corners. `signoff run` reported 1,687 s for the benches, 785 s for the faults, 113 s for extraction and 111 s for LVS. Every simulation uses the KLU solver (`[spice]` in `signoff/uwb_pg.toml`), which halves a step on the extracted top. The commit that recorded the drawn buffer and filter took 48 min 21 s (`make test` 2,902 s), with `pulse` on the schematic and the default solver, of which `signoff run` spent 22 min 45 s on the benches, 22 min 54 s on the faults and 3 min on extraction. The commit that recorded the sign-off time of the ring with its first buffer stage took 38 min 38 s (`make test` 2,318 s), and the one that recorded the output chain with that stage 30 min 21 s (`make test` 1,821 s), of which `signoff run` spent 14 min 4 s on the benches and 14 min 26 s on the faults. The commit that added the balanced output stage took 27 min 1 s (`make test` 1,621 s). The commit that added the `pulse` bench and the output spectrum study took 41 min 58 s (`make test` 2,518 s). The commit that recorded the glitch generator's datasheet took 33 min 31 s. The commit that recorded the rows layout of the ring took 12 min 53 s. Time it again whenever a bench, a corner or a fault is added.
+CI must end within 60 minutes on a two-core machine. `.ci/run` on a clean clone, run under `taskset -c 0,1` with an empty HOME, took 45 min 8 s (`make test` 2,708 s) for the commit that prints the fault builds' times (e02df4d), in which `pulse` runs on the extracted `uwb_pg` at three corners. `signoff run` reported 1,758 s for the benches, 797 s for the faults and 104 s for extraction, and the five fault builds took 6 s to 7 s each. The commit that took the pulse rows off the open items (7d1fa19) took 43 min 42 s (`make test` 2,622 s). Every simulation uses the KLU solver (`[spice]` in `signoff/uwb_pg.toml`), which halves a step on the extracted top. The commit that recorded the drawn buffer and filter took 48 min 21 s (`make test` 2,902 s), with `pulse` on the schematic and the default solver, of which `signoff run` spent 22 min 45 s on the benches, 22 min 54 s on the faults and 3 min on extraction. The commit that recorded the sign-off time of the ring with its first buffer stage took 38 min 38 s (`make test` 2,318 s), and the one that recorded the output chain with that stage 30 min 21 s (`make test` 1,821 s), of which `signoff run` spent 14 min 4 s on the benches and 14 min 26 s on the faults. The commit that added the balanced output stage took 27 min 1 s (`make test` 1,621 s). The commit that added the `pulse` bench and the output spectrum study took 41 min 58 s (`make test` 2,518 s). The commit that recorded the glitch generator's datasheet took 33 min 31 s. The commit that recorded the rows layout of the ring took 12 min 53 s. Time it again whenever a bench, a corner or a fault is added.
 
-Each `[[fault]]` entry builds its views with `make fault-views FAULT=NAME`, in a cargo target folder of its own (`build/cargo/NAME`) that is seeded afresh from a copy of `target/`, and prints a line such as `fault build NAME: 6 s` into its build log. `make signoff` gathers these lines after the run (`make fault-times`). In the timed run above the five builds took 6 s to 9 s each. A build from an empty folder takes about 40 s on two cores.
+Each `[[fault]]` entry builds its views with `make fault-views FAULT=NAME`, in a cargo target folder of its own (`build/cargo/NAME`) that is seeded afresh from a copy of `target/`, and prints a line such as `fault build NAME: 6 s` into its build log. `make signoff` gathers these lines after the run (`make fault-times`). In the two timed runs above the five builds took 6 s to 9 s each. A build from an empty folder takes about 40 s on two cores.
 
 One run of the `glitch` bench on the extracted cells takes about 18 s on one core at `tt`. It runs at three corners and over 40 mismatch samples, and the four `bank_unit_open` entries repeat it 86 times, which makes up most of the growth.
 

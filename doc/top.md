@@ -33,7 +33,7 @@ The cell is 238.73 µm × 52.11 µm. `signoff run` measures 12,440.2 µm², agai
 
 ## Supplies
 
-The `vss` strap lies over the channel and the `vdd` strap over the top of the bank, the buffer and the filter. Every stack is drawn outside a block or where the block has no Metal5, with a TopMetal2 spur to its strap.
+The `vss` strap lies over the channel and the `vdd` strap along the upper edge, over the top of the bank. Every stack is drawn outside a block or where the block has no Metal5, with a TopMetal2 spur to its strap.
 
 | Block | Stacks |
 |---|---|
@@ -55,7 +55,7 @@ The first layout had stacks only at the ends of the ring's rails. The ring then 
 
 ## The ring on the top
 
-`scripts/top_f0.py` runs the extracted top in `cal` mode with `din` high and `vctrl` held, and measures f0 on `mon` over eight rising crossings from 5 ns. With `--ring` it runs the extracted `pg_ring` alone in the same window, with `start` tied to `cal` and `monb` loaded by the buffer's second stage as in `tune`. The top keeps the ring within 0.22 % of the ring alone, and above the 5.5 GHz of `f0_high` at `ss`. The table is for the kept ring (attempt 17 of `doc/ring_study.md`), and the attempts on the supply below were run with attempt 16.
+`scripts/top_f0.py` runs the extracted top in `cal` mode with `din` high and `vctrl` held, and measures f0 on `mon` over eight rising crossings from 5 ns. With `--ring` it runs the extracted `pg_ring` alone in the same window, with `start` tied to `cal` and `monb` loaded by the buffer's second stage as in `tune`. The top keeps the ring within 0.22 % of the ring alone, and above the 5.5 GHz of `f0_high` at `ss`. The table is for the kept ring (attempt 17 of `doc/ring_study.md`), and the supply attempts above were run with attempt 16.
 
 | Corner | `uwb_pg` | `pg_ring` alone |
 |---|---|---|
@@ -83,7 +83,7 @@ The top adds wiring to the nets that join blocks. The table compares the top's e
 | `mid` | 29.75 fF | 32.40 fF | 2.64 fF |
 | `out` | 6.58 fF | 6.75 fF | 0.17 fF |
 
-`start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF, more than the 57.6 fF of wiring that `start` carries in the top with the gates it drives. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.70 fF).
+`start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF. In the top `start` carries 57.6 fF of wiring besides the gates of the ring's start switch and the buffer's enable, which were not summed here. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.70 fF).
 
 ## Pulse rows
 
@@ -99,6 +99,15 @@ The top adds wiring to the nets that join blocks. The table compares the top's e
 | `cal_mask` | at least 0 dB | 24.58 dB | 22.06 dB | 27.92 dB |
 | `burst_offset` | at most 2 % | 0.76 % | 0.69 % | 1.46 % |
 
-The least mask margin is at 1.0 GHz, code 3, at `ss`, where the notch's skirt meets the −75.3 dBm/MHz band. The peak at `ff` keeps 0.61 dB. The chain of `doc/spectrum_study.md` on the drawn cells without the top's wiring gave 3.76 dB of margin at `ss` and −50.02 dBm/MHz at `ff`, so the top costs 3.4 dB of mask margin at `ss` and gains 0.6 dB of peak at `ff`. Which of the top's wires moves them was not isolated.
+The least mask margin is at 1.0 GHz, code 3, at `ss`, where the notch's skirt meets the −75.3 dBm/MHz band. The peak at `ff` keeps 0.61 dB. The chain of `doc/spectrum_study.md` on the drawn cells without the top's wiring gave 3.76 dB of margin at `ss` and −50.02 dBm/MHz at `ff`, so the top costs 3.4 dB of mask margin at `ss` and gains 0.6 dB of peak at `ff`. One-off runs of the `ss` deck on copies of the extracted top, each with the wiring capacitors of some nets removed, show where part of it goes:
 
-Before the ring's decoupling was narrowed (ring attempt 16), the same command gave a burst offset of 2.37 % at `ff`, and with the first supply layout (stacks at the ring's rail ends only, sparse solver) 1.54 %. The other rows moved by less than 0.3 dB and 0.2 pJ between the three runs.
+| Wiring removed | Least margin, code 3 at 1.0 GHz | Peak |
+|---|---|---|
+| none | 0.40 dB | −46.21 dBm/MHz |
+| `start` (57.6 fF) | 1.53 dB | −45.83 dBm/MHz |
+| `bo` and `mid` (51.9 fF) | 0.40 dB | −44.95 dBm/MHz |
+| `x` (20.8 fF) | 3.77 dB, and code 0 sends no burst | −47.63 dBm/MHz |
+
+All of the wiring on `start`, of which the top adds 30.3 fF, costs about 1.1 dB of the margin, and the wiring on `bo` and `mid` costs 1.3 dB of peak. `x` sets the widths, so its run says only that the margin at 1.0 GHz follows the burst's length. The decks were signoff's own run decks with the capacitors taken out of the netlist, and were not kept.
+
+Before the ring's decoupling was narrowed (ring attempt 16), the same command gave a burst offset of 2.37 % at `ff`, and with the first supply layout (stacks at the ring's rail ends only, sparse solver) 1.54 %. Between the three runs the least mask margin moved by up to 1.28 dB (at `ff`, 0.08 dB at `ss`), the peak by up to 0.48 dB, `bw10` by up to 95 MHz and the energy by up to 0.30 pJ.
