@@ -31,7 +31,7 @@ const BANK_SPACE: i64 = 1000;
 const RING_SPACE: i64 = 3000;
 const BUFFER_SPACE: i64 = 3000;
 const FILTER_SPACE: i64 = 2800;
-const STACK_ROW: i64 = 1000;
+const START_SPACE: i64 = 1000;
 const BUFFER_RISE: i64 = 2000;
 const FILTER_RISE: i64 = 3000;
 
@@ -113,7 +113,7 @@ fn point(x: i64, y: i64) -> Point {
 }
 
 /// A supply stack from a Metal4 rail up to TopMetal2: vias onto the rail over `rail_area`,
-/// then a square stack beside it on Metal5, which keeps the Metal4 pad inside the rail.
+/// then a square stack from Metal5 centred on it, which keeps the Metal4 pad inside the rail.
 fn rail_stack(plan: &mut Floorplan, net: &str, rail_area: Rect, side: i64) -> Result<Rect> {
     plan.vias(net, rail_area, M4, M5)?;
     let centre = rail_area.centre();
@@ -149,7 +149,7 @@ pub fn uwb_pg(tech: &dyn Tech, blocks: &[&Rc<Cell>]) -> Result<Cell> {
     let gx = glitch_box.x0;
 
     // Start logic over the glitch generator, ring beside them, then buffer and filter
-    let start_box = plan.place(piece("xstart", start, &[("vdd", M4), ("vss", M4)])?, point(gx + START_CELL_X, glitch_box.y1 + STACK_ROW))?;
+    let start_box = plan.place(piece("xstart", start, &[("vdd", M4), ("vss", M4)])?, point(gx + START_CELL_X, glitch_box.y1 + START_SPACE))?;
     let ring_box = plan.place(piece("xring", ring, &[("vdd", M4), ("vss", M4), ("cal", M5), ("start", M5), ("vctrl", M5), ("monb", M3), ("mon", M4)])?, point(glitch_box.x1 + RING_SPACE, BASE))?;
     let buffer_box = plan.place(piece("xbuffer", buffer, &[("vdd", M4), ("vss", M4), ("start", M4), ("cal", M4), ("bo", M4), ("monb", M4), ("mid", M4)])?, point(ring_box.x1 + BUFFER_SPACE, BASE + BUFFER_RISE))?;
     let filter_box = plan.place(piece("xfilter", filter, &[("bo", M3), ("vss", M4), ("out", M5)])?, point(buffer_box.x1 + FILTER_SPACE, BASE + BUFFER_RISE + FILTER_RISE))?;
@@ -282,7 +282,7 @@ pub fn uwb_pg(tech: &dyn Tech, blocks: &[&Rc<Cell>]) -> Result<Cell> {
         spur(&mut plan, net, square, if net == "vdd" { vdd_strap } else { vss_strap })?;
     }
 
-    // Ring rails: stacks on both sides, the right-hand ones shared with the buffer
+    // Ring rails: stacks at both ends
     let left = ring_box.x0 - STACK;
     let right = ring_box.x1 + 500;
     for net in ["vdd", "vss"] {
@@ -319,6 +319,7 @@ pub fn uwb_pg(tech: &dyn Tech, blocks: &[&Rc<Cell>]) -> Result<Cell> {
         spur(&mut plan, net, square, if net == "vdd" { vdd_strap } else { vss_strap })?;
     }
 
+    // Buffer supplies: vdd straight across from the ring's rail, vss on a stack of its own
     let vdd_buffer = leftmost(&plan, "xbuffer", "vdd", M4)?;
     let ring_vdd = widest(&plan, "xring", "vdd", M4)?;
     plan.rect("vdd", M4, Rect::new(ring_vdd.x1 - 500, ring_vdd.y0.max(vdd_buffer.y0), vdd_buffer.x0 + 500, ring_vdd.y1.min(vdd_buffer.y1)))?;
