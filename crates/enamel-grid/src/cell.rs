@@ -1,6 +1,6 @@
 //! Cells: shapes, instances, pins and devices
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::rc::Rc;
 
 use crate::error::{check_grid, Error, Result};
@@ -229,37 +229,14 @@ impl Cell {
         Rect::bounding(shapes.iter().map(|s| &s.rect))
     }
 
-    /// Fail when two different cells of the hierarchy share a name, because a GDS library
-    /// keeps one structure a name and would draw the second one as the first.
-    pub fn check_names(self: &Rc<Self>) -> Result<()> {
-        let mut found: BTreeMap<&str, &Rc<Cell>> = BTreeMap::new();
-        let mut stack = vec![self];
-        let mut clash = None;
-        while let Some(cell) = stack.pop() {
-            match found.get(cell.name.as_str()) {
-                Some(other) if !Rc::ptr_eq(other, cell) && !same_drawing(other, cell) => {
-                    clash = Some(cell.name.clone());
-                    break;
-                }
-                Some(_) => continue,
-                None => {
-                    found.insert(&cell.name, cell);
-                }
-            }
-            stack.extend(cell.instances.iter().map(|i| &i.cell));
-        }
-        match clash {
-            Some(name) => Err(Error::Invalid(format!("{}: two different cells are named {name}", self.name))),
-            None => Ok(()),
-        }
-    }
-
-    /// Every cell of the hierarchy, children before parents, each once.
-    pub fn hierarchy(self: &Rc<Self>) -> Vec<Rc<Cell>> {
-        let mut seen = BTreeSet::new();
+    /// Every cell of the hierarchy, children before parents, each once. Fails when two
+    /// different cells share a name, because a GDS library and a netlist keep one cell a
+    /// name and would draw or check the second as the first.
+    pub fn hierarchy(self: &Rc<Self>) -> Result<Vec<Rc<Cell>>> {
+        let mut seen = BTreeMap::new();
         let mut out = Vec::new();
-        collect(self, &mut seen, &mut out);
-        out
+        collect(self, &mut seen, &mut out)?;
+        Ok(out)
     }
 
     /// Fail when a shape or a placement is off the grid.
@@ -279,23 +256,66 @@ impl Cell {
     }
 }
 
-/// Two cells draw the same shapes, instances and labels.
-fn same_drawing(a: &Cell, b: &Cell) -> bool {
-    a.shapes == b.shapes
+/// Two cells hold the same ports, shapes, labels, devices and instances.
+fn same_cell(a: &Cell, b: &Cell) -> bool {
+    a.ports == b.ports
+        && a.shapes == b.shapes
         && a.pins == b.pins
+        && a.tags == b.tags
+        && a.devices == b.devices
         && a.instances.len() == b.instances.len()
         && a.instances.iter().zip(&b.instances).all(|(x, y)| {
-            x.name == y.name && x.transform == y.transform && (Rc::ptr_eq(&x.cell, &y.cell) || same_drawing(&x.cell, &y.cell))
+            x.name == y.name && x.transform == y.transform && x.nets == y.nets && (Rc::ptr_eq(&x.cell, &y.cell) || same_cell(&x.cell, &y.cell))
         })
 }
 
-fn collect(cell: &Rc<Cell>, seen: &mut BTreeSet<String>, out: &mut Vec<Rc<Cell>>) {
-    if seen.contains(&cell.name) {
-        return;
+fn collect(cell: &Rc<Cell>, seen: &mut BTreeMap<String, Rc<Cell>>, out: &mut Vec<Rc<Cell>>) -> Result<()> {
+    if let Some(other) = seen.get(&cell.name) {
+        if Rc::ptr_eq(other, cell) || same_cell(other, cell) {
+            return Ok(());
+        }
+        return Err(Error::Invalid(format!("two different cells are named {}", cell.name)));
     }
     for instance in &cell.instances {
-        collect(&instance.cell, seen, out);
+        collect(&instance.cell, seen, out)?;
     }
-    seen.insert(cell.name.clone());
+    seen.insert(cell.name.clone(), Rc::clone(cell));
     out.push(Rc::clone(cell));
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Transform;
+
+    fn unit(width: i64, model: &str) -> Rc<Cell> {
+        let mut cell = Cell::new("unit");
+        cell.rect(Layer::Metal(1), Rect::new(0, 0, width, 500));
+        cell.devices.push(Device { name: "m".into(), model: model.into(), terminals: vec!["a".into()], params: Vec::new(), dummy: false });
+        Rc::new(cell)
+    }
+
+    fn pair(first: &Rc<Cell>, second: &Rc<Cell>) -> Rc<Cell> {
+        let mut top = Cell::new("top");
+        top.place("a", first, Transform::translate(0, 0), &[]).unwrap();
+        top.place("b", second, Transform::translate(2000, 0), &[]).unwrap();
+        Rc::new(top)
+    }
+
+    #[test]
+    fn equal_cells_of_one_name_are_one_cell_of_the_hierarchy() {
+        let cells = pair(&unit(500, "sg13_lv_nmos"), &unit(500, "sg13_lv_nmos")).hierarchy().unwrap();
+        let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["unit", "top"]);
+    }
+
+    #[test]
+    fn different_cells_of_one_name_are_refused_in_either_order() {
+        for (first, second) in [(unit(500, "sg13_lv_nmos"), unit(1000, "sg13_lv_nmos")), (unit(1000, "sg13_lv_nmos"), unit(500, "sg13_lv_nmos"))] {
+            assert!(matches!(pair(&first, &second).hierarchy(), Err(Error::Invalid(_))));
+        }
+        let other_device = pair(&unit(500, "sg13_lv_nmos"), &unit(500, "sg13_lv_pmos"));
+        assert!(other_device.hierarchy().is_err(), "the same drawing with another device is another cell");
+    }
 }

@@ -16,13 +16,12 @@ use crate::tech::Tech;
 /// Build the GDS library of `top` and every cell below it.
 pub fn library(top: &Rc<Cell>, tech: &dyn Tech) -> Result<GdsLibrary> {
     top.check_grid(tech.grid())?;
-    top.check_names()?;
 
     let mut library = GdsLibrary::new(top.name.clone());
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.dates = fixed_dates();
 
-    for cell in top.hierarchy() {
+    for cell in top.hierarchy()? {
         library.structs.push(structure(&cell, tech, Rc::ptr_eq(&cell, top))?);
     }
     Ok(library)

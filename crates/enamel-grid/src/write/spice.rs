@@ -40,7 +40,7 @@ fn device_line(device: &Device, prefix: &str, nets: &dyn Fn(&str) -> String) -> 
 
 /// Check every device against the kit, so that a bad size fails before a file is written.
 pub fn check_devices(top: &Rc<Cell>, tech: &dyn Tech) -> Result<()> {
-    for cell in top.hierarchy() {
+    for cell in top.hierarchy()? {
         for device in &cell.devices {
             let limits = tech.device(&device.model)?;
             let length = |name: &str| {
