@@ -10,8 +10,12 @@ import ring_cost
 
 CAL_RISE_S = 0.5e-9
 WINDOW_FROM_S = 1.5e-9
-STOP_S = 7e-9
 CYCLES = 4
+# Time allowed a cycle, so that a ring down to about 0.9 GHz still gives its crossings
+CYCLE_ALLOWANCE_S = 1.1e-9
+HALF = ring_cost.VDD / 2
+LOW_SWING = 0.2 * ring_cost.VDD
+HIGH_SWING = 0.8 * ring_cost.VDD
 
 
 # The ring alone, as the tune bench loads it, for a comparison in the same window
@@ -35,7 +39,7 @@ def deck(netlist, corner, vctrl, ring=False, start=WINDOW_FROM_S, cycles=CYCLES)
     lines += [f".include {Path(netlist).resolve()}"]
     lines += RING_LINES if ring else TOP_LINES
     probe = "mon" if ring else "xdut.mon"
-    stop = start + STOP_S - WINDOW_FROM_S + (cycles - CYCLES) * 0.4e-9
+    stop = start + (cycles + 1) * CYCLE_ALLOWANCE_S
     lines += [
         "vdd vdd 0 {vdd}",
         f"vctrl vctrl 0 {vctrl}",
@@ -48,8 +52,8 @@ def deck(netlist, corner, vctrl, ring=False, start=WINDOW_FROM_S, cycles=CYCLES)
         f"tran 2p {stop} 0 5p",
         f"meas tran low min v({probe}) from={start} to={stop}",
         f"meas tran high max v({probe}) from={start} to={stop}",
-        f"meas tran first when v({probe})=0.6 rise=1 td={start}",
-        f"meas tran last when v({probe})=0.6 rise={cycles + 1} td={start}",
+        f"meas tran first when v({probe})={HALF} rise=1 td={start}",
+        f"meas tran last when v({probe})={HALF} rise={cycles + 1} td={start}",
         f"let f0_ghz = {cycles}e-9 / (last - first)",
         "print f0_ghz low high",
         ".endc",
@@ -70,7 +74,7 @@ def f0_from(output):
             values[parts[0].strip()] = float(words[0])
     if set(values) != {"f0_ghz", "low", "high"}:
         raise ValueError("ngspice printed no f0, so the ring did not give five crossings")
-    if values["low"] > 0.24 or values["high"] < 0.96:
+    if values["low"] > LOW_SWING or values["high"] < HIGH_SWING:
         raise ValueError(f"mon swings only from {values['low']:.3f} V to {values['high']:.3f} V")
     return values["f0_ghz"]
 

@@ -13,7 +13,6 @@ use enamel_grid::{Cell, Error, Result};
 
 
 pub const BUFFER_PORTS: [&str; 7] = ["monb", "start", "cal", "bo", "mid", "vdd", "vss"];
-pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
 
 /// Finger width and number of fingers of one device.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

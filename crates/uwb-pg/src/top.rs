@@ -10,8 +10,10 @@ use enamel_grid::{Cell, Error, Result};
 
 use crate::filter::FILTER_PORTS;
 use crate::glitch::{BANK_PORTS, GLITCH_PORTS, START_PORTS};
-use crate::output::{BUFFER_PORTS, TOP_PORTS};
+use crate::output::BUFFER_PORTS;
 use crate::ring::PORTS as RING_PORTS;
+
+pub const TOP_PORTS: [&str; 8] = ["din", "d0", "d1", "vctrl", "cal", "out", "vdd", "vss"];
 
 const M3: Layer = Layer::Metal(3);
 const M4: Layer = Layer::Metal(4);
