@@ -417,6 +417,13 @@ unless a row cites a document of the project.
        inside bursts, and ``mid`` started at its settled level still needs
        the eight periods (``doc/spectrum_study.md``, "Periods of the pulse
        bench").
+   * - R23
+     - From 1 kΩ, ``vctrl`` dips in each burst through the header's gate,
+       and bursts run well above the trim.
+     - serious
+     - None in the circuit. The datasheet asks for a low-impedance or
+       decoupled ``vctrl``.
+     - ``pulse`` drives ``vctrl`` ideally.
 
 Cases from the second reading
 -----------------------------

@@ -13,7 +13,7 @@ In the stop state (`start` low) `n1` and `mon` are high and `n2` is low. Both en
 | Port | Function |
 |---|---|
 | `start` | High runs the ring. Low stops it with `n1` and `mon` high and `n2` low |
-| `vctrl` | 0 V to VDD, f0 falls as it rises |
+| `vctrl` | 0 V to VDD, f0 falls as it rises. Drive it from a low-impedance source or decouple it at the pin, because each burst kicks it through the header's gate (`doc/top.md`, "Pulse rows") |
 | `cal` | High cuts the first buffer stage's pull-up and holds `monb` low, so that a trim in `cal` mode leaves the output stage still |
 | `mon` | Ring node 3, the output of stage 3, labelled for the benches |
 | `monb` | The first buffer stage's output, to `pg_buffer` |

@@ -431,7 +431,7 @@ A first stage of two fingers with `b1` as the inner drain keeps its dummies on t
 
 ### The burst's own frequency
 
-R14 allowed two mends: in the ring, or a trim on the burst. The ring was mended. Its `vv` decoupling was cut from five fingers of 8 µm × 2 µm to three, after which the extracted ring's first two periods are within 1.4 % of its settled f0 at every corner (`doc/ring_study.md`, "First periods of a burst"). On the schematic of `uwb_pg` the code-3 burst then runs at 5.020, 4.946 and 5.149 GHz at `tt`, `ss` and `ff` against the `cal`-mode trim of 5 GHz. With five fingers it ran 5.6 % (`tt`) and 14 % (`ff`) fast. The project's `burst_offset` row (at most 2 %) is met at `tt` and `ss` and missed at `ff` by 1.0 point, and is listed in `signoff/pending`. A trim on the burst was not built: a trim on silicon counts the ring in `cal` mode, and the burst is too short to count.
+R14 allowed two mends: in the ring, or a trim on the burst. The ring was mended. Its `vv` decoupling was cut from five fingers of 8 µm × 2 µm to three, after which the extracted ring's first two periods are within 1.4 % of its settled f0 at every corner (`doc/ring_study.md`, "First periods of a burst"). On the schematic of `uwb_pg` the code-3 burst then runs at 5.020, 4.946 and 5.149 GHz at `tt`, `ss` and `ff` against the `cal`-mode trim of 5 GHz. With five fingers it ran 5.6 % (`tt`) and 14 % (`ff`) fast. The project's `burst_offset` row (at most 2 %) is met at `tt` and `ss` and missed at `ff` by 1.0 point, and is listed in `signoff/pending`. A trim on the burst was not built. The trim is made in `cal` mode, where the ring runs continuously (`doc/top.md`, "Trim").
 
 ## The line model
 

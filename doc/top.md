@@ -85,9 +85,17 @@ The top adds wiring to the nets that join blocks. The table compares the top's e
 
 `start` and `cal` run the length of the channel. The `glitch` bench loads `start` with 147 fF. In the top `start` carries 57.6 fF of wiring besides the gates of the ring's start switch and the buffer's enable, which were not summed here. The ring's own nodes gain less than 0.4 fF each from the stacks and spurs over the ring (`n1` 29.59 fF, `n2` 26.70 fF).
 
+## Trim
+
+With `cal` high the ring runs continuously at the frequency that `vctrl` sets, and the output stage is held still (R18 of the design review). No port carries `mon` or `monb`, and nothing on the chip counts the ring. You read f0 from the ring's fundamental line on `out` in `cal` mode with a spectrum analyser, and step `vctrl` until that line sits at 5 GHz. `cal_mask` keeps every line of `out` in `cal` mode at least 22.06 dB under the mask at the signed-off corners (table below). No run of this project gives the level of the fundamental line itself. The `pulse` bench reads f0 on `mon`, which only a simulation reaches.
+
+The trim point moves with supply and temperature, so repeat the trim whenever either moves. On the extracted top it lies at 0.707 V at `tt`, 0.579 V at `ss` and 0.805 V at `ff`, and between 0.001 V and 0.828 V over the crossings (`doc/crossings.md`, "Pulse generator").
+
 ## Pulse rows
 
 `signoff sim signoff/uwb_pg.toml pulse --samples 0` runs the `pulse` bench on the extracted top at the three signed-off corners, about 10 minutes a corner on one core. It trims `vctrl` to 5 GHz in `cal` mode, runs 12 ns in `cal` mode at the trim, then eight periods at each code. Every row is met.
+
+The bench drives `vctrl` from an ideal voltage source, and the figures below are for such a source. Drive `vctrl` from a low-impedance source or decouple it at the pin. The pin is the gate of the ring's 600 µm header, and at the start of each burst the step on `vv` couples into it through the header's gate-drain capacitance. Near the trim point at `tt` f0 falls by about 21 GHz/V (5.170 GHz at 0.7 V and 3.081 GHz at 0.8 V, `tune` on ring attempt 17 in `doc/ring_study.md`), so a dip of `vctrl` during a burst raises the burst's frequency above the trim. No run of this project bounds the source impedance that keeps these figures.
 
 | Row | Limit | `tt` | `ss` | `ff` |
 |---|---|---|---|---|
