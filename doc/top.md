@@ -89,7 +89,7 @@ The top adds wiring to the nets that join blocks. The table compares the top's e
 
 With `cal` high the ring runs continuously at the frequency that `vctrl` sets, and the output stage is held still (R18 of the design review). No port carries `mon` or `monb`, and nothing on the chip counts the ring. You read f0 from the ring's fundamental line on `out` in `cal` mode with a spectrum analyser, and step `vctrl` until that line sits at 5 GHz. `cal_mask` keeps every line of `out` in `cal` mode at least 22.06 dB under the mask at the signed-off corners (table below). No run of this project gives the level of the fundamental line itself. The `pulse` bench reads f0 on `mon`, which only a simulation reaches.
 
-The trim point moves with supply and temperature, so repeat the trim whenever either moves. On the extracted top it lies at 0.707 V at `tt`, 0.579 V at `ss` and 0.805 V at `ff`, and between 0.001 V and 0.828 V over the crossings (`doc/crossings.md`, "Pulse generator").
+The trim point moves with supply and temperature, so repeat the trim whenever either moves. On the extracted top an `ff` die trims at 0.805 V at 1.2 V and 27 °C, at 0.828 V at 1.26 V and −40 °C (`ff_cold_high`) and at 0.783 V at 1.14 V and 85 °C (`ff_hot_low`). An `ss` die trims at 0.579 V at 1.2 V and 27 °C, and at both 1.14 V crossings falls to the end of the range at 0.001 V, where the ring barely reaches 5 GHz (`doc/crossings.md`, "Pulse generator").
 
 ## Pulse rows
 
