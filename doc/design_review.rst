@@ -424,6 +424,18 @@ unless a row cites a document of the project.
      - None in the circuit. The datasheet asks for a low-impedance or
        decoupled ``vctrl``.
      - ``pulse`` drives ``vctrl`` ideally.
+   * - R24
+     - In ``pg_buffer`` the via stack from ``mid``'s 300 nm Metal3 column
+       up to the decoupling plate's tab put a 420 nm TopVia1 on a Metal5 pad
+       as narrow as the column, 60 nm off each side (TV1.c). The kit deck's
+       TV1.c rule did not report it in ``signoff run`` on fd565c9.
+     - serious
+     - A via stack refuses an area that can't hold a cut inside its
+       enclosure. ``pg_buffer`` stacks from the tab's whole 1.26 µm landing
+       square down to Metal5, and the column lands on that pad.
+     - ``cargo test``: the floorplan's stacks to TopMetal1 on a 300 nm and
+       one grid step short of 1.26 µm are refused, and every cut of
+       ``uwb_pg`` and its blocks lies whole on both its layers.
 
 Cases from the second reading
 -----------------------------

@@ -664,11 +664,12 @@ MACRO pg_buffer
             RECT 1.64 23.185 1.84 23.915 ; 
             RECT 1.64 26.58 1.84 26.87 ; 
             RECT 1.64 27.835 1.84 28.565 ; 
+            RECT 39.845 17.97 41.105 19.23 ; 
             RECT 40.325 17.97 40.625 19.23 ; 
         LAYER TopMetal1 ;
             RECT 2.585 0.54 38.705 36.66 ; 
             RECT 38.7 17.78 41.105 19.42 ; 
-            RECT 40.325 17.97 40.625 19.23 ; 
+            RECT 39.845 17.97 41.105 19.23 ; 
     END 
 END pg_buffer 
 END LIBRARY 

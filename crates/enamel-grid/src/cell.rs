@@ -256,6 +256,61 @@ impl Cell {
     }
 }
 
+/// The layers that a cut joins, each given as the layers that may hold it: a contact lies on
+/// active or poly and under Metal1, a via between two metals, and a Vmim on the MIM and under
+/// TopMetal1. None for a layer that is not a cut.
+fn joined_by(cut: Layer) -> Option<[Vec<Layer>; 2]> {
+    match cut {
+        Layer::Cont => Some([vec![Layer::Activ, Layer::GatPoly], vec![Layer::Metal(1)]]),
+        Layer::Via(n) => Some([vec![Layer::Metal(n)], vec![Layer::Metal(n + 1)]]),
+        Layer::TopVia1 => Some([vec![Layer::Metal(5)], vec![Layer::TopMetal1]]),
+        Layer::TopVia2 => Some([vec![Layer::TopMetal1], vec![Layer::TopMetal2]]),
+        Layer::Vmim => Some([vec![Layer::Mim], vec![Layer::TopMetal1]]),
+        _ => None,
+    }
+}
+
+impl Cell {
+    /// Every cut of the cell and its children of which a part lies off a layer that it joins,
+    /// with the layers that should hold it there. The rule deck judges how far the metal
+    /// reaches past a cut; this asks only that the cut lies whole on each of its layers.
+    pub fn cuts_off_their_layers(&self) -> Vec<(Shape, Vec<Layer>)> {
+        // Bucket each layer's shapes on a coarse grid, so that a cut meets only its neighbours
+        const BUCKET: i64 = 2000;
+        let shapes = self.flat_shapes();
+        let mut buckets: BTreeMap<(Layer, i64, i64), Vec<Rect>> = BTreeMap::new();
+        for shape in &shapes {
+            let r = shape.rect;
+            for bx in r.x0.div_euclid(BUCKET)..=r.x1.div_euclid(BUCKET) {
+                for by in r.y0.div_euclid(BUCKET)..=r.y1.div_euclid(BUCKET) {
+                    buckets.entry((shape.layer, bx, by)).or_default().push(r);
+                }
+            }
+        }
+        let mut out = Vec::new();
+        for cut in &shapes {
+            let Some(sides) = joined_by(cut.layer) else { continue };
+            let r = cut.rect;
+            for layers in sides {
+                let mut left = vec![r];
+                for &layer in &layers {
+                    for bx in r.x0.div_euclid(BUCKET)..=r.x1.div_euclid(BUCKET) {
+                        for by in r.y0.div_euclid(BUCKET)..=r.y1.div_euclid(BUCKET) {
+                            for held in buckets.get(&(layer, bx, by)).into_iter().flatten() {
+                                left = left.iter().flat_map(|part| part.minus(held)).collect();
+                            }
+                        }
+                    }
+                }
+                if !left.is_empty() {
+                    out.push((cut.clone(), layers));
+                }
+            }
+        }
+        out
+    }
+}
+
 /// Two cells hold the same ports, shapes, labels, devices and instances.
 fn same_cell(a: &Cell, b: &Cell) -> bool {
     a.ports == b.ports
@@ -317,5 +372,62 @@ mod tests {
         }
         let other_device = pair(&unit(500, "sg13_lv_nmos"), &unit(500, "sg13_lv_pmos"));
         assert!(other_device.hierarchy().is_err(), "the same drawing with another device is another cell");
+    }
+
+    /// A TopVia1 at (0, 0) with `m5` and `tm1` drawn under and over it.
+    fn top_via(m5: &[Rect], tm1: &[Rect]) -> Cell {
+        let mut cell = Cell::new("tv1");
+        cell.rect(Layer::TopVia1, Rect::new(0, 0, 420, 420));
+        for r in m5 {
+            cell.rect(Layer::Metal(5), *r);
+        }
+        for r in tm1 {
+            cell.rect(Layer::TopMetal1, *r);
+        }
+        cell
+    }
+
+    fn off(cell: &Cell) -> Vec<(Rect, Vec<Layer>)> {
+        cell.cuts_off_their_layers().into_iter().map(|(shape, layers)| (shape.rect, layers)).collect()
+    }
+
+    #[test]
+    fn a_cut_must_lie_whole_on_both_its_layers() {
+        let cut = Rect::new(0, 0, 420, 420);
+        let plate = Rect::new(-420, -420, 840, 840);
+        assert_eq!(off(&top_via(&[cut], &[plate])), [], "flush with Metal5");
+        assert_eq!(off(&top_via(&[Rect::new(5, 0, 420, 420)], &[plate])), [(cut, vec![Layer::Metal(5)])], "one grid step off Metal5");
+        assert_eq!(off(&top_via(&[plate], &[Rect::new(0, 0, 420, 415)])), [(cut, vec![Layer::TopMetal1])], "one grid step off TopMetal1");
+        assert_eq!(off(&top_via(&[], &[])), [(cut, vec![Layer::Metal(5)]), (cut, vec![Layer::TopMetal1])], "no metal at all");
+        assert_eq!(off(&top_via(&[Rect::new(60, -100, 360, 520)], &[plate])), [(cut, vec![Layer::Metal(5)])], "a run narrower than the cut");
+
+        // Two pieces that meet hold the cut in either order, and a gap of one grid step does not
+        let (a, b) = (Rect::new(-100, -100, 200, 520), Rect::new(200, -100, 520, 520));
+        assert_eq!(off(&top_via(&[a, b], &[plate])), []);
+        assert_eq!(off(&top_via(&[b, a], &[plate])), []);
+        let b_apart = Rect::new(205, -100, 520, 520);
+        assert_eq!(off(&top_via(&[a, b_apart], &[plate])).len(), 1);
+        assert_eq!(off(&top_via(&[b_apart, a], &[plate])).len(), 1);
+    }
+
+    #[test]
+    fn a_contact_may_lie_on_active_or_poly_and_a_child_is_judged_where_it_is_placed() {
+        let mut gate = Cell::new("gate");
+        gate.rect(Layer::Cont, Rect::new(0, 0, 160, 160));
+        gate.rect(Layer::Metal(1), Rect::new(-50, -50, 210, 210));
+        let gate = Rc::new(gate);
+        let mut top = Cell::new("top");
+        top.place("g", &gate, Transform::translate(1000, 0), &[]).unwrap();
+        let placed = Rect::new(1000, 0, 1160, 160);
+        assert_eq!(off(&top), [(placed, vec![Layer::Activ, Layer::GatPoly])]);
+        top.rect(Layer::GatPoly, Rect::new(950, -50, 1210, 210));
+        assert_eq!(off(&top), []);
+        let mut on_active = top.clone();
+        on_active.shapes.retain(|s| s.layer != Layer::GatPoly);
+        on_active.rect(Layer::Activ, Rect::new(1000, 0, 1160, 160));
+        assert_eq!(off(&on_active), []);
+        top.rect(Layer::GatPoly, Rect::new(0, 0, 100, 100));
+        top.shapes.retain(|s| s.rect != Rect::new(950, -50, 1210, 210));
+        assert_eq!(off(&top).len(), 1, "poly beside the child's contact does not hold it");
     }
 }

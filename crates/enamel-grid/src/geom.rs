@@ -99,6 +99,24 @@ impl Rect {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.rem_euclid(grid) == 0)
     }
 
+    /// The parts of this rectangle outside `other`: none when `other` holds it whole, itself
+    /// when they do not overlap, else up to four rectangles that do not overlap each other.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if !self.intersects(other) {
+            return vec![*self];
+        }
+        let (low, high) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        [
+            Rect::new(self.x0, self.y0, self.x1, low),
+            Rect::new(self.x0, high, self.x1, self.y1),
+            Rect::new(self.x0, low, self.x0.max(other.x0), high),
+            Rect::new(self.x1.min(other.x1), low, self.x1, high),
+        ]
+        .into_iter()
+        .filter(|r| r.area() > 0)
+        .collect()
+    }
+
     /// The bounding box of a set of rectangles, or None for an empty set.
     pub fn bounding<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
         rects.into_iter().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))))
@@ -253,6 +271,24 @@ mod tests {
         let outer = Transform::new(Orientation::MX, 0, 100);
         let p = Point::new(1, 2);
         assert_eq!(outer.compose(&inner).apply(p), outer.apply(inner.apply(p)));
+    }
+
+    #[test]
+    fn minus_keeps_what_lies_outside() {
+        let r = Rect::new(0, 0, 100, 50);
+        assert_eq!(r.minus(&Rect::new(-5, -5, 105, 55)), Vec::<Rect>::new());
+        assert_eq!(r.minus(&r), Vec::<Rect>::new());
+        assert_eq!(r.minus(&Rect::new(100, 0, 200, 50)), vec![r], "touching at an edge is no overlap");
+        assert_eq!(r.minus(&Rect::new(5, 0, 100, 50)), vec![Rect::new(0, 0, 5, 50)]);
+        assert_eq!(r.minus(&Rect::new(0, 0, 95, 50)), vec![Rect::new(95, 0, 100, 50)]);
+        assert_eq!(r.minus(&Rect::new(0, 5, 100, 50)), vec![Rect::new(0, 0, 100, 5)]);
+        assert_eq!(r.minus(&Rect::new(0, 0, 100, 45)), vec![Rect::new(0, 45, 100, 50)]);
+        let hole = r.minus(&Rect::new(10, 10, 20, 20));
+        assert_eq!(hole.len(), 4);
+        assert_eq!(hole.iter().map(Rect::area).sum::<i64>(), r.area() - 100);
+        for (i, a) in hole.iter().enumerate() {
+            assert!(hole[i + 1..].iter().all(|b| !a.intersects(b)), "{a} overlaps another part");
+        }
     }
 
     #[test]

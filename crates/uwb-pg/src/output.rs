@@ -230,8 +230,11 @@ pub fn pg_buffer(tech: &dyn Tech, design: &BufferDesign) -> Result<Cell> {
         plan.port(net, M4, Rect::new(edge, wire.rect.y0, edge + EDGE_PIN, wire.rect.y1))?;
     }
 
-    // Run mid up the column from its wire through both divider ends to the plate's tab
-    let mut ends = vec![mid.clone(), tab.clone()];
+    // Stack down from the plate's tab over its whole landing square, which holds the TopVia1
+    // inside its TopMetal1 enclosure, then run mid up the column from its wire through both
+    // divider ends onto the stack's Metal5
+    plan.vias("mid", tab.rect, M5, Layer::TopMetal1)?;
+    let mut ends = vec![mid.clone(), plan.drawn_pin("mid", M5, tab.rect)];
     for name in ["rdu", "rdl"] {
         let pin = widest(&plan, name, "mid")?;
         let bar = Rect::new(pin.rect.x1 - STRAP, pin.rect.y0, column_x + STRAP / 2, pin.rect.y1);

@@ -415,6 +415,16 @@ mod tests {
     }
 
     #[test]
+    fn every_cut_of_the_top_and_its_blocks_lies_whole_on_its_layers() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let blocks = blocks(tech.as_ref());
+        let references: Vec<&Rc<Cell>> = blocks.iter().collect();
+        let top = uwb_pg(tech.as_ref(), &references).unwrap();
+        let off: Vec<String> = top.cuts_off_their_layers().iter().map(|(cut, layers)| format!("{:?} at {} off {layers:?}", cut.layer, cut.rect)).collect();
+        assert!(off.is_empty(), "{} cuts hang off a layer they join: {off:?}", off.len());
+    }
+
+    #[test]
     fn top_refuses_a_missing_or_mismatched_block() {
         let tech = by_name("ihp-sg13g2").unwrap();
         let blocks = blocks(tech.as_ref());

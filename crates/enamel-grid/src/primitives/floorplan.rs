@@ -353,13 +353,22 @@ impl<'t> Floorplan<'t> {
                 1 => (rules.via1_endcap, rules.via1_in_m1),
                 _ => (rules.vian_endcap, rules.vian_in_metal),
             };
-            let inside = if area.width().min(area.height()) >= size + 2 * end {
-                area.grow(-end)
+            let (margin_x, margin_y) = if area.width().min(area.height()) >= size + 2 * end {
+                (end, end)
             } else if area.width() >= area.height() {
-                area.grow_xy(-end, -side)
+                (end, side)
             } else {
-                area.grow_xy(-side, -end)
+                (side, end)
             };
+            // Refuse an area that can't hold one cut inside its enclosure before shrinking it,
+            // because a rectangle shrunk past zero turns inside out and would put a cut off the area
+            if area.width() < size + 2 * margin_x || area.height() < size + 2 * margin_y {
+                return Err(Error::Invalid(format!(
+                    "{}: {area} is too small for a via of {net} on {cut:?} with {margin_x} by {margin_y} nm of metal around it",
+                    self.name
+                )));
+            }
+            let inside = area.grow_xy(-margin_x, -margin_y);
             // Space the rows of a tall stack at the array space, because stacks side by side
             // would otherwise merge into an array of more than three rows and columns
             let count = |span: i64, space: i64| (span + space) / (size + space);
@@ -964,6 +973,37 @@ mod tests {
         let pin = plan.pin("left", "a").unwrap();
         let small = Rect::new(pin.rect.x0, pin.rect.y0, pin.rect.x0 + 1800, pin.rect.y0 + 1800);
         assert!(plan.vias("a", small, Layer::Metal(2), Layer::TopMetal2).is_err());
+    }
+
+    /// A floorplan with one Metal2 pin of net a over `pin`, stacked up to TopMetal1 over the whole pin.
+    fn stack_to_topmetal1(tech: &dyn Tech, pin: Rect) -> Result<Cell> {
+        let mut plan = Floorplan::new("tv1", tech);
+        plan.place(block("pad", &[("a", pin)]), Point::new(0, 0))?;
+        let pin = plan.pin("pad", "a")?;
+        plan.vias("a", pin.rect, Layer::Metal(2), Layer::TopMetal1)?;
+        plan.build()
+    }
+
+    #[test]
+    fn a_topvia1_lies_whole_on_metal5_and_topmetal1_or_the_stack_is_refused() {
+        let tech = by_name("ihp-sg13g2").unwrap();
+        let rules = tech.rules();
+        let least = rules.topvia1_size + 2 * rules.tm1_over_topvia1;
+        let cell = stack_to_topmetal1(tech.as_ref(), Rect::new(0, 0, least, least)).unwrap();
+        let cuts: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::TopVia1).map(|s| s.rect).collect();
+        assert_eq!(cuts.len(), 1);
+        for (layer, enclosure) in [(Layer::Metal(5), rules.m5_over_topvia1), (Layer::TopMetal1, rules.tm1_over_topvia1)] {
+            let held = cell.shapes.iter().any(|s| s.layer == layer && s.rect.grow(-enclosure).contains(&cuts[0]));
+            assert!(held, "no {layer:?} holds {} with {enclosure} nm around it", cuts[0]);
+        }
+
+        // One grid step short in either direction, and a 300 nm run such as pg_buffer's mid
+        // column, on which a cut of 420 nm can't lie whole on Metal5
+        let grid = tech.grid();
+        for pin in [Rect::new(0, 0, least - grid, least), Rect::new(0, 0, least, least - grid), Rect::new(0, 0, 300, 1260)] {
+            let refused = stack_to_topmetal1(tech.as_ref(), pin);
+            assert!(matches!(&refused, Err(Error::Invalid(text)) if text.contains("too small for a via")), "{pin}: {refused:?}");
+        }
     }
 
     #[test]

@@ -64,3 +64,5 @@ To see what the top cell does to the ring, extract it and measure f0 in `cal` mo
     python3 scripts/top_f0.py build/extracted/pg_ring.spice --ring --corner ss --window 5e-9 --cycles 8
 
 While you lay out the ring, `make ring-cost` extracts it and prints the wiring of `n1`, `n2` and `mon` and f0 at `ss` as extracted, with every wire resistor shorted and with every wire capacitor removed. `pg_ring` holds the output buffer's first stage, so the ring benches load its output `monb` with the buffer's second stage only, and `pg_buffer` starts from `monb`.
+
+`make unit` also builds `uwb_pg` with every block and asks that each cut lie whole on both layers it joins (`Cell::cuts_off_their_layers`, `crates/enamel-grid/src/cell.rs`). The kit deck's enclosure rules don't ask that: its TV1.c rule passed a TopVia1 of `pg_buffer` that hung 60 nm off each side of its Metal5, in `signoff run` on fd565c9.
